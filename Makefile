@@ -1,0 +1,78 @@
+# jerboa-phasor build
+
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/phasor.toml
+
+LEAVES := hybrid refl_load vga dacs wilkinson
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+SIM := build/signoff/phasor.sim
+ALL_STATES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+
+.PHONY: all setup netlists states tables test pytest signoff pending block \
+        p1db-all-states kick clean
+
+all: netlists
+
+# Install the Python packages that the model, search and post scripts import
+setup: build/.setup
+build/.setup: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+# Netlist each leaf schematic as a subcircuit
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
+	  -o $(CURDIR)/$(@D) -N $*.spice $<
+	@sed -i '/^\.end$$/d' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# Run the 16 states of each direction at typical and print the figures
+states: setup netlists
+	$(SIGNOFF) sim $(CONFIG) states --corner tt
+
+# Search the typical phase tables on the whole channel
+tables: setup netlists
+	-$(SIGNOFF) sim $(CONFIG) search --corner tt
+	cp $(SIM).search/spec/search/tt/phase_table.ngs tables/phase_table.ngs
+	@echo "tables/phase_table.ngs rewritten"
+
+# Unit tests, then the whole sign-off, then the open items
+test: pytest signoff pending
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup netlists
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending (open items)"
+	@cat signoff/pending
+
+# Run one block bench outside signoff: make block BENCH=benches/blocks/vga_stage.sp CORNER=tt
+CORNER ?= tt
+block: $(patsubst cells/%.sch,build/netlist/%.spice,$(wildcard cells/*.sch))
+	tools/block_bench.sh $(BENCH) $(CORNER)
+
+# P1dB of all 16 TX states at the slow corners, recorded in doc/records
+p1db-all-states: setup netlists
+	@mkdir -p doc/records
+	for corner in ss_cold ss_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) p1db --corner $$corner --at p1db_state=$(ALL_STATES) \
+	    | tee build/p1db_all_states_$$corner.log; \
+	done
+	{ echo "P1dB of every TX state at the slow corners, from 'make p1db-all-states' on the schematic."; \
+	  grep -h "^p1db " build/p1db_all_states_ss_cold.log build/p1db_all_states_ss_hot.log; } \
+	  > doc/records/p1db_all_states.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,59 @@
+jerboa-phasor supply ripple sidebands at 28 GHz
+.include spice/piva.spice
+.include spice/vga_stage.spice
+.include spice/phasor.spice
+.include benches/lib/controls.spice
+.options method=gear
+
+* 30 mVpp, 100 MHz square wave with 100 ps edges, starting at the mean so
+* that the bias point is the nominal supply
+Vdd vdd 0 dc {vdd} pwl(0 {vdd} 50p {vdd+0.015} 4.95n {vdd+0.015} 5.05n {vdd-0.015}
++ 9.95n {vdd-0.015} 10.05n {vdd+0.015} 12n {vdd+0.015})
+
+* -20 dBm carrier at either port, 50 ohm at both
+Vamplitude_com amplitude_com 0 dc 0
+Vamplitude_ant amplitude_ant 0 dc 0
+Bcom source_com 0 v = v(amplitude_com) * sin(2 * pi * 28e9 * time)
+Bant source_ant 0 v = v(amplitude_ant) * sin(2 * pi * 28e9 * time)
+Rcom source_com com 50
+Rant source_ant ant 50
+
+xdut com ant vdd 0 iref tx inv_i inv_q ci0 ci1 ci2 ci3 cq0 cq1 cq2 cq3 phasor
+
+.control
+set project = "$ROOT"
+source $project/benches/lib/load_table.ngs
+set wr_vecnames
+set wr_singlescale
+
+* TX max-gain state, carrier into the common port
+let state_tx = 1
+let state_k = tx_max_state
+echo "TX max-gain state $&state_k"
+source $project/benches/lib/table_state.ngs
+source $project/benches/lib/apply_controls.ngs
+alter vamplitude_com dc = 0.0632
+alter vamplitude_ant dc = 0
+tran 1p 12n 0 1p
+linearize v(vdd) v(ant)
+let supply = v(vdd)
+let out = v(ant)
+wrdata ripple_tx.txt supply out
+destroy all
+
+* RX max-gain state, carrier into the antenna port
+let state_tx = 0
+let state_k = rx_max_state
+echo "RX max-gain state $&state_k"
+source $project/benches/lib/table_state.ngs
+source $project/benches/lib/apply_controls.ngs
+alter vamplitude_com dc = 0
+alter vamplitude_ant dc = 0.0632
+tran 1p 12n 0 1p
+linearize v(vdd) v(com)
+let supply = v(vdd)
+let out = v(com)
+wrdata ripple_rx.txt supply out
+echo "ripple waveforms written"
+.endc
+.end

@@ -1,0 +1,70 @@
+Design notes
+============
+
+Each note records a design failure met while the blocks were built, with its
+cause and the fix. Figures are schematic figures from the block bench named.
+
+VGA (``benches/blocks/vga_stage.sp``)
+-------------------------------------
+
+Mirror current 30% low
+   The PMOS input mirror at 10/1 um could not carry the 300 uA full-code DAC
+   current within its headroom. It was widened to 96/0.5 um, which sits at
+   about 0.55 V of VSG.
+
+Gain near -6 dB with the first common-source device
+   At 48 um, M1 needed more than 0.9 V of VGS, which left too little VDS for
+   M1 and its mirror. The four RF devices were doubled to 96 um.
+
+Port resistance near 60 ohm and low gain
+   The kit's RF model adds a fixed gate resistance of about 40 ohm to each
+   instance, whatever its width. Each RF device is therefore eight parallel
+   instances (m=8), which brings the gate resistance to about 5 ohm.
+
+Port match of -10 dB between code 0 and full code
+   The input capacitance of M1 moves by about 40 fF between off and full
+   code. A 295 ohm rppd from each port to vdd steadies the port resistance,
+   and the match is centred between the two states. It costs about 1 dB of
+   gain.
+
+Parallel resonance near 18 GHz
+   A bypass capacitor from vdd to the bypass return resonated with the 40 pH
+   return inductance. It was removed.
+
+Residual only 24 dB below full code (open)
+   The idle gate still swings with its port, and its gate-drain capacitance
+   drives the floating cascode node. The 40 pH returns of the source ground
+   and the bypasses are shared by both cascodes and couple them. With ideal
+   returns the leak is 69 dB down, and with 40 pH on the source return alone
+   36 dB. Clamps on the idle cascode node and gate, and bulk ties to vss,
+   gained only 1 to 2 dB. The residual row stays pending.
+
+Phase spread of 42 degrees over codes 1 to 15 (open)
+   The pole at the cascode node, M2's gm over the node capacitance, moves with
+   the code current, and codes 1 and 2 carry most of the spread. A smaller M2
+   cuts the spread but starves M1 of VDS. The table search absorbs the spread
+   at typical; its drift over corners stays open.
+
+Flat gain law and 8.4 mA at ss_hot (open)
+   At 1.08 V, M1 has 0.24 V of VDS against 0.32 V of saturation voltage, and
+   the PMOS copy has only 0.15 V. A wider M2 gained 0.9 dB at ss_hot but cost
+   residual and match, so the sizes were kept.
+
+DACs (``benches/blocks/dacs.sp``)
+---------------------------------
+
+Unit sinks leaving saturation at ss_hot
+   With 1 um of switch width per weight and 4/4 um units, the switch dropped
+   140 mV at full code and the units had too much overdrive, so the current
+   fell 5.9% with the output at 0.35 V. Switches of 1.5 um per weight and
+   6/4 um units bring it to 2.6%.
+
+Supply sensitivity read falsely low
+   With the code levels fixed at the nominal supply, the bit switches held the
+   sinks steady as cascodes, and the sensitivity read 0.3 %/V. With the bits
+   following vdd it is 4 to 14 %/V. Longer units did not help in this kit,
+   and a cascode would cost about 0.1 V of headroom.
+
+Wide single-finger PMOS load
+   An 80 um single-finger PMOS stand-in for the vga diode behaved wrongly, its
+   gate voltage rising with width. Fingers are kept at 5 um or less.

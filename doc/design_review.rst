@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work by reviewers who read
+only the requirements and the plan, and who tried to break it with concrete
+cases. A second reading of the plan and the specification added cases S1 to
+S4. Each row names the failing case, its severity, the fix that was made to
+the plan, and the test or run that now covers it. Where that test is not built
+yet, the row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The table search summed branch gains each simulated with the other
+       branch at code 0, so every two-branch state carried two code-0
+       residuals. A residual 20 dB down and 90 degrees off tilts a state by
+       8 degrees.
+     - high
+     - Residual at code 0 at least 35 dB below full code at every corner,
+       with the active cascode gate pulled to vss. Candidates are
+       G(a,0) + G(0,b) - G(0,0) from whole-channel runs, targets are anchored
+       on the simulated state 0, and the chosen entries and their one-code
+       neighbours are simulated again.
+     - ``search`` bench: rows ``search_prediction_phase_tx/rx`` (0.5 deg)
+       and ``search_prediction_gain_tx/rx`` (0.1 dB). ``states`` bench: rows
+       ``tx_residual`` and ``rx_residual`` at every corner.
+   * - R2
+     - The cardinal states (0, 4, 8, 12) have the minor branch at code 0 and
+       carry the hybrid quadrature error, the PIVA sign error and the
+       residual untrimmed, so state 12 could leave the 11.25 degree window
+       at ss_hot.
+     - high
+     - Absolute budgets for hybrid quadrature (90 +- 2 deg) and PIVA sign
+       (180 +- 3 deg) at the worst corner, residual 1 deg.
+     - ``states`` bench prints the phase error of each state; rows
+       ``tx_steering`` and ``rx_steering`` at every corner.
+   * - R3
+     - With the square-root law a two-branch state at 45 degrees runs both
+       VGAs at code 8 and could be the max-gain state, with 2.7 dB less
+       P1dB than an on-axis state.
+     - high
+     - The search caps every two-branch gain at the largest on-axis gain, so
+       the max-gain state has one branch at full code, and the max-gain state
+       is named from the measured gains.
+     - ``search`` bench prints the max-gain state of each direction;
+       ``p1db`` row on it at every corner; ``make p1db-all-states`` at the
+       slow corners (recorded in ``doc/records``).
+   * - R4
+     - mu at the ports can read above 1 while a VGA port reflects more than
+       1 behind the hybrid and PIVA.
+     - high
+     - Each VGA stage alone holds mu above 1 from 1 to 60 GHz, every code and
+       both directions. The vga brings out its source ground and bypass
+       return, and vga_stage adds 40 pH of ground inductance.
+     - ``stability`` bench: rows ``stability`` and ``vga_stability``. The
+       transient kick at ff_cold is not built yet (pending).
+   * - R5
+     - Cascode gates on the raw supply let the cascode source follow the
+       ripple, about -35 dBc, and the mirror diode at a higher VDS than the
+       common-source device loses current.
+     - high
+     - Cascode gates through a 20 ns rppd and cap_cmim low-pass, mirror diode
+       with a replica cascode, supply sensitivity budgeted.
+     - ``ripple`` bench: sideband rows and rows ``tx/rx_gain_supply_sensitivity``
+       (5 dB/V) and ``tx/rx_phase_supply_sensitivity`` (30 deg/V).
+       ``current`` bench prints ``mirror_ratio``.
+   * - R6
+     - With one branch off the Wilkinson sees the mean of an on and an off
+       VGA reflection, so the antenna match could reach -6.3 dB.
+     - medium
+     - VGA port match centred between its off and full-code gate capacitance
+       (-12 dB worst), Wilkinson match -20 dB.
+     - ``states`` bench prints ``rx_ant_s11_sNN_db`` for every receive state;
+       row ``antenna_port_match`` at every corner.
+   * - R7
+     - Long 28 GHz transients at four corners exceed the CI time, and rfmode
+       transients can stop on a small time step.
+     - medium
+     - Mismatch seeds run the states bench only, ripple takes one 10 ns
+       window after 2 ns, P1dB takes 1.5 ns steps, and supply current takes a
+       5 ns carrier-free transient.
+     - CI prints the time of every bench run (``tools/bench_times.py``); the
+       ``p1db`` bench runs a 21 ns whole-channel transient to its end at
+       ss_cold.
+   * - R8
+     - The Wilkinson split and the PIVA and hybrid losses sit around the only
+       gain stage, so the receive noise figure reaches about 14.6 dB at
+       ss_hot against the 12 dB stretch target.
+     - medium
+     - The stretch row is printed with its best figure where unmet.
+     - ``noise`` bench over all 16 receive states at every corner, naming the
+       worst state.
+   * - R9
+     - Kind models runs no DRC, LVS or extraction, so a layout fault in the
+       drawn core would never be caught.
+     - medium
+     - Once drawn, vga and dacs get their own configuration of kind analog,
+       and their layout keys in the channel configuration.
+     - Not built yet: the core is not drawn (pending).
+   * - S1
+     - refl_load is never drawn, so no wire load reaches its coil-to-switch
+       node. 5 fF there moves the off-state reflection enough to turn a
+       180 degree sign step into 190 degrees.
+     - high
+     - The undrawn leaves (hybrid, refl_load, wilkinson) carry estimated wire
+       loads on their internal nodes, and the PIVA is centred with them in
+       place. Only vga and dacs, which will be drawn, keep their wire loads
+       outside the leaf.
+     - ``states`` bench at every corner on the loaded schematic; the PIVA
+       block bench prints the sign step.
+   * - S2
+     - The extracted core loses rfmode=1, since it has no layout shape, so
+       the final rows would run without the RF gate resistance.
+     - high
+     - When the core is drawn, rfmode=1 must be restored on every extracted
+       device that carries 28 GHz before simulation, and the run must fail
+       where such a device lacks it.
+     - Not built yet: the core is not drawn (pending, with this rule).
+   * - S3
+     - The P1dB sweep started at -12 dBm, where a channel with a true P1dB of
+       -7 dBm is already 0.3 dB compressed, so it would read -5.9 dBm and
+       pass.
+     - high
+     - The ``p1db`` bench adds a first step at -30 dBm and measures the 1 dB
+       drop from the gain of that step.
+     - ``p1db`` bench; ``tests/test_measure.py`` shows the -7 dBm case read
+       correctly with the small-signal step and wrongly without it.
+   * - S4
+     - The model has no means of predicting every state's ripple sidebands or
+       the 26 to 30 GHz errors, and S-parameters at two DC supplies would
+       include cascode-gate sensitivity that the 20 ns filter removes at
+       100 MHz.
+     - medium
+     - The model must sweep its blocks from 26 to 30 GHz, derive supply
+       sensitivities that include the bias filters' response at the ripple
+       harmonics, and check the max-gain states against the ``ripple`` bench.
+     - Not built yet: the model bench is pending, with this rule.

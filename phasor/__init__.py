@@ -1,0 +1,1 @@
+"""jerboa-phasor measurements, table search and post scripts."""

@@ -1,0 +1,225 @@
+"""Channel figures from simulated data."""
+
+import numpy as np
+
+STEP_DEG = 22.5
+STATES = 16
+STEER_WINDOW_DEG = 11.25
+BOLTZMANN = 1.380649e-23
+T0_KELVIN = 290.0
+
+
+class MeasureError(ValueError):
+    """Input data that cannot give a figure."""
+
+
+def _complex_states(gains):
+    values = np.asarray(gains, dtype=complex)
+    if values.shape != (STATES,):
+        raise MeasureError(f"expected {STATES} state gains, got shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("state gains hold a non-finite value")
+    if np.any(values == 0):
+        raise MeasureError("a state gain is exactly zero")
+    return values
+
+
+def wrap_deg(angle):
+    """Wrap an angle in degrees to [-180, 180)."""
+    return (np.asarray(angle, dtype=float) + 180.0) % 360.0 - 180.0
+
+
+def phase_errors_deg(gains):
+    """Relative phase of each state less k x 22.5 deg, state 0 as reference."""
+    values = _complex_states(gains)
+    relative = np.angle(values / values[0], deg=True)
+    return wrap_deg(relative - STEP_DEG * np.arange(STATES))
+
+
+def rms_phase_error_deg(gains):
+    """RMS over states 1 to 15 of the wrapped phase error."""
+    errors = phase_errors_deg(gains)[1:]
+    return float(np.sqrt(np.mean(errors ** 2)))
+
+
+def gains_db(gains):
+    return 20.0 * np.log10(np.abs(_complex_states(gains)))
+
+
+def rms_gain_error_db(gains):
+    """RMS of each state's gain in dB less the mean over all 16."""
+    levels = gains_db(gains)
+    return float(np.sqrt(np.mean((levels - levels.mean()) ** 2)))
+
+
+def average_gain_db(gains):
+    return float(gains_db(gains).mean())
+
+
+def states_steered(gains, window_deg=STEER_WINDOW_DEG):
+    """States whose relative phase lies within the window of its target."""
+    return int(np.sum(np.abs(phase_errors_deg(gains)) <= window_deg))
+
+
+def worst_db(reflections):
+    """Largest magnitude in dB of a set of reflection coefficients."""
+    values = np.asarray(reflections, dtype=complex)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite reflection coefficients")
+    return float(20.0 * np.log10(np.abs(values).max()))
+
+
+def mu_factors(s11, s12, s21, s22):
+    """Edwards-Sinsky mu (load side) and mu' (source side) at each frequency."""
+    s11, s12, s21, s22 = (np.asarray(x, dtype=complex) for x in (s11, s12, s21, s22))
+    if not (s11.shape == s12.shape == s21.shape == s22.shape) or s11.size == 0:
+        raise MeasureError("S-parameter vectors differ in length or are empty")
+    delta = s11 * s22 - s12 * s21
+    loop = np.abs(s12 * s21)
+    mu = (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + loop)
+    mu_prime = (1 - np.abs(s22) ** 2) / (np.abs(s11 - delta * np.conj(s22)) + loop)
+    if not (np.all(np.isfinite(mu)) and np.all(np.isfinite(mu_prime))):
+        raise MeasureError("mu is not finite")
+    return mu, mu_prime
+
+
+def mu_min(s11, s12, s21, s22):
+    """Least of mu and mu' over all frequencies given."""
+    mu, mu_prime = mu_factors(s11, s12, s21, s22)
+    return float(min(mu.min(), mu_prime.min()))
+
+
+def tone_phasor(time, signal, frequency):
+    """Complex amplitude of one tone by least squares over whole samples."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 8 or time.shape != signal.shape:
+        raise MeasureError("too few or mismatched samples for a tone fit")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("samples hold a non-finite value")
+    omega = 2 * np.pi * frequency
+    basis = np.column_stack([np.cos(omega * time), np.sin(omega * time), np.ones_like(time)])
+    (a, b, _), *_ = np.linalg.lstsq(basis, signal, rcond=None)
+    return complex(a, -b)
+
+
+def available_power_dbm(peak_volts, resistance=50.0):
+    """Available power of a source of open-circuit peak voltage into a matched load."""
+    return 10 * np.log10(np.asarray(peak_volts, dtype=float) ** 2 / (8 * resistance) / 1e-3)
+
+
+def load_power_dbm(peak_volts, resistance=50.0):
+    return 10 * np.log10(np.asarray(peak_volts, dtype=float) ** 2 / (2 * resistance) / 1e-3)
+
+
+def input_p1db_dbm(input_dbm, gain_db):
+    """Input power at which gain falls 1 dB below the gain of the lowest step.
+
+    The lowest step must be far below compression, so that its gain is the
+    small-signal gain. Returns (p1db, compressed); where the sweep never
+    compresses by 1 dB the top of the sweep is returned as a lower bound with
+    compressed False.
+    """
+    input_dbm = np.asarray(input_dbm, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if input_dbm.size < 3 or input_dbm.shape != gain_db.shape:
+        raise MeasureError("need at least three steps of input power and gain")
+    if not (np.all(np.isfinite(input_dbm)) and np.all(np.isfinite(gain_db))):
+        raise MeasureError("P1dB data hold a non-finite value")
+    if np.any(np.diff(input_dbm) <= 0):
+        raise MeasureError("input power steps must rise")
+    drop = gain_db[0] - gain_db
+    for index in range(1, drop.size):
+        if drop[index] >= 1.0:
+            low, high = drop[index - 1], drop[index]
+            share = (1.0 - low) / (high - low)
+            return float(input_dbm[index - 1] + share * (input_dbm[index] - input_dbm[index - 1])), True
+    return float(input_dbm[-1]), False
+
+
+def uniform_spectrum(time, signal, window_start, window_length, step):
+    """Amplitude spectrum (peak volts) of a signal resampled on a uniform grid."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 16 or time.shape != signal.shape or np.any(np.diff(time) < 0):
+        raise MeasureError("waveform too short, mismatched or not in time order")
+    if time[0] > window_start + step or time[-1] < window_start + window_length - step:
+        raise MeasureError("waveform does not cover the FFT window")
+    count = int(round(window_length / step))
+    grid = window_start + step * np.arange(count)
+    samples = np.interp(grid, time, signal)
+    spectrum = np.fft.rfft(samples) / count
+    spectrum[1:] *= 2
+    return np.fft.rfftfreq(count, step), spectrum
+
+
+def worst_sideband_dbc(frequencies, spectrum, carrier, offset, orders=5):
+    """Largest sideband at carrier +- n x offset, relative to the carrier."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    spectrum = np.asarray(spectrum, dtype=complex)
+    resolution = frequencies[1] - frequencies[0]
+
+    def bin_of(frequency):
+        index = int(round(frequency / resolution))
+        if abs(index * resolution - frequency) > 1e-6 * frequency or index >= frequencies.size:
+            raise MeasureError(f"{frequency:g} Hz is not on a bin of the FFT")
+        return index
+
+    carrier_amplitude = abs(spectrum[bin_of(carrier)])
+    if carrier_amplitude == 0:
+        raise MeasureError("no carrier in the spectrum")
+    sidebands = [abs(spectrum[bin_of(carrier + sign * n * offset)])
+                 for n in range(1, orders + 1) for sign in (-1, 1)]
+    return float(20 * np.log10(max(sidebands) / carrier_amplitude))
+
+
+def noise_figure_db(input_noise, source_resistance):
+    """Noise figure from the input-referred noise of a noiseless source resistance.
+
+    input_noise is ngspice's input-referred noise voltage density (V/rtHz)
+    with the source resistor set noisy=0, so it holds the two-port's own noise
+    alone. The result is referred to the standard 290 K source.
+    """
+    input_noise = np.asarray(input_noise, dtype=float)
+    if input_noise.size == 0 or not np.all(np.isfinite(input_noise)) or np.any(input_noise < 0):
+        raise MeasureError("input noise must be finite and not negative")
+    if source_resistance <= 0:
+        raise MeasureError("source resistance must be positive")
+    factor = 1 + input_noise ** 2 / (4 * BOLTZMANN * T0_KELVIN * source_resistance)
+    return 10 * np.log10(factor)
+
+
+def _runs(mask):
+    """Start and end indices of each run of True in a boolean array."""
+    edges = np.diff(np.concatenate([[0], mask.astype(int), [0]]))
+    return list(zip(np.flatnonzero(edges == 1), np.flatnonzero(edges == -1)))
+
+
+def supply_sensitivity(time, supply, output, carrier, settle_share=0.4):
+    """Gain (dB/V) and phase (deg/V) change of the carrier between supply levels.
+
+    The supply is a square wave. The longest high and the longest low stretch
+    are found from the supply itself; the first settle_share of each is left
+    out, and the carrier is fitted on the rest.
+    """
+    time, supply, output = (np.asarray(x, dtype=float) for x in (time, supply, output))
+    if not (time.shape == supply.shape == output.shape) or time.size < 64:
+        raise MeasureError("supply and output waveforms are short or mismatched")
+    swing = supply.max() - supply.min()
+    if swing <= 0:
+        raise MeasureError("the supply does not step")
+    middle = (supply.max() + supply.min()) / 2
+    levels = {}
+    for name, mask in (("high", supply > middle + swing / 4), ("low", supply < middle - swing / 4)):
+        runs = _runs(mask)
+        if not runs:
+            raise MeasureError(f"no {name} supply stretch")
+        start, end = max(runs, key=lambda run: run[1] - run[0])
+        start += int((end - start) * settle_share)
+        if end - start < 16:
+            raise MeasureError(f"the {name} supply stretch is too short")
+        window = slice(start, end)
+        levels[name] = (supply[window].mean(), tone_phasor(time[window], output[window], carrier))
+    step = levels["high"][0] - levels["low"][0]
+    ratio = levels["high"][1] / levels["low"][1]
+    return float(20 * np.log10(abs(ratio)) / step), float(np.angle(ratio, deg=True) / step)

@@ -1,0 +1,147 @@
+"""Post scripts of the signoff benches: read what a deck wrote, print figures."""
+
+import os
+import sys
+
+import numpy as np
+
+from . import measure
+from .dataio import complex_vector, read_table, read_vectors
+from .measure import MeasureError
+
+CARRIER = 28e9
+RIPPLE = 100e6
+MIRROR_RATIO = 32
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def run_folder(argv):
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder: give one or set SIGNOFF_DIR")
+    return folder
+
+
+def states(folder):
+    names = ["gain_re", "gain_im", "com_re", "com_im", "ant_re", "ant_im",
+             "residual_re", "residual_im"]
+    vectors = read_vectors(os.path.join(folder, "states.dat"), names)
+    gain = complex_vector(vectors, "gain")
+    residual = complex_vector(vectors, "residual")
+    if gain.size != 32 or residual.size != 6:
+        raise MeasureError("states.dat must hold 32 states and 6 residual runs")
+    reflections = {"com": complex_vector(vectors, "com"), "ant": complex_vector(vectors, "ant")}
+
+    for offset, direction in ((0, "tx"), (16, "rx")):
+        gains = gain[offset:offset + 16]
+        figure(f"{direction}_rms_phase_deg", measure.rms_phase_error_deg(gains))
+        figure(f"{direction}_rms_gain_db", measure.rms_gain_error_db(gains))
+        figure(f"{direction}_avg_gain_db", measure.average_gain_db(gains))
+        figure(f"{direction}_states_steered", measure.states_steered(gains))
+        errors = measure.phase_errors_deg(gains)
+        levels = measure.gains_db(gains)
+        for k in range(16):
+            figure(f"{direction}_phase_error_s{k:02d}_deg", errors[k])
+            figure(f"{direction}_gain_error_s{k:02d}_db", levels[k] - levels.mean())
+
+        # residual of a branch at code 0 below the weaker branch at full code
+        runs = residual[(offset // 16) * 3:(offset // 16) * 3 + 3]
+        figure(f"{direction}_residual_db", 20 * np.log10(abs(runs[2]) / min(abs(runs[0]), abs(runs[1]))))
+
+    figure("com_s11_db", measure.worst_db(reflections["com"]))
+    figure("ant_s11_db", measure.worst_db(reflections["ant"]))
+    for k in range(16):
+        figure(f"rx_ant_s11_s{k:02d}_db", measure.worst_db(reflections["ant"][16 + k:17 + k]))
+
+
+def stability(folder):
+    vectors = read_vectors(os.path.join(folder, "stability.dat"), ["runs", "vga_runs"])
+    worst = {}
+    for group, count in (("channel", int(vectors["runs"][0])), ("vga", int(vectors["vga_runs"][0]))):
+        if count < 1:
+            raise MeasureError(f"no {group} runs in stability.dat")
+        stems = [f"{group}{run:02d}_{s}" for run in range(count) for s in ("s11", "s12", "s21", "s22")]
+        names = [f"{stem}_{part}" for stem in stems for part in ("re", "im")]
+        data = read_vectors(os.path.join(folder, "stability.dat"), names)
+        worst[group] = min(
+            measure.mu_min(*(complex_vector(data, f"{group}{run:02d}_{s}") for s in ("s11", "s12", "s21", "s22")))
+            for run in range(count))
+    figure("mu_min", worst["channel"])
+    figure("vga_mu_min", worst["vga"])
+
+
+def p1db(folder):
+    schedule = read_vectors(os.path.join(folder, "p1db.dat"), ["step_s", "steps", "settle_s"])
+    wave = read_table(os.path.join(folder, "p1db.txt"))
+    time, source, output = wave["time"], wave["source"], wave["out"]
+    step, settle = schedule["step_s"][0], schedule["settle_s"][0]
+    inputs, gains = [], []
+    for index in range(int(schedule["steps"][0])):
+        window = (time >= index * step + settle) & (time <= (index + 1) * step)
+        source_peak = abs(measure.tone_phasor(time[window], source[window], CARRIER))
+        output_peak = abs(measure.tone_phasor(time[window], output[window], CARRIER))
+        inputs.append(float(measure.available_power_dbm(source_peak)))
+        gains.append(float(measure.load_power_dbm(output_peak) - inputs[-1]))
+        print(f"step {index}: input {inputs[-1]:.2f} dBm, gain {gains[-1]:.3f} dB")
+    value, compressed = measure.input_p1db_dbm(inputs, gains)
+    if not compressed:
+        print("note: no 1 dB compression within the sweep; the top step is a lower bound")
+    figure("tx_ip1db_dbm", value)
+    figure("tx_small_signal_gain_db", gains[0])
+
+
+def ripple(folder):
+    for direction in ("tx", "rx"):
+        wave = read_table(os.path.join(folder, f"ripple_{direction}.txt"))
+        time, supply, output = wave["time"], wave["supply"], wave["out"]
+        frequencies, spectrum = measure.uniform_spectrum(time, output, 2e-9, 10e-9, 1e-12)
+        figure(f"{direction}_sideband_dbc", measure.worst_sideband_dbc(frequencies, spectrum, CARRIER, RIPPLE))
+        gain_slope, phase_slope = measure.supply_sensitivity(time, supply, output, CARRIER)
+        figure(f"{direction}_gain_supply_db_per_v", abs(gain_slope))
+        figure(f"{direction}_phase_supply_deg_per_v", abs(phase_slope))
+
+
+def noise(folder):
+    vectors = read_vectors(os.path.join(folder, "noise.dat"), ["input_noise", "source_ohms"])
+    figures = measure.noise_figure_db(vectors["input_noise"], vectors["source_ohms"][0])
+    if figures.size != 16:
+        raise MeasureError("noise.dat must hold the 16 receive states")
+    for k, value in enumerate(figures):
+        figure(f"rx_nf_s{k:02d}_db", value)
+    figure("rx_nf_db", figures.max())
+    figure("rx_nf_worst_state", int(np.argmax(figures)))
+
+
+def current(folder):
+    vectors = read_vectors(os.path.join(folder, "current.dat"), ["idd", "vga_full_code", "dac_full_code"])
+    if vectors["idd"].size != 32:
+        raise MeasureError("current.dat must hold the 32 table entries")
+    worst = int(np.argmax(vectors["idd"]))
+    figure("idd_ma", vectors["idd"][worst] * 1e3)
+    figure("idd_worst_entry", worst)
+    figure("vga_full_code_ma", vectors["vga_full_code"][0] * 1e3)
+    figure("mirror_ratio", vectors["vga_full_code"][0] / (MIRROR_RATIO * vectors["dac_full_code"][0]))
+
+
+BENCHES = {"states": states, "stability": stability, "p1db": p1db,
+           "ripple": ripple, "noise": noise, "current": current}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python3 -m phasor.post {{{','.join(BENCHES)}}} [run folder]", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]](run_folder(argv[1:]))
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,197 @@
+"""Known answers for the channel measurements."""
+
+import numpy as np
+import pytest
+
+from phasor import measure
+from phasor.measure import MeasureError
+
+STEPS = np.arange(16)
+
+
+def ideal_states(radius=0.5, offset_deg=30.0, step_deg=22.5):
+    return radius * np.exp(1j * np.deg2rad(offset_deg + step_deg * STEPS))
+
+
+def test_ideal_states_have_no_error():
+    gains = ideal_states()
+    assert measure.rms_phase_error_deg(gains) == pytest.approx(0, abs=1e-9)
+    assert measure.rms_gain_error_db(gains) == pytest.approx(0, abs=1e-9)
+    assert measure.average_gain_db(gains) == pytest.approx(-6.0206, abs=1e-4)
+    assert measure.states_steered(gains) == 16
+
+
+def test_phase_error_known_value():
+    gains = ideal_states() * np.exp(1j * np.deg2rad(np.where(STEPS % 2 == 1, 3.0, 0.0)))
+    assert measure.rms_phase_error_deg(gains) == pytest.approx(np.sqrt(8 * 9 / 15), rel=1e-9)
+
+
+def test_reversed_rotation_is_not_steered():
+    gains = ideal_states(step_deg=-22.5)
+    assert measure.states_steered(gains) == 2
+    assert measure.rms_phase_error_deg(gains) > 60
+
+
+def test_error_wraps_across_180():
+    gains = ideal_states(offset_deg=170.0)
+    assert measure.rms_phase_error_deg(gains) == pytest.approx(0, abs=1e-9)
+    assert measure.wrap_deg(190.0) == pytest.approx(-170.0)
+
+
+def test_steering_window_edges():
+    shift = np.zeros(16)
+    shift[5], shift[9] = 11.0, -11.5
+    gains = ideal_states() * np.exp(1j * np.deg2rad(shift))
+    assert measure.states_steered(gains) == 15
+
+
+def test_gain_error_factor_of_two():
+    gains = ideal_states(radius=1.0) * np.where(STEPS % 2 == 1, 2.0, 1.0)
+    assert measure.rms_gain_error_db(gains) == pytest.approx(3.0103, abs=1e-4)
+    assert measure.average_gain_db(gains) == pytest.approx(3.0103, abs=1e-4)
+
+
+def test_state_gains_garbled():
+    with pytest.raises(MeasureError):
+        measure.rms_phase_error_deg(ideal_states()[:15])
+    broken = ideal_states()
+    broken[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.rms_gain_error_db(broken)
+
+
+def test_worst_reflection_either_order():
+    assert measure.worst_db([0.1, 0.316]) == pytest.approx(-10.0, abs=0.01)
+    assert measure.worst_db([0.316, 0.1]) == pytest.approx(-10.0, abs=0.01)
+    with pytest.raises(MeasureError):
+        measure.worst_db([])
+
+
+def test_mu_of_matched_attenuator():
+    assert measure.mu_min([0], [0.5], [0.5], [0]) == pytest.approx(4.0)
+
+
+def test_mu_takes_the_worse_side_in_both_orders():
+    assert measure.mu_min([0.5], [0], [2.0], [0.2]) == pytest.approx(2.0)
+    assert measure.mu_min([0.2], [0], [2.0], [0.5]) == pytest.approx(2.0)
+    assert measure.mu_min([0.5, 0.0], [0, 0.5], [2.0, 0.5], [0.2, 0.0]) == pytest.approx(2.0)
+
+
+def test_mu_flags_negative_resistance_port():
+    assert measure.mu_min([1.2], [0.01], [2.0], [0.1]) < 1
+
+
+def test_mu_rejects_mismatched_vectors():
+    with pytest.raises(MeasureError):
+        measure.mu_min([0.1, 0.2], [0.1], [0.1], [0.1])
+
+
+def test_tone_phasor_amplitude_and_sign():
+    time = np.arange(0, 2e-9, 1e-12)
+    signal = 0.2 * np.cos(2 * np.pi * 28e9 * time + np.deg2rad(30)) + 0.05
+    phasor = measure.tone_phasor(time, signal, 28e9)
+    assert abs(phasor) == pytest.approx(0.2, rel=1e-6)
+    assert np.angle(phasor, deg=True) == pytest.approx(30.0, abs=1e-4)
+
+
+def test_power_conversions():
+    assert measure.available_power_dbm(0.02) == pytest.approx(-30.0, abs=0.01)
+    assert measure.load_power_dbm(0.01) == pytest.approx(-30.0, abs=0.01)
+
+
+def cubic_sweep(true_p1db, inputs):
+    """Gain of a memoryless cubic amplifier, compressing 1 dB at true_p1db."""
+    ratio = 1 - 10 ** (-1 / 20)
+    compression = ratio * 10 ** ((inputs - true_p1db) / 10)
+    return 20 * np.log10(1 - compression)
+
+
+def test_p1db_with_small_signal_step():
+    inputs = np.concatenate([[-30.0], np.arange(-12.0, 0.5, 1.0)])
+    value, compressed = measure.input_p1db_dbm(inputs, 10 + cubic_sweep(-7.0, inputs))
+    assert compressed
+    assert value == pytest.approx(-7.0, abs=0.1)
+
+
+def test_p1db_without_small_signal_step_reads_high():
+    inputs = np.arange(-12.0, 0.5, 1.0)
+    value, _ = measure.input_p1db_dbm(inputs, 10 + cubic_sweep(-7.0, inputs))
+    assert value > -6.5
+
+
+def test_p1db_uncompressed_is_a_lower_bound():
+    inputs = np.arange(-12.0, 0.5, 1.0)
+    value, compressed = measure.input_p1db_dbm(inputs, np.full(inputs.size, 5.0))
+    assert not compressed and value == 0.0
+
+
+def test_p1db_garbled():
+    with pytest.raises(MeasureError):
+        measure.input_p1db_dbm([-10, -12, -8], [1, 1, 1])
+    with pytest.raises(MeasureError):
+        measure.input_p1db_dbm([-12, -11, -10], [1, np.nan, 1])
+
+
+def modulated(index_am=0.0, index_pm=0.0, window=(0.0, 12e-9)):
+    time = np.arange(window[0], window[1], 0.5e-12)
+    envelope = 1 + index_am * np.cos(2 * np.pi * 100e6 * time)
+    return time, envelope * np.cos(2 * np.pi * 28e9 * time + index_pm * np.sin(2 * np.pi * 100e6 * time))
+
+
+@pytest.mark.parametrize("kind", ["am", "pm"])
+def test_sideband_of_known_modulation(kind):
+    time, signal = modulated(index_am=0.02) if kind == "am" else modulated(index_pm=0.02)
+    frequencies, spectrum = measure.uniform_spectrum(time, signal, 2e-9, 10e-9, 1e-12)
+    assert measure.worst_sideband_dbc(frequencies, spectrum, 28e9, 100e6) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_sideband_window_must_be_covered():
+    time, signal = modulated(index_am=0.02, window=(0.0, 8e-9))
+    with pytest.raises(MeasureError):
+        measure.uniform_spectrum(time, signal, 2e-9, 10e-9, 1e-12)
+
+
+def test_sideband_off_bin_fails():
+    time, signal = modulated(index_am=0.02)
+    frequencies, spectrum = measure.uniform_spectrum(time, signal, 2e-9, 10e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.worst_sideband_dbc(frequencies, spectrum, 28.05e9, 100e6)
+
+
+def test_supply_sensitivity_known_slopes():
+    time = np.arange(0, 12e-9, 1e-12)
+    supply = 1.2 + 0.015 * np.sign(np.sin(2 * np.pi * 100e6 * time + 1e-3))
+    gain_slope, phase_slope = 2.0, 0.5
+    deviation = supply - 1.2
+    output = (1 + gain_slope * deviation) * np.cos(2 * np.pi * 28e9 * time + phase_slope * deviation)
+    db_per_volt, deg_per_volt = measure.supply_sensitivity(time, supply, output, 28e9)
+    expected = 20 * np.log10((1 + 2.0 * 0.015) / (1 - 2.0 * 0.015)) / 0.03
+    assert db_per_volt == pytest.approx(expected, rel=1e-3)
+    assert deg_per_volt == pytest.approx(np.rad2deg(0.5), rel=1e-3)
+
+
+def test_supply_sensitivity_sign():
+    time = np.arange(0, 12e-9, 1e-12)
+    supply = 1.2 + 0.015 * np.sign(np.sin(2 * np.pi * 100e6 * time + 1e-3))
+    output = (1 - 2.0 * (supply - 1.2)) * np.cos(2 * np.pi * 28e9 * time)
+    assert measure.supply_sensitivity(time, supply, output, 28e9)[0] < 0
+
+
+def test_supply_sensitivity_flat_supply_fails():
+    time = np.arange(0, 12e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.supply_sensitivity(time, np.full(time.size, 1.2), np.cos(time), 28e9)
+
+
+def test_noise_figure_known_values():
+    source = 4 * measure.BOLTZMANN * 290.0 * 50.0
+    assert measure.noise_figure_db(np.sqrt(source), 50.0) == pytest.approx(3.0103, abs=1e-4)
+    assert measure.noise_figure_db(0.0, 50.0) == pytest.approx(0.0)
+    assert measure.noise_figure_db(np.sqrt(9 * source), 50.0) == pytest.approx(10.0, abs=1e-4)
+
+
+def test_noise_figure_garbled():
+    with pytest.raises(MeasureError):
+        measure.noise_figure_db([np.nan], 50.0)
+    with pytest.raises(MeasureError):
+        measure.noise_figure_db([1e-9], 0.0)

@@ -1,0 +1,135 @@
+"""Post scripts on data files written here, with known answers."""
+
+import numpy as np
+import pytest
+
+from phasor import post, search
+from phasor.dataio import read_table, read_vectors
+from phasor.measure import MeasureError
+
+STEPS = np.arange(16)
+
+
+def write_states(folder, tx_gains, rx_gains, residual):
+    gain = np.concatenate([tx_gains, rx_gains])
+    lines = []
+    for stem, values in (("gain", gain), ("com", np.full(32, 0.1 + 0j)), ("ant", np.full(32, 0.2 + 0j)),
+                         ("residual", residual)):
+        lines.append(f"{stem}_re " + " ".join(f"{v.real:.9g}" for v in values))
+        lines.append(f"{stem}_im " + " ".join(f"{v.imag:.9g}" for v in values))
+    (folder / "states.dat").write_text("\n".join(lines) + "\n")
+
+
+def figures(capsys):
+    values = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            values[name] = float(value)
+    return values
+
+
+def test_states_figures(tmp_path, capsys):
+    tx = 0.5 * np.exp(1j * np.deg2rad(22.5 * STEPS))
+    rx = 0.25 * np.exp(-1j * np.deg2rad(22.5 * STEPS))
+    residual = np.array([1.0, 0.5, 0.005, 1.0, 1.0, 0.01])
+    write_states(tmp_path, tx, rx, residual)
+    post.states(str(tmp_path))
+    values = figures(capsys)
+    assert values["tx_states_steered"] == 16
+    assert values["rx_states_steered"] == 2
+    assert values["tx_avg_gain_db"] == pytest.approx(-6.02, abs=0.01)
+    assert values["rx_avg_gain_db"] == pytest.approx(-12.04, abs=0.01)
+    assert values["tx_residual_db"] == pytest.approx(-40.0, abs=0.01)
+    assert values["rx_residual_db"] == pytest.approx(-40.0, abs=0.01)
+    assert values["com_s11_db"] == pytest.approx(-20.0, abs=0.01)
+    assert values["ant_s11_db"] == pytest.approx(-13.98, abs=0.01)
+
+
+def test_states_garbled_and_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        post.states(str(tmp_path))
+    (tmp_path / "states.dat").write_text("gain_re 1 2 x\n")
+    with pytest.raises(MeasureError):
+        post.states(str(tmp_path))
+
+
+def test_main_fails_on_missing_data(tmp_path):
+    assert post.main(["states", str(tmp_path)]) == 1
+    assert post.main(["nobench", str(tmp_path)]) == 2
+
+
+def test_read_vectors_missing_name(tmp_path):
+    path = tmp_path / "data.dat"
+    path.write_text("alpha 1 2 3\n")
+    assert read_vectors(path, ["alpha"])["alpha"].tolist() == [1, 2, 3]
+    with pytest.raises(MeasureError):
+        read_vectors(path, ["alpha", "beta"])
+
+
+def test_read_table_garbled(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time out\n 0 1\n 1e-12 oops\n")
+    with pytest.raises(MeasureError):
+        read_table(path)
+
+
+def test_current_picks_the_worst_in_either_order(tmp_path, capsys):
+    for order in (1, -1):
+        idd = np.linspace(0.010, 0.020, 32)[::order]
+        (tmp_path / "current.dat").write_text(
+            "idd " + " ".join(f"{v:.9g}" for v in idd) + "\nvga_full_code 0.0096\ndac_full_code 300e-6\n")
+        post.current(str(tmp_path))
+        values = figures(capsys)
+        assert values["idd_ma"] == pytest.approx(20.0)
+        assert values["idd_worst_entry"] == (31 if order == 1 else 0)
+        assert values["mirror_ratio"] == pytest.approx(1.0)
+
+
+def test_noise_picks_the_worst_state(tmp_path, capsys):
+    density = np.full(16, 1e-10)
+    density[5] = 2e-9
+    (tmp_path / "noise.dat").write_text(
+        "input_noise " + " ".join(f"{v:.9g}" for v in density) + "\nsource_ohms 50\n")
+    post.noise(str(tmp_path))
+    values = figures(capsys)
+    assert values["rx_nf_worst_state"] == 5
+    assert values["rx_nf_db"] == pytest.approx(values["rx_nf_s05_db"])
+
+
+def quadrature_sweep(amplitude, residual=0.001, skew_deg=0.0):
+    sweep = {}
+    for inv_i in (0, 1):
+        for inv_q in (0, 1):
+            branch_i = amplitude * (-1) ** inv_i + residual
+            branch_q = amplitude * np.exp(1j * np.deg2rad(90 + skew_deg)) * (-1) ** inv_q + residual
+            sweep[(inv_i, inv_q)] = (branch_i, branch_q)
+    return sweep
+
+
+def test_candidates_count_the_residual_once():
+    sweep = quadrature_sweep(np.sqrt(STEPS / 15), residual=0.01)
+    entries, gains = search.candidates(sweep)
+    index = entries.index((0, 0, 15, 15))
+    assert gains[index] == pytest.approx(1 + 1j + 0.01)
+    assert gains[entries.index((0, 0, 0, 0))] == pytest.approx(0.01)
+
+
+def test_search_steers_a_known_vector_sum():
+    sweep = quadrature_sweep(np.sqrt(STEPS / 15))
+    entries, gains = search.candidates(sweep)
+    anchor, radius, chosen = search.search_direction(entries, gains)
+    predicted = gains[chosen]
+    assert entries[anchor][3] == 0
+    assert radius <= 1.0
+    assert np.abs(predicted).max() <= np.abs(gains[[i for i, e in enumerate(entries) if e[2] == 0 or e[3] == 0]]).max() + 1e-9
+    errors = np.angle(predicted / predicted[0], deg=True) % 360
+    assert errors[4] == pytest.approx(90, abs=3)
+    assert errors[8] == pytest.approx(180, abs=3)
+
+
+def test_search_fails_without_a_reachable_radius():
+    sweep = quadrature_sweep(np.zeros(16), residual=0.0)
+    entries, gains = search.candidates(sweep)
+    with pytest.raises(MeasureError):
+        search.search_direction(entries, gains)
