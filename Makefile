@@ -74,5 +74,13 @@ p1db-all-states: setup netlists
 	  grep -h "^p1db " build/p1db_all_states_ss_cold.log build/p1db_all_states_ss_hot.log; } \
 	  > doc/records/p1db_all_states.txt
 
+# Transient kick at ff_cold without RF, recorded in doc/records
+kick: setup netlists
+	@mkdir -p doc/records build
+	-$(SIGNOFF) sim $(CONFIG) kick --corner ff_cold | tee build/kick_ff_cold.log
+	{ echo "Ringing after a tx edge and a 30 mV supply step at ff_cold, from 'make kick' on the schematic."; \
+	  echo "A ratio is the ringing RMS 3 to 4 ns after the kick over that 0.1 to 1.1 ns after it."; \
+	  grep -h "^kick " build/kick_ff_cold.log | tr "," "\n"; } > doc/records/kick.txt
+
 clean:
 	rm -rf build

@@ -68,3 +68,66 @@ Supply sensitivity read falsely low
 Wide single-finger PMOS load
    An 80 um single-finger PMOS stand-in for the vga diode behaved wrongly, its
    gate voltage rising with width. Fingers are kept at 5 um or less.
+
+Passive blocks (``benches/blocks/hybrid.sp``, ``piva.sp``, ``wilkinson.sp``)
+----------------------------------------------------------------------------
+
+PIVA sign step moving 4 to 5 degrees over the capacitor corners
+   The hybrid's direct leakage to its isolated port does not change sign with
+   the load, and it grows and rotates when the MIM capacitors move by 10%.
+   Spreading the hybrid's capacitors did not help, since isolation stays near
+   -29 dB at +10%. A 17.2 fF MIM on the switch node makes the off-state
+   reflection track the same capacitor corner, and the step spread fell from
+   5.3 to 2.1 degrees.
+
+Symmetric lumped hybrid 6.8 degrees off quadrature
+   With Q = 15 windings the odd mode is much lossier than the even mode,
+   because the mutual coupling cancels inductance but not resistance.
+   Asymmetric ground and inter-winding capacitors, centred with the wire loads
+   in place, bring it to 90.7 degrees and 0.03 dB at tt.
+
+Balance resistor shifting the step by 6.5 degrees
+   The first value, 36 kohm from a plain-resistor optimisation, is about
+   70 um of rppd, whose own capacitance and distributed loss moved the
+   off-state reflection. Tuning with ngspice and the kit's rppd at all four
+   corners gave 9.2 kohm, which also balances the on-state loss.
+
+Sign step magnitude spread of 0.33 dB
+   The switch on-resistance (about 7.8 ohm at 89 um) varies 1.8 times between
+   ff_cold and ss_hot. A wider switch or a larger coil breaks the conditions
+   for a 180 degree step. This is the smallest margin of the passive blocks.
+
+Channel (``signoff run signoff/phasor.toml``)
+---------------------------------------------
+
+Coil models unknown to the sign-off netlist
+   The hybrid, refl_load and wilkinson schematics call the project's coil
+   subcircuits, and signoff refused a schematic whose subcircuit it could not
+   find. The coil models are listed as cells of their own in
+   ``signoff/phasor.toml``, pointing at ``spice/coils.spice``.
+
+Table searched at a radius below full code
+   The first search chose state 0 by the best predicted error, which put it at
+   code 11 and left 1 dB of gain and the full-code current unused. It now
+   takes the largest radius that every state reaches within the quantisation
+   budget (2 degrees and 0.4 dB RMS), and it passes over a two-branch entry
+   that measures above the largest on-axis gain, so that the TX max-gain
+   state keeps one branch at full code.
+
+Search prediction 1.1 degrees from the simulated states (open)
+   G(a,0) + G(0,b) - G(0,0) misses the loading of one branch by the other
+   through the Wilkinson and the VGA's output match, which changes with the
+   code. The table keeps the best of each entry and its one-code neighbours
+   from whole-channel runs, so this gap does not enter the state figures.
+
+Ripple sidebands of -28 to -39 dBc (open)
+   The RX max-gain state (codes 4 and 13) reaches -28 to -30 dBc at every
+   corner and the TX max-gain state (code 15 alone) -34 dBc at ff_cold and
+   -39 dBc at tt. The cause is not isolated yet. The PIVA switch gate, which
+   sits at the supply through 10 kohm with no filter, was checked in a PIVA
+   alone between 50 ohm ports at tt: 1.7 dB/V and 1.1 deg/V with the switches
+   on, which would give about -54 dBc, so it is not the main path. The VGA's
+   PMOS bias copy runs with 0.15 to 0.25 V of VDS and its current follows the
+   supply, and in a two-branch state the two codes move by different shares,
+   which turns gain sensitivity into phase sensitivity. That copy is the next
+   suspect.

@@ -1,5 +1,7 @@
 """Channel figures from simulated data."""
 
+import sys
+
 import numpy as np
 
 STEP_DEG = 22.5
@@ -11,6 +13,26 @@ T0_KELVIN = 290.0
 
 class MeasureError(ValueError):
     """Input data that cannot give a figure."""
+
+
+def exit_status(action):
+    """Run a command-line action; a measurement error prints and gives status 1."""
+    try:
+        action()
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _paired(first, second, least, what):
+    """Two equal-length finite float arrays of at least least samples."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if first.size < least or first.shape != second.shape:
+        raise MeasureError(f"too few or mismatched {what}")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError(f"{what} hold a non-finite value")
+    return first, second
 
 
 def _complex_states(gains):
@@ -91,12 +113,7 @@ def mu_min(s11, s12, s21, s22):
 
 def tone_phasor(time, signal, frequency):
     """Complex amplitude of one tone by least squares over whole samples."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.size < 8 or time.shape != signal.shape:
-        raise MeasureError("too few or mismatched samples for a tone fit")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError("samples hold a non-finite value")
+    time, signal = _paired(time, signal, 8, "samples for a tone fit")
     omega = 2 * np.pi * frequency
     basis = np.column_stack([np.cos(omega * time), np.sin(omega * time), np.ones_like(time)])
     (a, b, _), *_ = np.linalg.lstsq(basis, signal, rcond=None)
@@ -120,12 +137,7 @@ def input_p1db_dbm(input_dbm, gain_db):
     compresses by 1 dB the top of the sweep is returned as a lower bound with
     compressed False.
     """
-    input_dbm = np.asarray(input_dbm, dtype=float)
-    gain_db = np.asarray(gain_db, dtype=float)
-    if input_dbm.size < 3 or input_dbm.shape != gain_db.shape:
-        raise MeasureError("need at least three steps of input power and gain")
-    if not (np.all(np.isfinite(input_dbm)) and np.all(np.isfinite(gain_db))):
-        raise MeasureError("P1dB data hold a non-finite value")
+    input_dbm, gain_db = _paired(input_dbm, gain_db, 3, "P1dB steps of input power and gain")
     if np.any(np.diff(input_dbm) <= 0):
         raise MeasureError("input power steps must rise")
     drop = gain_db[0] - gain_db
@@ -223,3 +235,32 @@ def supply_sensitivity(time, supply, output, carrier, settle_share=0.4):
     step = levels["high"][0] - levels["low"][0]
     ratio = levels["high"][1] / levels["low"][1]
     return float(20 * np.log10(abs(ratio)) / step), float(np.angle(ratio, deg=True) / step)
+
+
+def ringing_rms(time, signal, start, stop, smoothing=200e-12, step=1e-12):
+    """RMS of a signal about its own moving average over [start, stop).
+
+    The moving average removes the slow bias settling, so what is left is
+    the ringing.
+    """
+    time, signal = _paired(time, signal, 16, "waveform samples")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("waveform is not in time order")
+    half = smoothing / 2
+    if time[0] > start - half or time[-1] < stop + half:
+        raise MeasureError("waveform does not cover the ringing window")
+    grid = np.arange(start - half, stop + half, step)
+    samples = np.interp(grid, time, signal)
+    width = int(round(smoothing / step))
+    trend = np.convolve(samples, np.ones(width) / width, mode="same")
+    inner = slice(width // 2, grid.size - width // 2)
+    return float(np.sqrt(np.mean((samples[inner] - trend[inner]) ** 2)))
+
+
+def ringing_ratio(time, signal, kick, early=(0.1e-9, 1.1e-9), late=(3.0e-9, 4.0e-9)):
+    """Late over early ringing after a kick; below 1 where the ringing decays."""
+    early_rms = ringing_rms(time, signal, kick + early[0], kick + early[1])
+    late_rms = ringing_rms(time, signal, kick + late[0], kick + late[1])
+    if early_rms == 0:
+        raise MeasureError("no ringing after the kick")
+    return late_rms / early_rms

@@ -7,7 +7,7 @@ import numpy as np
 
 from . import measure
 from .dataio import complex_vector, read_table, read_vectors
-from .measure import MeasureError
+from .measure import MeasureError, exit_status
 
 CARRIER = 28e9
 RIPPLE = 100e6
@@ -126,8 +126,19 @@ def current(folder):
     figure("mirror_ratio", vectors["vga_full_code"][0] / (MIRROR_RATIO * vectors["dac_full_code"][0]))
 
 
+def kick(folder):
+    times = read_vectors(os.path.join(folder, "kick.dat"), ["tx_edge_s", "supply_step_s"])
+    wave = read_table(os.path.join(folder, "kick.txt"))
+    for label, moment in (("tx_edge", times["tx_edge_s"][0]), ("supply_step", times["supply_step_s"][0])):
+        ratios = {node: measure.ringing_ratio(wave["time"], wave[node], moment)
+                  for node in ("ant", "com", "vga_in", "vga_out")}
+        for node, ratio in ratios.items():
+            figure(f"{label}_{node}_ringing_ratio", ratio)
+        figure(f"{label}_ringing_ratio", max(ratios.values()))
+
+
 BENCHES = {"states": states, "stability": stability, "p1db": p1db,
-           "ripple": ripple, "noise": noise, "current": current}
+           "ripple": ripple, "noise": noise, "current": current, "kick": kick}
 
 
 def main(argv=None):
@@ -135,12 +146,7 @@ def main(argv=None):
     if not argv or argv[0] not in BENCHES:
         print(f"usage: python3 -m phasor.post {{{','.join(BENCHES)}}} [run folder]", file=sys.stderr)
         return 2
-    try:
-        BENCHES[argv[0]](run_folder(argv[1:]))
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return exit_status(lambda: BENCHES[argv[0]](run_folder(argv[1:])))
 
 
 if __name__ == "__main__":

@@ -269,12 +269,7 @@ def main():
     if not folder:
         print("error: SIGNOFF_DIR is not set; run the search through signoff", file=sys.stderr)
         return 2
-    try:
-        run(folder)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.exit_status(lambda: run(folder))
 
 
 if __name__ == "__main__":

@@ -195,3 +195,27 @@ def test_noise_figure_garbled():
         measure.noise_figure_db([np.nan], 50.0)
     with pytest.raises(MeasureError):
         measure.noise_figure_db([1e-9], 0.0)
+
+
+def ringing(tau):
+    time = np.arange(0, 8e-9, 1e-12)
+    after = np.clip(time - 1e-9, 0, None)
+    envelope = np.where(time >= 1e-9, np.exp(after / tau), 0.0)
+    return time, 1e-3 * envelope * np.sin(2 * np.pi * 20e9 * after) + 0.5 * (time > 1e-9)
+
+
+def test_ringing_ratio_of_known_decay():
+    time, signal = ringing(-1e-9)
+    expected = np.exp(-2.9)
+    assert measure.ringing_ratio(time, signal, 1e-9) == pytest.approx(expected, rel=0.05)
+
+
+def test_ringing_ratio_of_growth_exceeds_one():
+    time, signal = ringing(2e-9)
+    assert measure.ringing_ratio(time, signal, 1e-9) > 1
+
+
+def test_ringing_window_must_be_covered():
+    time, signal = ringing(-1e-9)
+    with pytest.raises(MeasureError):
+        measure.ringing_ratio(time[:3000], signal[:3000], 1e-9)

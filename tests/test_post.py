@@ -133,3 +133,28 @@ def test_search_fails_without_a_reachable_radius():
     entries, gains = search.candidates(sweep)
     with pytest.raises(MeasureError):
         search.search_direction(entries, gains)
+
+
+def write_stability(folder, vga_s11):
+    lines = ["runs 1", "vga_runs 1"]
+    for group, s11 in (("channel", 0.1), ("vga", vga_s11)):
+        for name, value in (("s11", s11), ("s12", 0.05), ("s21", 0.5), ("s22", 0.1)):
+            lines.append(f"{group}00_{name}_re {value} {value}")
+            lines.append(f"{group}00_{name}_im 0 0")
+    (folder / "stability.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_stability_reports_each_group(tmp_path, capsys):
+    write_stability(tmp_path, vga_s11=1.2)
+    post.stability(str(tmp_path))
+    values = figures(capsys)
+    assert values["mu_min"] > 1
+    assert values["vga_mu_min"] < 1
+
+
+def test_stability_missing_run_fails(tmp_path):
+    write_stability(tmp_path, vga_s11=0.1)
+    text = (tmp_path / "stability.dat").read_text().replace("vga00_s21_re", "vga00_s2x_re")
+    (tmp_path / "stability.dat").write_text(text)
+    with pytest.raises(MeasureError):
+        post.stability(str(tmp_path))

@@ -1,0 +1,113 @@
+# jerboa-phasor
+
+jerboa-phasor is a 28 GHz, 4-bit bidirectional active vector-sum phase shifter
+for one element channel of a 5G phased array, built from IHP SG13G2 sg13_lv
+MOS at 1.2 V. It steers 360 degrees in 16 steps of 22.5 degrees over one RF
+path that transmit and receive share. Each branch has a bidirectional cascode
+VGA, two cascodes back to back, and the direction bit biases one of them, so
+the vector sum needs no T/R switch.
+
+```
+            +--------+ thru  +--------+      +-------+
+ rf_com ----| hybrid |------>| PIVA I |----->| VGA I |-----+
+            |  90 deg| cpl   +--------+      +-------+     |   +-----------+
+            |        |------>| PIVA Q |----->| VGA Q |-----+---| Wilkinson |---- rf_ant
+            +--------+       +--------+      +-------+         +-----------+
+             iso: 50 ohm       inv_i, inv_q     ^ ibias_i, ibias_q, en_i, en_q, tx
+                                                |
+                              iref ----> dual 4-bit DAC <---- code_i[3:0], code_q[3:0]
+```
+
+Transmit runs from `rf_com` to `rf_ant`, and receive the reverse. The
+quadrature hybrid splits the signal into I and Q, each reflective phase
+inverter (PIVA) selects its branch's sign, each VGA sets its branch's
+magnitude from its current DAC, and the Wilkinson sums the two vectors. A
+16-entry table for each direction, searched on the whole channel at the
+typical corner, maps the phase state to the two signs and the two codes.
+
+## Results
+
+Schematic figures from `signoff run signoff/phasor.toml` on this revision, at
+28 GHz with the typical tables and no trim. Corners are tt (1.2 V, 27 C),
+ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C).
+The mismatch run is 10 fixed seeds at tt. Nothing is drawn or extracted yet.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| States steered, TX / RX | 16 | 16 / 16 | 16 / 16 at every corner | met |
+| RMS phase error, TX / RX | at most 6 deg | 1.83 / 1.25 deg | 4.09 / 4.45 deg (ss_hot) | met |
+| RMS phase error over mismatch, TX / RX | at most 6 deg | 4.03 / 2.42 deg (worst seed) | | met |
+| RMS gain error, TX / RX | at most 1.0 dB | 0.13 / 0.17 dB | 0.78 / 0.76 dB (ss_hot) | met |
+| Average gain, TX / RX | at least -12 dB | -8.9 / -8.9 dB | -11.6 / -11.5 dB (ss_hot) | met |
+| Common port reflection, every state | at most -10 dB | -16.1 dB | -15.9 dB (ff_cold) | met |
+| Antenna port reflection, every state | at most -8 dB | -16.4 dB | -12.7 dB (ss_hot) | met |
+| TX input P1dB, max-gain state | at least -6 dBm | above -0.01 dBm | above -0.01 dBm | met (no 1 dB compression up to the top step of the sweep) |
+| Ripple sideband, TX max-gain state | at most -40 dBc | -39.1 dBc | -34.0 dBc (ff_cold) | not met |
+| Ripple sideband, RX max-gain state | at most -40 dBc | -29.2 dBc | -28.3 dBc (ss_cold) | not met |
+| Supply current, worst state | at most 26 mA | 12.0 mA | (typical only) | met |
+| mu, channel, 1 to 60 GHz | above 1 | 1.002 | 1.002 (ff_cold) | met |
+| mu, each VGA stage alone | above 1 | 1.0002 | 1.0001 (ff_cold) | met |
+| RX noise figure (stretch, estimate from .noise) | at most 12 dB | 13.7 dB | 17.2 dB (ss_hot) | not met |
+
+The least mu of the VGA stage falls at 1 GHz, where the DC-blocked stage is
+nearly lossless and reflective. The model, the control logic and its flow, and
+the drawn core are not built yet. `signoff/pending` lists every open row with
+its figure and reason, and `doc/design_review.rst` lists how each review case
+is covered.
+
+## Getting started
+
+The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45, xschem, and
+`signoff`, the project's sign-off command. Only a run whose last line is
+`SIGNOFF PASS` is signed off. Both commands below install the Python packages
+they need.
+
+Run the 16 states of each direction at typical and print their figures:
+
+```
+make states
+```
+
+Run the unit tests, the whole sign-off at every corner, and print the open
+items (this is what CI runs):
+
+```
+make test
+```
+
+## Ports
+
+| Port | Kind | Description |
+|---|---|---|
+| rf_com | RF, 50 ohm | Common port, transceiver side. TX input, RX output. |
+| rf_ant | RF, 50 ohm | Antenna port. TX output, RX input. |
+| vdd, vss | supply | 1.2 V nominal, 1.08 V to 1.32 V. |
+| iref | current in | 20 uA reference from the system, into an on-chip NMOS diode. |
+| tx | CMOS in | 1 biases the TX cascodes, 0 the RX cascodes. |
+| inv_i, inv_q | CMOS in | PIVA sign of each branch. |
+| code_i[3:0], code_q[3:0] | CMOS in | DAC codes. Code 0 turns its VGA off. |
+
+All control inputs are static CMOS levels. The benches drive them through
+1 kohm.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| `cells/` | Leaf schematics in xschem: hybrid, refl_load, vga, dacs, wilkinson, and the coil symbols |
+| `spice/` | Upper levels in SPICE: the coil models, piva, vga_stage and the channel phasor |
+| `benches/` | Sign-off benches (states, stability, p1db, ripple, current, noise, kick) and block benches |
+| `tables/phase_table.ngs` | The typical phase tables, generated by `make tables` |
+| `phasor/` | Measurements, post scripts and the table search in Python |
+| `signoff/` | The sign-off configuration, the locked limits and the open items |
+| `doc/` | Design review, design notes and recorded long runs |
+| `tests/` | Unit tests, test inputs and planted faults |
+
+## Other targets
+
+| Target | What it does |
+|---|---|
+| `make tables` | Searches the phase tables on the whole channel at tt and rewrites `tables/phase_table.ngs` |
+| `make block BENCH=benches/blocks/piva.sp CORNER=ss_hot` | Runs one block bench outside sign-off |
+| `make p1db-all-states` | P1dB of all 16 TX states at ss_cold and ss_hot, recorded in `doc/records/p1db_all_states.txt` |
+| `make kick` | Transient kick at ff_cold, recorded in `doc/records/kick.txt` |
