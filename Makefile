@@ -37,6 +37,8 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 
 # Run the 16 states of each direction at typical and print the figures
 states: setup netlists
+	@echo "== phase tables (tables/phase_table.ngs)"
+	@grep -v '^\*' tables/phase_table.ngs
 	$(SIGNOFF) sim $(CONFIG) states --corner tt
 
 # Search the typical phase tables on the whole channel
@@ -71,6 +73,8 @@ p1db-all-states: setup netlists
 	    | tee build/p1db_all_states_$$corner.log; \
 	done
 	{ echo "P1dB of every TX state at the slow corners, from 'make p1db-all-states' on the schematic."; \
+	  echo "Where tx_p1db_compressed is 0 the state did not compress by 1 dB up to the top step,"; \
+	  echo "so tx_ip1db_dbm is that step's input power, a lower bound."; \
 	  grep -h "^p1db " build/p1db_all_states_ss_cold.log build/p1db_all_states_ss_hot.log; } \
 	  > doc/records/p1db_all_states.txt
 

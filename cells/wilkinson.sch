@@ -26,7 +26,7 @@ N -400 -30 -430 -30 {lab=sum}
 C {lab_pin.sym} -430 -30 0 0 {name=l3 sig_type=std_logic lab=sum}
 N -400 30 -430 30 {lab=vss}
 C {lab_pin.sym} -430 30 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {69.5 fF} -360 -10 0 0 0.3 0.3 {}
+T {69.5 fF: with 5 fF of wire, the 70.7 ohm section at 28 GHz} -360 -10 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=C2
 model=cap_cmim
 w=6.775u
@@ -37,7 +37,7 @@ N -200 -30 -230 -30 {lab=a}
 C {lab_pin.sym} -230 -30 0 0 {name=l5 sig_type=std_logic lab=a}
 N -200 30 -230 30 {lab=vss}
 C {lab_pin.sym} -230 30 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {69.9 fF} -160 -10 0 0 0.3 0.3 {}
+T {69.9 fF: arm end of the 70.7 ohm section, with 5 fF of wire} -160 -10 0 0 0.3 0.3 {}
 C {coil.sym} 200 -200 0 0 {name=L2
 l=403p}
 N 200 -230 170 -230 {lab=sum}
@@ -54,7 +54,7 @@ N 100 -30 70 -30 {lab=sum}
 C {lab_pin.sym} 70 -30 0 0 {name=l9 sig_type=std_logic lab=sum}
 N 100 30 70 30 {lab=vss}
 C {lab_pin.sym} 70 30 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {69.5 fF} 140 -10 0 0 0.3 0.3 {}
+T {69.5 fF: with 5 fF of wire, the 70.7 ohm section at 28 GHz} 140 -10 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C4
 model=cap_cmim
 w=6.775u
@@ -65,7 +65,7 @@ N 300 -30 270 -30 {lab=b}
 C {lab_pin.sym} 270 -30 0 0 {name=l11 sig_type=std_logic lab=b}
 N 300 30 270 30 {lab=vss}
 C {lab_pin.sym} 270 30 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {69.9 fF} 340 -10 0 0 0.3 0.3 {}
+T {69.9 fF: arm end of the 70.7 ohm section, with 5 fF of wire} 340 -10 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R1
 w=4e-6
 l=1.35e-6

@@ -113,8 +113,10 @@ yet, the row says so and the item stands in ``signoff/pending``.
        loads on their internal nodes, and the PIVA is centred with them in
        place. Only vga and dacs, which will be drawn, keep their wire loads
        outside the leaf.
-     - ``states`` bench at every corner on the loaded schematic; the PIVA
-       block bench prints the sign step.
+     - ``benches/blocks/piva.sp`` prints the sign step: 180.5 deg at tt
+       with the 5 fF switch-node load in place, and 190.5 deg in a copy with
+       that load removed, so the case held. The ``states`` bench runs on the
+       loaded schematic at every corner.
    * - S2
      - The extracted core loses rfmode=1, since it has no layout shape, so
        the final rows would run without the RF gate resistance.

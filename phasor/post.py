@@ -90,6 +90,7 @@ def p1db(folder):
     if not compressed:
         print("note: no 1 dB compression within the sweep; the top step is a lower bound")
     figure("tx_ip1db_dbm", value)
+    figure("tx_p1db_compressed", int(compressed))
     figure("tx_small_signal_gain_db", gains[0])
 
 

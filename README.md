@@ -49,7 +49,9 @@ The mismatch run is 10 fixed seeds at tt. Nothing is drawn or extracted yet.
 | mu, each VGA stage alone | above 1 | 1.0002 | 1.0001 (ff_cold) | met |
 | RX noise figure (stretch, estimate from .noise) | at most 12 dB | 13.7 dB | 17.2 dB (ss_hot) | not met |
 
-The least mu of the VGA stage falls at 1 GHz, where the DC-blocked stage is
+No TX state compresses by 1 dB up to the 0 dBm top step of the sweep at
+ss_cold or ss_hot (`make p1db-all-states`, recorded in
+`doc/records/p1db_all_states.txt`). The least mu of the VGA stage falls at 1 GHz, where the DC-blocked stage is
 nearly lossless and reflective. The model, the control logic and its flow, and
 the drawn core are not built yet. `signoff/pending` lists every open row with
 its figure and reason, and `doc/design_review.rst` lists how each review case
@@ -62,11 +64,15 @@ The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45, xschem, and
 `SIGNOFF PASS` is signed off. Both commands below install the Python packages
 they need.
 
-Run the 16 states of each direction at typical and print their figures:
+Run the 16 states of each direction at typical, print the phase tables and
+each state's figures:
 
 ```
 make states
 ```
+
+The command exits non-zero while a row of the states bench is unmet (the
+code-0 residual, at present), after printing every figure.
 
 Run the unit tests, the whole sign-off at every corner, and print the open
 items (this is what CI runs):
@@ -88,7 +94,8 @@ make test
 | code_i[3:0], code_q[3:0] | CMOS in | DAC codes. Code 0 turns its VGA off. |
 
 All control inputs are static CMOS levels. The benches drive them through
-1 kohm.
+1 kohm and hold them from the bias point, and the kick bench switches tx with
+a 100 ps edge.
 
 ## Layout of the project
 
