@@ -24,9 +24,9 @@ design notes). The same states lead or lag at both slow corners.
 Blocks
 ------
 
-The block figures come from the block benches, run with
+The block figures come from the block benches, run on this revision with
 ``make block BENCH=benches/blocks/NAME.sp CORNER=CORNER``, in 50 ohm at
-28 GHz.
+28 GHz. The VGA stage was run at tt, ss_hot and ff_cold only.
 
 .. list-table:: Passive blocks
    :header-rows: 1
@@ -83,7 +83,7 @@ The block figures come from the block benches, run with
      - -29.0
      - -23.5
      - -23.4
-     - -30.9
+     - -30.8
      - -22 / -20
 
 .. list-table:: VGA stage, ``benches/blocks/vga_stage.sp`` (ibias from a bench current source)

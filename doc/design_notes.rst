@@ -3,6 +3,9 @@ Design notes
 
 Each note records a design failure met while the blocks were built, with its
 cause and the fix. Figures are schematic figures from the block bench named.
+Figures of the present design were run again on this revision; figures of
+earlier versions, and of copies with one element changed, come from the runs
+made while the block was designed.
 
 VGA (``benches/blocks/vga_stage.sp``)
 -------------------------------------
@@ -127,7 +130,9 @@ Ripple sidebands of -28 to -39 dBc (open)
    sits at the supply through 10 kohm with no filter, was checked in a PIVA
    alone between 50 ohm ports at tt: 1.7 dB/V and 1.1 deg/V with the switches
    on, which would give about -54 dBc, so it is not the main path. The VGA's
-   PMOS bias copy runs with 0.15 to 0.25 V of VDS and its current follows the
-   supply, and in a two-branch state the two codes move by different shares,
-   which turns gain sensitivity into phase sensitivity. That copy is the next
-   suspect.
+   PMOS bias copy was checked at full code in the VGA stage alone: its VSD is
+   0.31 V at tt, 0.13 V at ss_cold, 0.15 V at ss_hot and 0.48 V at ff_cold.
+   ff_cold is the worst TX corner although the copy has most headroom there,
+   so the copy alone does not explain the sidebands. In a two-branch state
+   the two codes move by different shares, which turns gain sensitivity into
+   phase sensitivity.
