@@ -13,7 +13,7 @@ SIM := build/signoff/phasor.sim
 ALL_STATES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
 .PHONY: all setup netlists states tables test pytest signoff pending block \
-        p1db-all-states kick clean
+        p1db-all-states ripple-all-states kick switch-carrier crossings clean
 
 all: netlists
 
@@ -78,13 +78,60 @@ p1db-all-states: setup netlists
 	  grep -h "^p1db " build/p1db_all_states_ss_cold.log build/p1db_all_states_ss_hot.log; } \
 	  > doc/records/p1db_all_states.txt
 
+# Ripple sidebands of every table state of both directions at ss_cold and ff_cold
+ripple-all-states: setup netlists
+	@mkdir -p doc/records build
+	for corner in ss_cold ff_cold; do \
+	  $(SIGNOFF) sim $(CONFIG) ripple --corner $$corner --at ripple_state=$(ALL_STATES) \
+	    | tee build/ripple_all_states_$$corner.log; \
+	done
+	{ echo "Ripple sidebands of every table state, from 'make ripple-all-states' on the channel as configured"; \
+	  echo "in signoff/phasor.toml. Each line runs TX state k and RX state k; the limit is -40 dBc."; \
+	  grep -h "^ripple " build/ripple_all_states_ss_cold.log build/ripple_all_states_ff_cold.log; \
+	  echo "States above -40 dBc:"; \
+	  grep -h "^ripple " build/ripple_all_states_ss_cold.log build/ripple_all_states_ff_cold.log \
+	    | tr ',' '\n' | awk -F'[ =]+' '/^ripple /{where=$$2" state "$$4} /_sideband_dbc/{if ($$(NF) > -40) print "  " where " " $$(NF-1) " " $$(NF)}'; \
+	  echo "(end of list)"; } > doc/records/ripple_all_states.txt
+
 # Transient kick at ff_cold without RF, recorded in doc/records
 kick: setup netlists
 	@mkdir -p doc/records build
 	-$(SIGNOFF) sim $(CONFIG) kick --corner ff_cold | tee build/kick_ff_cold.log
-	{ echo "Ringing after a tx edge and a 30 mV supply step at ff_cold, from 'make kick' on the schematic."; \
+	{ echo "Ringing of the biased channel after a 30 mV supply step and a PIVA sign edge at ff_cold,"; \
+	  echo "from 'make kick' on the channel as configured in signoff/phasor.toml."; \
 	  echo "A ratio is the ringing RMS 3 to 4 ns after the kick over that 0.1 to 1.1 ns after it."; \
 	  grep -h "^kick " build/kick_ff_cold.log | tr "," "\n"; } > doc/records/kick.txt
+
+# Direction change with the carrier on, at tt and ss_hot, recorded in doc/records
+switch-carrier: setup netlists
+	@mkdir -p doc/records build
+	for corner in tt ss_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) switch_carrier --corner $$corner | tee build/switch_carrier_$$corner.log; \
+	done
+	{ echo "Gain and phase settling after a direction change with the carrier at the new input, from"; \
+	  echo "'make switch-carrier' on the channel as configured in signoff/phasor.toml. Every control pin"; \
+	  echo "steps from the old direction's max-gain entry to the new one's; settled is within 0.2 dB and 2 deg."; \
+	  grep -h "^switch_carrier " build/switch_carrier_tt.log build/switch_carrier_ss_hot.log | tr "," "\n"; } \
+	  > doc/records/switch_carrier.txt
+
+# Each block's bench at the crossings of process, supply, temperature and passives
+CROSSINGS := ss_cold_high ff_hot_low ff_wcs ss_bcs
+BLOCK_BENCHES := hybrid piva wilkinson vga_stage dacs
+crossings: $(NETLISTS)
+	@mkdir -p doc/records build
+	for corner in $(CROSSINGS); do \
+	  for bench in $(BLOCK_BENCHES); do \
+	    tools/block_bench.sh benches/blocks/$$bench.sp $$corner > build/crossing_$${bench}_$$corner.log 2>&1 \
+	      || { echo "error: $$bench failed at $$corner"; exit 1; }; \
+	  done; \
+	done
+	{ echo "Block benches at the crossings, from 'make crossings' on the schematic. ss_cold_high is ss at"; \
+	  echo "-40 C and 1.32 V, ff_hot_low ff at 105 C and 1.08 V, ff_wcs ff transistors with wcs passives and"; \
+	  echo "ss_bcs ss transistors with bcs passives (both at the supply and temperature of their process's corner)."; \
+	  for corner in $(CROSSINGS); do for bench in $(BLOCK_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    grep -E "^[a-z0-9_]+ *= " build/crossing_$${bench}_$$corner.log; \
+	  done; done; } > doc/records/crossings.txt
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ jerboa-phasor TX input P1dB at 28 GHz
 .include benches/lib/controls.spice
 .options method=gear
 
-* table state to compress; -1 takes the TX max-gain state of the table
+* table state to compress; -1 takes the TX max-gain state at this corner
 .param p1db_state = -1
 .csparam p1db_state = {p1db_state}
 
@@ -28,9 +28,10 @@ Venvelope envelope 0 pwl(
 + 16.6n 0.5024 18.0n 0.5024
 + 18.1n 0.5637 19.5n 0.5637
 + 19.6n 0.6325 21.0n 0.6325)
+* 50 ohm port sources, which also serve the short .sp that names the max-gain state
 Bcarrier source 0 v = v(envelope) * sin(2 * pi * 28e9 * time)
-Rsource source com 50
-Rload ant 0 50
+Vport_com source com dc 0 ac 1 portnum 1 z0 50
+Vport_ant ant 0 dc 0 ac 0 portnum 2 z0 50
 
 xdut com ant vdd 0 iref tx inv_i inv_q ci0 ci1 ci2 ci3 cq0 cq1 cq2 cq3 phasor
 
@@ -38,9 +39,11 @@ xdut com ant vdd 0 iref tx inv_i inv_q ci0 ci1 ci2 ci3 cq0 cq1 cq2 cq3 phasor
 set project = "$ROOT"
 source $project/benches/lib/load_table.ngs
 
-* TX max-gain state from the table, unless a state is given
+* TX max-gain state at this corner, unless a state is given
 let state_tx = 1
-let state_k = tx_max_state
+source $project/benches/lib/max_gain_state.ngs
+echo "tx_max_state = $&max_gain_state"
+let state_k = max_gain_state
 if p1db_state ge 0
   let state_k = p1db_state
 end

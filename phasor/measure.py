@@ -264,3 +264,86 @@ def ringing_ratio(time, signal, kick, early=(0.1e-9, 1.1e-9), late=(3.0e-9, 4.0e
     if early_rms == 0:
         raise MeasureError("no ringing after the kick")
     return late_rms / early_rms
+
+
+def saturation_margin(drain, gate, source, vdsat, polarity=1):
+    """VDS less VDSAT of a device from its node voltages (polarity -1 for PMOS).
+
+    Node voltages are read from the circuit by net name, and vdsat from a kit
+    device of the same size biased at those voltages. A negative margin means
+    the device has left saturation.
+    """
+    values = np.array([drain, gate, source, vdsat], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("saturation probe voltages hold a non-finite value")
+    if polarity not in (1, -1):
+        raise MeasureError("polarity must be 1 (NMOS) or -1 (PMOS)")
+    if vdsat <= 0:
+        raise MeasureError("VDSAT must be positive")
+    if polarity * (gate - source) <= 0:
+        raise MeasureError("the device has no gate drive")
+    return float(polarity * (drain - source) - vdsat)
+
+
+def settling_time(time, signal, start, stop, tolerance=0.02, final_share=0.1):
+    """Time after start at which a signal last lies outside its 2% band.
+
+    The final value is the mean over the last final_share of [start, stop).
+    Returns 0 where the signal stays inside the band from start on, and the
+    whole window where it is still outside the band in the final stretch, a
+    lower bound that no settling limit shorter than the window can pass.
+    """
+    time, signal = _paired(time, signal, 16, "waveform samples")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("waveform is not in time order")
+    if not 0 < final_share < 1 or stop <= start:
+        raise MeasureError("settling window is empty")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError("waveform does not cover the settling window")
+    inside = (time >= start) & (time < stop)
+    tail = inside & (time >= stop - final_share * (stop - start))
+    if np.count_nonzero(tail) < 2:
+        raise MeasureError("too few samples at the end of the settling window")
+    final = float(np.mean(signal[tail]))
+    band = tolerance * abs(final)
+    if band == 0:
+        raise MeasureError("final value is zero, so the band is empty")
+    outside = inside & (np.abs(signal - final) > band)
+    if not np.any(outside):
+        return 0.0
+    last = np.flatnonzero(outside)[-1]
+    if time[last] >= stop - final_share * (stop - start):
+        return float(stop - start)
+    return float(time[last + 1] - start)
+
+
+def tone_settling(time, signal, carrier, start, stop, window=1e-9, gain_db=0.2, phase_deg=2.0):
+    """Time after start until a tone's gain and phase stay within tolerance of final.
+
+    The tone is fitted in windows of the given length stepped by half a
+    window; the final value is the last window before stop. Returns the gain
+    and the phase settling time, each measured to the end of the last window
+    that lies outside its tolerance (0 where none does).
+    """
+    time, signal = _paired(time, signal, 16, "waveform samples")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("waveform is not in time order")
+    if time[0] > start or time[-1] < stop or stop - start < 4 * window:
+        raise MeasureError("waveform does not cover the settling window")
+    ends = np.arange(start + window, stop + window / 4, window / 2)
+    phasors = []
+    for end in ends:
+        inside = (time >= end - window) & (time < end)
+        phasors.append(tone_phasor(time[inside], signal[inside], carrier))
+    phasors = np.array(phasors)
+    final = phasors[-1]
+    if final == 0:
+        raise MeasureError("no tone at the end of the window")
+    ratio = phasors / final
+    gain_off = np.abs(20 * np.log10(np.abs(ratio))) > gain_db
+    phase_off = np.abs(np.angle(ratio, deg=True)) > phase_deg
+
+    def last_exit(off):
+        return 0.0 if not np.any(off) else float(ends[np.flatnonzero(off)[-1]] - start)
+
+    return last_exit(gain_off), last_exit(phase_off)

@@ -127,19 +127,85 @@ def current(folder):
     figure("mirror_ratio", vectors["vga_full_code"][0] / (MIRROR_RATIO * vectors["dac_full_code"][0]))
 
 
+def saturation(folder):
+    names = [f"{direction}_{device}" for direction in ("tx", "rx") for device in ("cs", "replica", "copy")]
+    vectors = read_vectors(os.path.join(folder, "saturation.dat"), ["supply"] + names)
+    supply = vectors["supply"][0]
+    for direction in ("tx", "rx"):
+        margins = {}
+        drain, gate, source, vdsat = _probe(vectors, f"{direction}_cs", 4)
+        margins["cs"] = measure.saturation_margin(drain, gate, source, vdsat)
+        drain, gate, source, vdsat = _probe(vectors, f"{direction}_replica", 4)
+        margins["replica"] = measure.saturation_margin(drain, gate, source, vdsat)
+        drain, gate, vdsat = _probe(vectors, f"{direction}_copy", 3)
+        margins["copy"] = measure.saturation_margin(drain, gate, supply, vdsat, polarity=-1)
+        for device, margin in margins.items():
+            figure(f"{direction}_{device}_margin_v", margin)
+
+
+def switch(folder):
+    header = read_vectors(os.path.join(folder, "switch.dat"), ["entries", "edges_s"])
+    count = int(header["entries"][0])
+    edges = header["edges_s"]
+    if count < 1 or edges.size != 3 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("switch.dat must give the entries and three rising times")
+    entries = read_vectors(os.path.join(folder, "switch.dat"), [f"entry{n}" for n in range(count)])
+    worst = {"tx": 0.0, "rx": 0.0}
+    for number in range(count):
+        start_tx, code_i, code_q = _probe(entries, f"entry{number}", 3)
+        wave = read_table(os.path.join(folder, f"switch{number}.txt"))
+        start = "tx" if start_tx > 0.5 else "rx"
+        other = "rx" if start == "tx" else "tx"
+        # the first edge turns to the other direction, the second turns back
+        for new, begin, end in ((other, edges[0], edges[1]), (start, edges[1], edges[2])):
+            for branch, code in (("i", code_i), ("q", code_q)):
+                if code == 0:
+                    continue
+                for signal in ("current", "bias", "cascode"):
+                    name = f"{new}_{signal}_{branch}"
+                    if name not in wave:
+                        raise MeasureError(f"switch{number}.txt has no column {name}")
+                    settle = measure.settling_time(wave["time"], wave[name], begin, end)
+                    figure(f"entry{number}_{name}_settle_ns", settle * 1e9)
+                    worst[new] = max(worst[new], settle)
+    for direction in ("tx", "rx"):
+        figure(f"{direction}_settle_ns", worst[direction] * 1e9)
+
+
+def switch_carrier(folder):
+    times = read_vectors(os.path.join(folder, "switch_carrier.dat"), ["edge_s", "stop_s"])
+    for direction in ("tx", "rx"):
+        wave = read_table(os.path.join(folder, f"switch_carrier_{direction}.txt"))
+        gain, phase = measure.tone_settling(wave["time"], wave["out"], CARRIER,
+                                            times["edge_s"][0], times["stop_s"][0])
+        figure(f"{direction}_gain_settle_ns", gain * 1e9)
+        figure(f"{direction}_phase_settle_ns", phase * 1e9)
+        figure(f"{direction}_settle_ns", max(gain, phase) * 1e9)
+
+
+def _probe(vectors, name, count):
+    values = vectors[name]
+    if values.size != count:
+        raise MeasureError(f"{name} must hold {count} values, not {values.size}")
+    return values
+
+
 def kick(folder):
-    times = read_vectors(os.path.join(folder, "kick.dat"), ["tx_edge_s", "supply_step_s"])
-    wave = read_table(os.path.join(folder, "kick.txt"))
-    for label, moment in (("tx_edge", times["tx_edge_s"][0]), ("supply_step", times["supply_step_s"][0])):
-        ratios = {node: measure.ringing_ratio(wave["time"], wave[node], moment)
-                  for node in ("ant", "com", "vga_in", "vga_out")}
-        for node, ratio in ratios.items():
-            figure(f"{label}_{node}_ringing_ratio", ratio)
-        figure(f"{label}_ringing_ratio", max(ratios.values()))
+    times = read_vectors(os.path.join(folder, "kick.dat"), ["supply_step_s", "sign_edge_s"])
+    for direction in ("tx", "rx"):
+        wave = read_table(os.path.join(folder, f"kick_{direction}.txt"))
+        for label, moment in (("supply_step", times["supply_step_s"][0]), ("sign_edge", times["sign_edge_s"][0])):
+            ratios = {node: measure.ringing_ratio(wave["time"], wave[node], moment)
+                      for node in ("ant", "com", "vga_in", "vga_out")}
+            for node, ratio in ratios.items():
+                figure(f"{direction}_{label}_{node}_ringing_ratio", ratio)
+            figure(f"{direction}_{label}_ringing_ratio", max(ratios.values()))
 
 
 BENCHES = {"states": states, "stability": stability, "p1db": p1db,
-           "ripple": ripple, "noise": noise, "current": current, "kick": kick}
+           "ripple": ripple, "noise": noise, "current": current, "kick": kick,
+           "saturation": saturation, "switch": switch,
+           "switch_carrier": switch_carrier}
 
 
 def main(argv=None):

@@ -219,3 +219,73 @@ def test_ringing_window_must_be_covered():
     time, signal = ringing(-1e-9)
     with pytest.raises(MeasureError):
         measure.ringing_ratio(time[:3000], signal[:3000], 1e-9)
+
+
+def test_saturation_margin_nmos_and_pmos():
+    assert measure.saturation_margin(0.40, 0.80, 0.05, 0.30) == pytest.approx(0.05)
+    assert measure.saturation_margin(0.30, 0.80, 0.05, 0.30) == pytest.approx(-0.05)
+    # PMOS: source at the supply, drain below it
+    assert measure.saturation_margin(0.90, 0.60, 1.20, 0.20, polarity=-1) == pytest.approx(0.10)
+    assert measure.saturation_margin(1.05, 0.60, 1.20, 0.20, polarity=-1) == pytest.approx(-0.05)
+
+
+def test_saturation_margin_garbled():
+    with pytest.raises(MeasureError):
+        measure.saturation_margin(0.4, 0.8, 0.0, float("nan"))
+    with pytest.raises(MeasureError):
+        measure.saturation_margin(0.4, 0.8, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.saturation_margin(0.9, 0.6, 1.2, 0.2)
+
+
+def exponential_step(tau, final=1.0, edge=10e-9, stop=310e-9, step=0.1e-9):
+    time = np.arange(0, stop + step / 2, step)
+    signal = np.where(time < edge, 0.0, final * (1 - np.exp(-(time - edge) / tau)))
+    return time, signal
+
+
+def test_settling_time_of_known_exponential():
+    time, signal = exponential_step(10e-9)
+    expected = 10e-9 * np.log(50)
+    assert measure.settling_time(time, signal, 10e-9, 310e-9) == pytest.approx(expected, abs=0.2e-9)
+    time, signal = exponential_step(20e-9, final=-0.5)
+    assert measure.settling_time(time, signal, 10e-9, 310e-9) == pytest.approx(2 * expected, abs=0.2e-9)
+
+
+def test_settling_time_of_overshoot_counts_the_last_exit():
+    time = np.arange(0, 300.05e-9, 0.1e-9)
+    signal = 1 + 0.25 * np.exp(-time / 30e-9) * np.cos(2 * np.pi * time / 40e-9)
+    settle = measure.settling_time(time, signal, 0, 300e-9)
+    assert 60e-9 < settle < 100e-9
+
+
+def test_settling_time_unsettled_and_garbled():
+    time, signal = exponential_step(200e-9)
+    assert measure.settling_time(time, signal, 10e-9, 310e-9) == pytest.approx(300e-9)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, signal, 0, 400e-9)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, np.zeros_like(time), 10e-9, 310e-9)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time[:5], signal[:5], 0, 0.4e-9)
+
+
+def test_tone_settling_of_known_envelope_and_phase():
+    time = np.arange(0, 60.001e-9, 0.5e-12)
+    amplitude = 1 - 0.5 * np.exp(-time / 5e-9)
+    phase = np.deg2rad(30) * np.exp(-time / 10e-9)
+    signal = amplitude * np.sin(2 * np.pi * 28e9 * time + phase)
+    gain_settle, phase_settle = measure.tone_settling(time, signal, 28e9, 0, 60e-9)
+    # gain within 0.2 dB once 0.5 exp(-t/5ns) < 0.0228, phase within 2 deg once 30 exp(-t/10ns) < 2
+    assert gain_settle == pytest.approx(5e-9 * np.log(0.5 / 0.0228), abs=1.0e-9)
+    assert phase_settle == pytest.approx(10e-9 * np.log(15), abs=1.0e-9)
+
+
+def test_tone_settling_steady_tone_and_garbled():
+    time = np.arange(0, 20.001e-9, 0.5e-12)
+    signal = np.sin(2 * np.pi * 28e9 * time)
+    assert measure.tone_settling(time, signal, 28e9, 0, 20e-9) == (0.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.tone_settling(time, signal, 28e9, 0, 40e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_settling(time, np.zeros_like(time), 28e9, 0, 20e-9)

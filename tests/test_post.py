@@ -158,3 +158,141 @@ def test_stability_missing_run_fails(tmp_path):
     (tmp_path / "stability.dat").write_text(text)
     with pytest.raises(MeasureError):
         post.stability(str(tmp_path))
+
+
+def write_saturation(folder, tx_cs_drain=0.40, rx_copy_drain=0.90):
+    lines = ["supply 1.2",
+             f"tx_cs {tx_cs_drain} 0.8 0.0 0.30", "tx_replica 0.38 0.8 0 0.30", "tx_copy 0.85 0.6 0.20",
+             "rx_cs 0.36 0.8 0.0 0.30", "rx_replica 0.38 0.8 0 0.30", f"rx_copy {rx_copy_drain} 0.6 0.20"]
+    (folder / "saturation.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_saturation_margins(tmp_path, capsys):
+    write_saturation(tmp_path)
+    post.saturation(str(tmp_path))
+    values = figures(capsys)
+    assert values["tx_cs_margin_v"] == pytest.approx(0.10)
+    assert values["rx_cs_margin_v"] == pytest.approx(0.06)
+    assert values["tx_replica_margin_v"] == pytest.approx(0.08)
+    assert values["tx_copy_margin_v"] == pytest.approx(0.15)
+    assert values["rx_copy_margin_v"] == pytest.approx(0.10)
+
+
+def test_saturation_garbled_and_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        post.saturation(str(tmp_path))
+    write_saturation(tmp_path)
+    text = (tmp_path / "saturation.dat").read_text().replace("tx_copy 0.85 0.6 0.20", "tx_copy 0.85 0.6")
+    (tmp_path / "saturation.dat").write_text(text)
+    with pytest.raises(MeasureError):
+        post.saturation(str(tmp_path))
+
+
+def write_switch(folder, taus, codes=((1, 15, 0), (0, 1, 14))):
+    """Two entries whose new-direction signals settle with the given time constants."""
+    edges = np.array([5e-9, 305e-9, 605e-9])
+    time = np.arange(0, 605.05e-9, 0.1e-9)
+    lines = ["entries 2", "edges_s " + " ".join(f"{e:g}" for e in edges)]
+    for number, (start_tx, code_i, code_q) in enumerate(codes):
+        lines.append(f"entry{number} {start_tx} {code_i} {code_q}")
+        start, other = ("tx", "rx") if start_tx else ("rx", "tx")
+        spans = ((0.0, edges[0], start), (edges[0], edges[1], other), (edges[1], time[-1] + 1e-9, start))
+        columns = {}
+        for direction in ("tx", "rx"):
+            for signal in ("current", "bias", "cascode"):
+                for branch in ("i", "q"):
+                    tau = taus.get((number, direction, signal, branch), 5e-9)
+                    level = np.zeros_like(time)
+                    for begin, end, active in spans:
+                        span = (time >= begin) & (time < end)
+                        if active == direction:
+                            level[span] = 1.0 if begin == 0 else 1 - np.exp(-(time[span] - begin) / tau)
+                    columns[f"{direction}_{signal}_{branch}"] = level
+        rows = np.column_stack([time] + list(columns.values()))
+        np.savetxt(folder / f"switch{number}.txt", rows, header="time " + " ".join(columns), comments="")
+    (folder / "switch.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_switch_takes_the_slowest_signal_in_either_order(tmp_path, capsys):
+    slow = 20e-9 * np.log(50)
+    write_switch(tmp_path, {(0, "rx", "bias", "i"): 20e-9, (1, "tx", "current", "q"): 10e-9})
+    post.switch(str(tmp_path))
+    values = figures(capsys)
+    assert values["rx_settle_ns"] == pytest.approx(slow * 1e9, abs=0.3)
+    assert values["tx_settle_ns"] == pytest.approx(slow / 2 * 1e9, abs=0.3)
+    write_switch(tmp_path, {(1, "rx", "cascode", "q"): 20e-9, (0, "tx", "current", "i"): 10e-9})
+    post.switch(str(tmp_path))
+    values = figures(capsys)
+    assert values["rx_settle_ns"] == pytest.approx(slow * 1e9, abs=0.3)
+    assert values["tx_settle_ns"] == pytest.approx(slow / 2 * 1e9, abs=0.3)
+
+
+def test_switch_skips_a_branch_at_code_0_only(tmp_path, capsys):
+    write_switch(tmp_path, {(0, "rx", "bias", "q"): 40e-9})
+    post.switch(str(tmp_path))
+    assert figures(capsys)["rx_settle_ns"] < 30
+
+
+def test_switch_garbled_and_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        post.switch(str(tmp_path))
+    write_switch(tmp_path, {})
+    (tmp_path / "switch1.txt").write_text("time tx_current_i\n0 x\n")
+    with pytest.raises(MeasureError):
+        post.switch(str(tmp_path))
+
+
+def write_kick(folder, decays):
+    """Damped 20 GHz ringing after each kick, one decay time per direction and node."""
+    (folder / "kick.dat").write_text("supply_step_s 1e-9\nsign_edge_s 6e-9\n")
+    time = np.arange(0, 11e-9, 1e-12)
+    for direction in ("tx", "rx"):
+        columns = {}
+        for node in ("ant", "com", "vga_in", "vga_out"):
+            tau = decays.get((direction, node), 0.5e-9)
+            signal = np.zeros_like(time)
+            for kick in (1e-9, 6e-9):
+                after = time >= kick
+                signal[after] += np.exp(-(time[after] - kick) / tau) * np.sin(2 * np.pi * 20e9 * (time[after] - kick))
+            columns[node] = signal
+        rows = np.column_stack([time] + list(columns.values()))
+        np.savetxt(folder / f"kick_{direction}.txt", rows, header="time " + " ".join(columns), comments="")
+
+
+def test_kick_takes_the_worst_node_in_either_order(tmp_path, capsys):
+    slow = np.exp(-2.9e-9 / 2e-9)
+    write_kick(tmp_path, {("tx", "com"): 2e-9, ("rx", "vga_out"): 2e-9})
+    post.kick(str(tmp_path))
+    values = figures(capsys)
+    assert values["tx_supply_step_ringing_ratio"] == pytest.approx(slow, rel=0.1)
+    assert values["rx_sign_edge_ringing_ratio"] == pytest.approx(slow, rel=0.1)
+    assert values["tx_supply_step_ant_ringing_ratio"] < 1e-2
+    write_kick(tmp_path, {("tx", "ant"): 2e-9, ("rx", "vga_in"): 2e-9})
+    post.kick(str(tmp_path))
+    values = figures(capsys)
+    assert values["tx_sign_edge_ringing_ratio"] == pytest.approx(slow, rel=0.1)
+    assert values["rx_supply_step_ringing_ratio"] == pytest.approx(slow, rel=0.1)
+
+
+def test_kick_missing_direction_fails(tmp_path):
+    write_kick(tmp_path, {})
+    (tmp_path / "kick_rx.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.kick(str(tmp_path))
+
+
+def test_switch_carrier_figures_and_missing(tmp_path, capsys):
+    (tmp_path / "switch_carrier.dat").write_text("edge_s 5e-9\nstop_s 60e-9\n")
+    time = np.arange(0, 60.001e-9, 0.5e-12)
+    for direction, tau in (("tx", 4e-9), ("rx", 8e-9)):
+        signal = (1 - np.exp(-np.maximum(time - 5e-9, 0) / tau)) * np.sin(2 * np.pi * 28e9 * time)
+        np.savetxt(tmp_path / f"switch_carrier_{direction}.txt", np.column_stack([time, signal]),
+                   header="time out", comments="")
+    post.switch_carrier(str(tmp_path))
+    values = figures(capsys)
+    # within 0.2 dB once exp(-t/tau) < 0.0228
+    assert values["tx_gain_settle_ns"] == pytest.approx(4 * np.log(1 / 0.0228), abs=1.0)
+    assert values["rx_settle_ns"] == pytest.approx(8 * np.log(1 / 0.0228), abs=1.0)
+    (tmp_path / "switch_carrier_rx.txt").write_text("time out\n0 x\n")
+    with pytest.raises(MeasureError):
+        post.switch_carrier(str(tmp_path))

@@ -10,12 +10,16 @@ dir=$root/build/blocks/$name/$corner
 export PDK=ihp-sg13g2
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 
-# Pick the corner's models
+# Pick the corner's models; the last four are the crossings run outside sign-off
 case $corner in
   tt)      mos=mos_tt; res=res_typ; cap=cap_typ; vdd=1.2;  temp=27 ;;
   ss_cold) mos=mos_ss; res=res_wcs; cap=cap_wcs; vdd=1.08; temp=-40 ;;
   ss_hot)  mos=mos_ss; res=res_wcs; cap=cap_wcs; vdd=1.08; temp=105 ;;
   ff_cold) mos=mos_ff; res=res_bcs; cap=cap_bcs; vdd=1.32; temp=-40 ;;
+  ss_cold_high) mos=mos_ss; res=res_wcs; cap=cap_wcs; vdd=1.32; temp=-40 ;;
+  ff_hot_low)   mos=mos_ff; res=res_bcs; cap=cap_bcs; vdd=1.08; temp=105 ;;
+  ff_wcs)       mos=mos_ff; res=res_wcs; cap=cap_wcs; vdd=1.32; temp=-40 ;;
+  ss_bcs)       mos=mos_ss; res=res_bcs; cap=cap_bcs; vdd=1.08; temp=105 ;;
   *) echo "error: unknown corner $corner" >&2; exit 2 ;;
 esac
 
