@@ -13,7 +13,7 @@ SIM := build/signoff/phasor.sim
 ALL_STATES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
 .PHONY: all setup netlists states tables test pytest signoff pending block \
-        p1db-all-states kick clean
+        p1db-all-states kick clean layout layout-png
 
 all: netlists
 
@@ -85,6 +85,29 @@ kick: setup netlists
 	{ echo "Ringing after a tx edge and a 30 mV supply step at ff_cold, from 'make kick' on the schematic."; \
 	  echo "A ratio is the ringing RMS 3 to 4 ns after the kick over that 0.1 to 1.1 ns after it."; \
 	  grep -h "^kick " build/kick_ff_cold.log | tr "," "\n"; } > doc/records/kick.txt
+
+# Draw the core cells in batch Magic, then add what Magic leaves out of the GDS
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := dacs
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+layout: $(LAYOUT_GDS)
+
+build/layout/%.gds: layout/core.tcl layout/fixup.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	LAYOUT_CELLS=$* LAYOUT_DIR=$(@D) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	  layout/core.tcl < /dev/null > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/$*.log; echo "error: Magic wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/fixup.py $@
+
+# Picture of each drawn cell, committed under doc
+layout-png: $(LAYOUT_CELLS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 clean:
 	rm -rf build
