@@ -87,6 +87,7 @@ kick: setup netlists
 	  grep -h "^kick " build/kick_ff_cold.log | tr "," "\n"; } > doc/records/kick.txt
 
 # Draw the core cells in batch Magic, then add what Magic leaves out of the GDS
+# Magic crashes at start-up when HOME is unset, so the recipe gives it the build folder then.
 MAGIC ?= magic
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -98,7 +99,8 @@ layout: $(LAYOUT_GDS)
 build/layout/%.gds: layout/core.tcl layout/fixup.py
 	@mkdir -p $(@D)
 	@rm -f $@
-	LAYOUT_CELLS=$* LAYOUT_DIR=$(@D) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	HOME="$${HOME:-$(CURDIR)/$(@D)}" LAYOUT_CELLS=$* LAYOUT_DIR=$(@D) \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
 	  layout/core.tcl < /dev/null > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "error: Magic wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/fixup.py $@
@@ -107,7 +109,7 @@ build/layout/%.gds: layout/core.tcl layout/fixup.py
 layout-png: $(LAYOUT_CELLS:%=doc/layout_%.png)
 
 doc/layout_%.png: build/layout/%.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/picture.py $< $@
 
 clean:
 	rm -rf build

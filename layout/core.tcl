@@ -132,15 +132,16 @@ proc write_cell {cell} {
     puts "wrote $out_dir/$cell.gds"
 }
 
-# ---------------------------------------------------------------- dacs
+# dacs
 
-# Unit array pitch and cell outline
+# Unit array pitch, cell outline, supply rail and logic ground track
 set dacs_px 5.4
 set dacs_py 7.4
 set dacs_edge_x 51.8
 set dacs_edge_bottom -22.9
 set dacs_edge_top 19.8
 set dacs_vdd_y -21.4
+set dacs_vss_y -11.4
 
 # Common-centroid map of the unit sinks
 # Rows run bottom to top and columns left to right. I3 to I0 and Q3 to Q0 are the
@@ -226,10 +227,10 @@ proc draw_dacs_array {} {
         track [expr {$y + $gate}] [list [expr {-5 * $dacs_px}] [expr {5 * $dacs_px}]]
         dict for {net xs} $row_nets($i) {
             set ty [expr {$y + [dict get $dacs_slot $net]}]
-            switch -glob $net {
-                sink_i* {track $ty [list {*}$xs [dacs_bus $net]]}
-                sink_q* {track $ty [list {*}$xs [dacs_bus $net]]}
-                default {track $ty [list {*}$xs 1.2]}
+            if {$net eq "ref_drain"} {
+                track $ty [list {*}$xs 1.2]
+            } else {
+                track $ty [list {*}$xs [dacs_bus $net]]
             }
         }
     }
@@ -261,14 +262,14 @@ proc dacs_array_ys {net} {
 # Coordinates are given for the Q side and mirrored for the I side. Both strips of a
 # single-finger device are alike, so the mirror keeps every connection.
 proc draw_dacs_side {dac} {
-    global dacs_edge_x dacs_edge_bottom dacs_vdd_y
+    global dacs_px dacs_edge_x dacs_edge_bottom dacs_vdd_y dacs_vss_y
     set s [expr {$dac eq "i" ? -1 : 1}]
     set D [string toupper $dac]
     set code_x {48.0 46.4 44.8 43.2}
     set nor01_x 40.0
     set nor23_x 41.6
     set en_x 49.6
-    set vss_x 32.4
+    set vss_x [expr {6 * $dacs_px}]
 
     # Bit switches
     set switch_y 15.4
@@ -312,17 +313,17 @@ proc draw_dacs_side {dac} {
         [expr {$s * $dacs_edge_x}] [expr {$ibias_y + 0.15}]
 
     # NOR and NAND pull-downs
-    # Each entry is name, column, inner strip net, outer strip net and gate net.
+    # Each entry is name, column, inner strip net, outer strip net, gate net and width.
     set n_y -9.9
     set n_gate -8.1
-    set n_tracks [list vss -11.4 en_$dac -12.0 nand_${dac}_mid -12.6 nor_${dac}23 -13.2 nor_${dac}01 -13.8]
+    set n_tracks [list vss $dacs_vss_y en_$dac -12.0 nand_${dac}_mid -12.6 nor_${dac}23 -13.2 nor_${dac}01 -13.8]
     set pulldowns [list \
-        MNORN${D}0 48.0 1 nor_${dac}01 vss code_${dac}0 0.5 \
-        MNORN${D}1 46.4 1 nor_${dac}01 vss code_${dac}1 0.5 \
-        MNORN${D}2 44.8 1 nor_${dac}23 vss code_${dac}2 0.5 \
-        MNORN${D}3 43.2 1 nor_${dac}23 vss code_${dac}3 0.5 \
-        MNANDN${D}B 41.6 1 nand_${dac}_mid vss nor_${dac}23 2 \
-        MNANDN${D}A 40.0 1 en_$dac nand_${dac}_mid nor_${dac}01 2]
+        MNORN${D}0 48.0 nor_${dac}01 vss code_${dac}0 0.5 \
+        MNORN${D}1 46.4 nor_${dac}01 vss code_${dac}1 0.5 \
+        MNORN${D}2 44.8 nor_${dac}23 vss code_${dac}2 0.5 \
+        MNORN${D}3 43.2 nor_${dac}23 vss code_${dac}3 0.5 \
+        MNANDN${D}B 41.6 nand_${dac}_mid vss nor_${dac}23 2 \
+        MNANDN${D}A 40.0 en_$dac nand_${dac}_mid nor_${dac}01 2]
 
     # NOR and NAND pull-ups
     set p_y -16.6
@@ -330,18 +331,18 @@ proc draw_dacs_side {dac} {
     set p_tracks [list vdd $dacs_vdd_y nor_${dac}01_mid -20.6 nor_${dac}23_mid -20.0 \
                        nor_${dac}01 -19.4 nor_${dac}23 -18.8 en_$dac -18.2]
     set pullups [list \
-        MNORP${D}0 48.0 1 nor_${dac}01_mid vdd code_${dac}0 2 \
-        MNORP${D}1 46.4 1 nor_${dac}01 nor_${dac}01_mid code_${dac}1 2 \
-        MNORP${D}2 44.8 1 nor_${dac}23_mid vdd code_${dac}2 2 \
-        MNORP${D}3 43.2 1 nor_${dac}23 nor_${dac}23_mid code_${dac}3 2 \
-        MNANDP${D}B 41.6 1 en_$dac vdd nor_${dac}23 2 \
-        MNANDP${D}A 40.0 1 en_$dac vdd nor_${dac}01 2]
+        MNORP${D}0 48.0 nor_${dac}01_mid vdd code_${dac}0 2 \
+        MNORP${D}1 46.4 nor_${dac}01 nor_${dac}01_mid code_${dac}1 2 \
+        MNORP${D}2 44.8 nor_${dac}23_mid vdd code_${dac}2 2 \
+        MNORP${D}3 43.2 nor_${dac}23 nor_${dac}23_mid code_${dac}3 2 \
+        MNANDP${D}B 41.6 en_$dac vdd nor_${dac}23 2 \
+        MNANDP${D}A 40.0 en_$dac vdd nor_${dac}01 2]
 
     set gate_lines {}
     foreach {type y gy tracks devices} [list sg13_lv_nmos $n_y $n_gate $n_tracks $pulldowns \
                                              sg13_lv_pmos $p_y $p_gate $p_tracks $pullups] {
         array unset points
-        foreach {name column nf inner outer gate w} $devices {
+        foreach {name column inner outer gate w} $devices {
             set x [expr {$s * $column}]
             # Leave Metal2 off the gate contact and rise on Metal1, because the generator's
             # Metal2 gate pad of a 0.5 um device sits 0.1 um from its strips (M2.b).
@@ -394,7 +395,7 @@ proc draw_dacs_side {dac} {
     rect nsd [expr {$s * 39.3}] [expr {$dacs_vdd_y - 0.25}] [expr {$s * 48.7}] [expr {$dacs_vdd_y + 0.25}]
     rect m1 [expr {$s * 39.3}] [expr {$dacs_vdd_y - 0.2}] [expr {$s * 48.7}] [expr {$dacs_vdd_y + 0.2}]
     rect nsc [expr {$s * 39.4}] [expr {$dacs_vdd_y - 0.15}] [expr {$s * 48.6}] [expr {$dacs_vdd_y + 0.15}]
-    foreach {name column nf inner outer gate w} $pullups {
+    foreach {name column inner outer gate w} $pullups {
         if {$outer eq "vdd"} {
             via1 [expr {$s * $column + $s * 0.255}] $dacs_vdd_y
         }
@@ -402,7 +403,7 @@ proc draw_dacs_side {dac} {
 }
 
 proc draw_dacs {} {
-    global dacs_px dacs_py dacs_edge_x dacs_edge_bottom dacs_edge_top dacs_vdd_y
+    global dacs_px dacs_py dacs_edge_x dacs_edge_bottom dacs_edge_top dacs_vdd_y dacs_vss_y
     load dacs
 
     draw_dacs_array
@@ -435,7 +436,7 @@ proc draw_dacs {} {
     set ring_bottom [expr {$dacs_edge_bottom + 0.3}]
     set ring_top [expr {$dacs_edge_top - 0.3}]
     foreach x [list [expr {-6 * $dacs_px}] [expr {6 * $dacs_px}]] {
-        set ys [list -11.4]
+        set ys [list $dacs_vss_y]
         for {set i 0} {$i < 5} {incr i} {lappend ys [expr {($i - 2) * $dacs_py}]}
         line $x [list $ring_bottom $ring_top {*}$ys]
         foreach y [list $ring_bottom $ring_top] {
