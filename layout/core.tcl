@@ -308,7 +308,7 @@ proc draw_dacs_side {dac} {
         track $gate_track [list $gx $cx]
         lappend code_ys($bit) $gate_track
     }
-    track $ibias_y [list {*}$ibias_xs [expr {$s * $dacs_edge_x}]]
+    track $ibias_y [list {*}$ibias_xs [expr {$s * ($dacs_edge_x - 0.2)}]]
     pin ibias_$dac m3 [expr {$s * ($dacs_edge_x - 0.6)}] [expr {$ibias_y - 0.15}] \
         [expr {$s * $dacs_edge_x}] [expr {$ibias_y + 0.15}]
 
@@ -363,7 +363,7 @@ proc draw_dacs_side {dac} {
         lappend points(en_$dac) [expr {$s * $en_x}]
         if {$type eq "sg13_lv_nmos"} {
             lappend points(vss) [expr {$s * $vss_x}]
-            lappend points(en_$dac) [expr {$s * $dacs_edge_x}]
+            lappend points(en_$dac) [expr {$s * ($dacs_edge_x - 0.2)}]
         }
         foreach net [array names points] {
             if {$net eq "vdd"} continue
