@@ -13,7 +13,7 @@ SIM := build/signoff/phasor.sim
 ALL_STATES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
 .PHONY: all setup netlists states tables test pytest signoff pending block \
-        p1db-all-states kick clean layout layout-png
+        p1db-all-states kick clean
 
 all: netlists
 
@@ -86,6 +86,9 @@ kick: setup netlists
 	  echo "A ratio is the ringing RMS 3 to 4 ns after the kick over that 0.1 to 1.1 ns after it."; \
 	  grep -h "^kick " build/kick_ff_cold.log | tr "," "\n"; } > doc/records/kick.txt
 
+clean:
+	rm -rf build
+
 # Draw the core cells in batch Magic, then add what Magic leaves out of the GDS
 # Magic crashes at start-up when HOME is unset, so the recipe gives it the build folder then.
 MAGIC ?= magic
@@ -93,6 +96,8 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := dacs
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+.PHONY: layout layout-png
 
 layout: $(LAYOUT_GDS)
 
@@ -110,6 +115,3 @@ layout-png: $(LAYOUT_CELLS:%=doc/layout_%.png)
 
 doc/layout_%.png: build/layout/%.gds layout/picture.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/picture.py $< $@
-
-clean:
-	rm -rf build
