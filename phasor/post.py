@@ -57,20 +57,31 @@ def states(folder):
         figure(f"rx_ant_s11_s{k:02d}_db", measure.worst_db(reflections["ant"][16 + k:17 + k]))
 
 
+def least_mu(path, group, count):
+    """Least mu or mu' over the runs group00 to group{count-1} of a stability file."""
+    if count < 1:
+        raise MeasureError(f"no {group} runs in {path}")
+    stems = [f"{group}{run:02d}_{s}" for run in range(count) for s in ("s11", "s12", "s21", "s22")]
+    names = [f"{stem}_{part}" for stem in stems for part in ("re", "im")]
+    data = read_vectors(path, names)
+    return min(
+        measure.mu_min(*(complex_vector(data, f"{group}{run:02d}_{s}") for s in ("s11", "s12", "s21", "s22")))
+        for run in range(count))
+
+
 def stability(folder):
-    vectors = read_vectors(os.path.join(folder, "stability.dat"), ["runs", "vga_runs"])
-    worst = {}
-    for group, count in (("channel", int(vectors["runs"][0])), ("vga", int(vectors["vga_runs"][0]))):
-        if count < 1:
-            raise MeasureError(f"no {group} runs in stability.dat")
-        stems = [f"{group}{run:02d}_{s}" for run in range(count) for s in ("s11", "s12", "s21", "s22")]
-        names = [f"{stem}_{part}" for stem in stems for part in ("re", "im")]
-        data = read_vectors(os.path.join(folder, "stability.dat"), names)
-        worst[group] = min(
-            measure.mu_min(*(complex_vector(data, f"{group}{run:02d}_{s}") for s in ("s11", "s12", "s21", "s22")))
-            for run in range(count))
-    figure("mu_min", worst["channel"])
-    figure("vga_mu_min", worst["vga"])
+    path = os.path.join(folder, "stability.dat")
+    vectors = read_vectors(path, ["runs", "vga_runs"])
+    figure("mu_min", least_mu(path, "channel", int(vectors["runs"][0])))
+    figure("vga_mu_min", least_mu(path, "vga", int(vectors["vga_runs"][0])))
+
+
+def core_stability(folder):
+    path = os.path.join(folder, "core_stability.dat")
+    count = int(read_vectors(path, ["vga_runs"])["vga_runs"][0])
+    if count != 32:
+        raise MeasureError(f"{path} must hold 16 codes in each direction, not {count} runs")
+    figure("vga_mu_min", least_mu(path, "vga", count))
 
 
 def p1db(folder):
@@ -139,7 +150,8 @@ def kick(folder):
 
 
 BENCHES = {"states": states, "stability": stability, "p1db": p1db,
-           "ripple": ripple, "noise": noise, "current": current, "kick": kick}
+           "ripple": ripple, "noise": noise, "current": current, "kick": kick,
+           "core_stability": core_stability}
 
 
 def main(argv=None):
