@@ -88,3 +88,30 @@ kick: setup netlists
 
 clean:
 	rm -rf build
+
+# Draw the core cells in batch Magic, then add what Magic leaves out of the GDS
+# Magic crashes at start-up when HOME is unset, so the recipe gives it the build folder then.
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := dacs
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUT_GDS)
+
+build/layout/%.gds: layout/core.tcl layout/fixup.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	HOME="$${HOME:-$(CURDIR)/$(@D)}" LAYOUT_CELLS=$* LAYOUT_DIR=$(@D) \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	  layout/core.tcl < /dev/null > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/$*.log; echo "error: Magic wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/fixup.py $@
+
+# Picture of each drawn cell, committed under doc
+layout-png: $(LAYOUT_CELLS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds layout/picture.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/picture.py $< $@
