@@ -47,14 +47,18 @@ tables: setup netlists
 	cp $(SIM).search/spec/search/tt/phase_table.ngs tables/phase_table.ngs
 	@echo "tables/phase_table.ngs rewritten"
 
-# Unit tests, then the whole sign-off, then the open items
+# Unit tests, then the whole sign-off of the drawn core and of the channel, then the open items
 test: pytest signoff pending
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration runs whole even where an earlier one fails
+signoff: setup netlists layout
+	@status=0; \
+	$(SIGNOFF) run signoff/core.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending (open items)"
