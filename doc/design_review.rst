@@ -4,9 +4,11 @@ Design review
 The plan of the channel was reviewed before design work by reviewers who read
 only the requirements and the plan, and who tried to break it with concrete
 cases. A second reading of the plan and the specification added cases S1 to
-S4. Each row names the failing case, its severity, the fix that was made to
-the plan, and the test or run that now covers it. Where that test is not built
-yet, the row says so and the item stands in ``signoff/pending``.
+S4. The first channel was then reviewed as built, by simulation at one corner
+at a time with probes in copies of the project, which added cases V1 to V6.
+Each row names the failing case, its severity, the fix that was made, and the
+test or run that now covers it. Where that test is not built yet, the row says
+so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +61,11 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - Each VGA stage alone holds mu above 1 from 1 to 60 GHz, every code and
        both directions. The vga brings out its source ground and bypass
        return, and vga_stage adds 40 pH of ground inductance.
-     - ``stability`` bench: rows ``stability`` and ``vga_stability``. The
-       transient kick at ff_cold is not built yet (pending).
+     - ``stability`` bench: rows ``stability`` and ``vga_stability``, and on
+       the drawn core alone ``core_stability`` (row ``core_vga_stability`` of
+       ``signoff/core.toml``). ``make kick`` kicks the biased channel at
+       ff_cold with a supply step and a PIVA sign edge in each direction,
+       recorded in ``doc/records/kick.txt``.
    * - R5
      - Cascode gates on the raw supply let the cascode source follow the
        ripple, about -35 dBc, and the mirror diode at a higher VDS than the
@@ -103,7 +108,11 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - medium
      - Once drawn, vga and dacs get their own configuration of kind analog,
        and their layout keys in the channel configuration.
-     - Not built yet: the core is not drawn (pending).
+     - ``signoff/core.toml`` (kind analog) runs DRC, LVS and extraction on
+       vga and dacs and holds rows ``core_vga_stability`` and
+       ``core_supply_current``. Its planted fault leaves off the drain via of
+       one DAC unit and is caught by LVS. ``signoff/phasor.toml`` simulates
+       every channel row on the extracted core.
    * - S1
      - refl_load is never drawn, so no wire load reaches its coil-to-switch
        node. 5 fF there moves the off-state reflection enough to turn a
