@@ -136,3 +136,50 @@ Ripple sidebands of -28 to -39 dBc (open)
    so the copy alone does not explain the sidebands. In a two-branch state
    the two codes move by different shares, which turns gain sensitivity into
    phase sensitivity.
+
+Drawn core (``layout/core.tcl``, ``signoff/core.toml``)
+--------------------------------------------------------
+
+Isolated via pads below the minimum metal area
+   Via pads of 0.08 to 0.12 um2 on the ring and gate via stacks failed the
+   Metal2 and Metal3 minimum area (0.144 um2). The via helpers now draw a
+   0.4 x 0.4 um Metal2 pad on Via1, 0.5 x 0.3 um Metal3 pads on Via2 and
+   Via3, and a 0.3 x 0.5 um Metal4 pad.
+
+Floating dummies in the DAC array
+   The vss tracks stopped at the centres of the dummy columns and missed their
+   source strips. LVS still matched, because shorted and floating dummies are
+   both dropped, and only the Metal3 area rule showed it. The tracks now run to
+   the outer strips of the array.
+
+Metal2 spacing at the small gate contacts
+   The generator's Metal2 gate pad on the 0.5 um logic NMOS sits 0.105 um from
+   the drain and source strips, and a riser between the small Metal2 bumps of a
+   joined multi-finger gate left a 0.055 um notch. The logic devices are drawn
+   without the gate via and rise from Metal1 to their own via stack, and the
+   risers of joined gates start directly over a finger.
+
+Generated devices off their origin
+   With one gate contact row left off, the generator re-centres the box and the
+   device sits 0.095 um off the cell origin. The placement helper corrects for
+   it, and clears the selection before each placement, since Magic refuses a
+   second copy placed on a selected one.
+
+Magic without HOME
+   Magic 8.3.629 stops at start-up when HOME is unset (an empty HOME works).
+   ``make layout`` gives it the build folder as HOME when none is set.
+
+Source and drain shorted by Metal2 bars
+   The generator already puts Via1 and a Metal2 strip on every source and
+   drain strip, so Metal2 bars across a device short its drain to its source.
+   Terminals are joined on Metal3 through Via2.
+
+RF model on the extracted fingers
+   Magic extracts each finger of a multi-finger device as its own device, and
+   signoff carries rfmode=1 over to each by its terminal nets. On one group of
+   M1 (eight devices of eight fingers) at tt, VGS 0.6 V and 28 GHz, the split
+   lowered the gate input resistance from 6.7 to 3.1 ohm and the input
+   capacitance from 137 to 122 fF (plain ngspice on a trial layout). The
+   channel is simulated on the split netlist as signoff extracts it. The
+   ``rfmode`` bench counts the RF fingers and fails a run where one lacks
+   rfmode=1.
