@@ -11,14 +11,20 @@ C {iopin.sym} -400 -680 0 0 {name=p4 lab=tx}
 C {iopin.sym} -400 -640 0 0 {name=p5 lab=en}
 C {iopin.sym} -400 -600 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -560 0 0 {name=p7 lab=vss}
-C {iopin.sym} -400 -520 0 0 {name=p8 lab=sgnd}
-C {iopin.sym} -400 -480 0 0 {name=p9 lab=bgnd}
+C {iopin.sym} -400 -520 0 0 {name=p8 lab=sgnd_tx}
+C {iopin.sym} -400 -480 0 0 {name=p9 lab=sgnd_rx}
+C {iopin.sym} -400 -440 0 0 {name=p10 lab=bgnd_tx}
+C {iopin.sym} -400 -400 0 0 {name=p11 lab=bgnd_rx}
+C {iopin.sym} -400 -360 0 0 {name=p12 lab=gtx}
+C {iopin.sym} -400 -320 0 0 {name=p13 lab=dtx}
+C {iopin.sym} -400 -280 0 0 {name=p14 lab=grx}
+C {iopin.sym} -400 -240 0 0 {name=p15 lab=drx}
 T {Bidirectional cascode VGA} -400 -1000 0 0 0.6 0.6 {}
 T {TX cascode} 0 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -700 0 0 {name=M1 w=12e-6 l=0.13e-6 ng=8 m=8 model=sg13_lv_nmos rfmode=1 lvs_model=rfnmos}
 C {lab_pin.sym} 20 -730 2 0 {name=l1 sig_type=std_logic lab=xtx}
 C {lab_pin.sym} -20 -700 0 0 {name=l2 sig_type=std_logic lab=gtx}
-C {lab_pin.sym} 20 -670 2 0 {name=l3 sig_type=std_logic lab=sgnd}
+C {lab_pin.sym} 20 -670 2 0 {name=l3 sig_type=std_logic lab=sgnd_tx}
 C {lab_pin.sym} 20 -700 2 0 {name=l4 sig_type=std_logic lab=vss}
 T {8 x 12 um: 100 uA/um at 9.6 mA. Eight instances cut the 40 ohm per-device gate resistance} 60 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -550 0 0 {name=M2 w=12e-6 l=0.13e-6 ng=8 m=8 model=sg13_lv_nmos rfmode=1 lvs_model=rfnmos}
@@ -31,15 +37,11 @@ C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=
 C {lab_pin.sym} 0 -430 0 0 {name=l9 sig_type=std_logic lab=a}
 C {lab_pin.sym} 0 -370 0 0 {name=l10 sig_type=std_logic lab=gtx}
 T {1 pF DC block, six times the gate capacitance} 60 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -400 0 0 {name=R1 w=0.5e-6 l=20e-6 model=rppd body=vss b=0 m=1}
-C {lab_pin.sym} 300 -430 0 0 {name=l11 sig_type=std_logic lab=dtx}
-C {lab_pin.sym} 300 -370 0 0 {name=l12 sig_type=std_logic lab=gtx}
-T {10 kohm gate feed} 360 -440 0 0 0.2 0.2 {}
 T {RX cascode} 800 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 800 -700 0 0 {name=M3 w=12e-6 l=0.13e-6 ng=8 m=8 model=sg13_lv_nmos rfmode=1 lvs_model=rfnmos}
 C {lab_pin.sym} 820 -730 2 0 {name=l13 sig_type=std_logic lab=xrx}
 C {lab_pin.sym} 780 -700 0 0 {name=l14 sig_type=std_logic lab=grx}
-C {lab_pin.sym} 820 -670 2 0 {name=l15 sig_type=std_logic lab=sgnd}
+C {lab_pin.sym} 820 -670 2 0 {name=l15 sig_type=std_logic lab=sgnd_rx}
 C {lab_pin.sym} 820 -700 2 0 {name=l16 sig_type=std_logic lab=vss}
 T {as M1} 860 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 800 -550 0 0 {name=M4 w=12e-6 l=0.13e-6 ng=8 m=8 model=sg13_lv_nmos rfmode=1 lvs_model=rfnmos}
@@ -52,10 +54,6 @@ C {sg13g2_pr/cap_cmim.sym} 800 -400 0 0 {name=C2 model=cap_cmim w=26e-6 l=26e-6 
 C {lab_pin.sym} 800 -430 0 0 {name=l21 sig_type=std_logic lab=b}
 C {lab_pin.sym} 800 -370 0 0 {name=l22 sig_type=std_logic lab=grx}
 T {as C1} 860 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 -400 0 0 {name=R2 w=0.5e-6 l=20e-6 model=rppd body=vss b=0 m=1}
-C {lab_pin.sym} 1100 -430 0 0 {name=l23 sig_type=std_logic lab=drx}
-C {lab_pin.sym} 1100 -370 0 0 {name=l24 sig_type=std_logic lab=grx}
-T {as R1} 1160 -440 0 0 0.2 0.2 {}
 T {Port loads} 1600 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 1600 -700 0 0 {name=R3 w=2e-6 l=2e-6 model=rppd body=vss b=0 m=1}
 C {lab_pin.sym} 1600 -730 0 0 {name=l25 sig_type=std_logic lab=a}
@@ -111,7 +109,7 @@ C {lab_pin.sym} 320 500 2 0 {name=l56 sig_type=std_logic lab=vss}
 T {pulls the M1 gate to vss when TX is off} 360 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 500 0 0 {name=C3 model=cap_cmim w=18e-6 l=18e-6 m=1}
 C {lab_pin.sym} 550 470 0 0 {name=l57 sig_type=std_logic lab=dtx}
-C {lab_pin.sym} 550 530 0 0 {name=l58 sig_type=std_logic lab=bgnd}
+C {lab_pin.sym} 550 530 0 0 {name=l58 sig_type=std_logic lab=bgnd_tx}
 T {0.5 pF diode bypass} 610 460 0 0 0.2 0.2 {}
 T {RX mirror diode with replica cascode} 800 180 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 350 0 0 {name=M12 w=3e-6 l=0.13e-6 ng=2 m=1 model=sg13_lv_nmos}
@@ -134,7 +132,7 @@ C {lab_pin.sym} 1120 500 2 0 {name=l70 sig_type=std_logic lab=vss}
 T {as M11} 1160 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 500 0 0 {name=C4 model=cap_cmim w=18e-6 l=18e-6 m=1}
 C {lab_pin.sym} 1350 470 0 0 {name=l71 sig_type=std_logic lab=drx}
-C {lab_pin.sym} 1350 530 0 0 {name=l72 sig_type=std_logic lab=bgnd}
+C {lab_pin.sym} 1350 530 0 0 {name=l72 sig_type=std_logic lab=bgnd_rx}
 T {as C3} 1410 460 0 0 0.2 0.2 {}
 T {Cascode gate filters} 1600 -180 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R5 w=0.5e-6 l=40e-6 model=rppd body=vss b=0 m=1}
@@ -143,7 +141,7 @@ C {lab_pin.sym} 1600 30 0 0 {name=l74 sig_type=std_logic lab=ctx}
 T {21 kohm: with C5 a 21 ns low-pass against supply ripple} 1660 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=C5 model=cap_cmim w=26e-6 l=26e-6 m=1}
 C {lab_pin.sym} 1600 170 0 0 {name=l75 sig_type=std_logic lab=ctx}
-C {lab_pin.sym} 1600 230 0 0 {name=l76 sig_type=std_logic lab=bgnd}
+C {lab_pin.sym} 1600 230 0 0 {name=l76 sig_type=std_logic lab=bgnd_tx}
 T {1 pF, also the RF ground of the M2 gate} 1660 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1900 0 0 0 {name=R6 w=0.5e-6 l=40e-6 model=rppd body=vss b=0 m=1}
 C {lab_pin.sym} 1900 -30 0 0 {name=l77 sig_type=std_logic lab=prx}
@@ -151,7 +149,7 @@ C {lab_pin.sym} 1900 30 0 0 {name=l78 sig_type=std_logic lab=crx}
 T {as R5} 1960 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 200 0 0 {name=C6 model=cap_cmim w=26e-6 l=26e-6 m=1}
 C {lab_pin.sym} 1900 170 0 0 {name=l79 sig_type=std_logic lab=crx}
-C {lab_pin.sym} 1900 230 0 0 {name=l80 sig_type=std_logic lab=bgnd}
+C {lab_pin.sym} 1900 230 0 0 {name=l80 sig_type=std_logic lab=bgnd_rx}
 T {as C5} 1960 160 0 0 0.2 0.2 {}
 T {Idle clamps} 2200 -180 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=M15 w=8e-6 l=0.13e-6 ng=2 m=1 model=sg13_lv_nmos}

@@ -1,7 +1,7 @@
 * VGA stage
 
 .subckt vga_stage a b ibias tx en vdd vss
-X1 a_core b_core ibias tx en vdd vss sgnd bgnd vga
+X1 a_core b_core ibias tx en vdd vss sgnd_tx sgnd_rx bgnd_tx bgnd_rx gtx dtx grx drx vga
 
 * Drain feeds and port matching
 * The core pins sit at vdd, so each port is DC-blocked by a series cap_cmim
@@ -11,6 +11,12 @@ Xfeed_b b_core vdd coil l=135p
 Xblock_a a a_core cap_cmim w=10e-6 l=10e-6 m=1
 Xblock_b b b_core cap_cmim w=10e-6 l=10e-6 m=1
 
+* Gate bias feeds
+* A coil in place of a resistor holds each common-source gate to its bias
+* node at the ripple frequency, while it stays 350 ohm at 28 GHz.
+Xgate_tx gtx dtx coil l=2n
+Xgate_rx grx drx coil l=2n
+
 * Estimated wire loads, removed once the core is extracted
 Cwire_a a_core vss 10f
 Cwire_b b_core vss 10f
@@ -18,7 +24,9 @@ Cwire_ibias ibias vss 20f
 Cwire_tx tx vss 5f
 Cwire_en en vss 5f
 
-* Ground inductance of the source and bypass returns, as lossy coils
-Xground_s sgnd vss coil l=40p
-Xground_b bgnd vss coil l=40p
+* Ground inductance of each return, as lossy coils
+Xground_stx sgnd_tx vss coil l=40p
+Xground_srx sgnd_rx vss coil l=40p
+Xground_btx bgnd_tx vss coil l=40p
+Xground_brx bgnd_rx vss coil l=40p
 .ends vga_stage
