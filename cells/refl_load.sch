@@ -84,15 +84,43 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N -530 -90 -500 -90 {lab=vdd}
-C {lab_pin.sym} -500 -90 2 0 {name=l13 sig_type=std_logic lab=vdd}
+N -530 -90 -500 -90 {lab=vfilt}
+C {lab_pin.sym} -500 -90 2 0 {name=l13 sig_type=std_logic lab=vfilt}
 N -570 -60 -600 -60 {lab=inv}
 C {lab_pin.sym} -600 -60 0 0 {name=l14 sig_type=std_logic lab=inv}
 N -530 -30 -500 -30 {lab=drive}
 C {lab_pin.sym} -500 -30 2 0 {name=l15 sig_type=std_logic lab=drive}
 N -530 -60 -500 -60 {lab=vdd}
 C {lab_pin.sym} -500 -60 2 0 {name=l16 sig_type=std_logic lab=vdd}
-T {static gate driver} -510 -70 0 0 0.3 0.3 {}
+T {static gate driver on
+the filtered supply} -510 -70 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -850 -60 0 0 {name=R3
+w=0.5e-6
+l=19.19e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N -850 -90 -880 -90 {lab=vdd}
+C {lab_pin.sym} -880 -90 0 0 {name=l29 sig_type=std_logic lab=vdd}
+N -850 -30 -880 -30 {lab=vfilt}
+C {lab_pin.sym} -880 -30 0 0 {name=l30 sig_type=std_logic lab=vfilt}
+T {10k, with C2 a 20 ns low-pass
+on the driver supply} -1050 -10 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} -850 100 0 0 {name=C2
+model=cap_cmim
+w=36.5u
+l=36.5u
+m=1
+spiceprefix=X}
+N -850 70 -880 70 {lab=vfilt}
+C {lab_pin.sym} -880 70 0 0 {name=l31 sig_type=std_logic lab=vfilt}
+N -850 130 -880 130 {lab=vss}
+C {lab_pin.sym} -880 130 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {2 pF, fifteen times the switch
+gate, so a sign change dips the
+drive by about 6%} -810 90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -550 60 0 0 {name=M3
 l=0.13u
 w=1u
@@ -140,3 +168,11 @@ C {lab_pin.sym} 70 220 0 0 {name=l27 sig_type=std_logic lab=drive}
 N 100 280 70 280 {lab=vss}
 C {lab_pin.sym} 70 280 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {wire load estimate} 140 240 0 0 0.3 0.3 {}
+C {devices/capa.sym} 300 250 0 0 {name=CW5
+value=5f
+m=1}
+N 300 220 270 220 {lab=vfilt}
+C {lab_pin.sym} 270 220 0 0 {name=l33 sig_type=std_logic lab=vfilt}
+N 300 280 270 280 {lab=vss}
+C {lab_pin.sym} 270 280 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {wire load estimate} 340 240 0 0 0.3 0.3 {}

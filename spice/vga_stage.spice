@@ -5,9 +5,9 @@ X1 a_core b_core ibias tx en vdd vss sgnd_tx sgnd_rx bgnd_tx bgnd_rx gtx dtx grx
 
 * Drain feeds and port matching
 * The core pins sit at vdd, so each port is DC-blocked by a series cap_cmim
-* (150 fF) that also completes the high-pass match with the 135 pH feed.
-Xfeed_a a_core vdd coil l=135p
-Xfeed_b b_core vdd coil l=135p
+* (150 fF) that also completes the high-pass match with the 130 pH feed.
+Xfeed_a a_core vdd coil l=130p
+Xfeed_b b_core vdd coil l=130p
 Xblock_a a a_core cap_cmim w=10e-6 l=10e-6 m=1
 Xblock_b b b_core cap_cmim w=10e-6 l=10e-6 m=1
 

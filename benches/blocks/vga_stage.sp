@@ -33,6 +33,7 @@ let s22 = vector(32)
 let current = vector(32)
 let mu = vector(32)
 let mu_prime = vector(32)
+let mu_band = vector(32)
 let where = vector(32)
 let offset = 0
 let slot = 0
@@ -71,6 +72,27 @@ foreach direction 1 0
     op
     let const.current[$at] = -i(vdd) * 1e3
 
+    * Print the saturation margins at full code, VDS less VDSAT
+    if $code eq 15
+      if $direction eq 1
+        set common = n.x1.x1.xm1a.nsg13_lv_nmos
+        set cascode = n.x1.x1.xm2a.nsg13_lv_nmos
+        set replica = n.x1.x1.xm10.nsg13_lv_nmos
+      else
+        set common = n.x1.x1.xm3a.nsg13_lv_nmos
+        set cascode = n.x1.x1.xm4a.nsg13_lv_nmos
+        set replica = n.x1.x1.xm13.nsg13_lv_nmos
+      end
+      let margin_common = (@{$common}[vds] - @{$common}[vdss]) * 1e3
+      let margin_cascode = (@{$cascode}[vds] - @{$cascode}[vdss]) * 1e3
+      let margin_replica = (@{$replica}[vds] - @{$replica}[vdss]) * 1e3
+      let margin_copy = (@n.x1.x1.xm6.nsg13_lv_pmos[vds] - @n.x1.x1.xm6.nsg13_lv_pmos[vdss]) * 1e3
+      echo "vga_margin_common_mv_$name = $&margin_common"
+      echo "vga_margin_cascode_mv_$name = $&margin_cascode"
+      echo "vga_margin_replica_mv_$name = $&margin_replica"
+      echo "vga_margin_copy_mv_$name = $&margin_copy"
+    end
+
     * Measure gain and match at 28 GHz
     sp lin 1 28e9 28e9
     if $direction eq 1
@@ -91,6 +113,9 @@ foreach direction 1 0
     let loop = mag(S_1_2 * S_2_1)
     let mu1 = real((1 - mag(S_1_1)^2) / (mag(S_2_2 - conj11 * delta) + loop))
     let mu2 = real((1 - mag(S_2_2)^2) / (mag(S_1_1 - conj22 * delta) + loop))
+    let above = real(frequency) gt 5e9
+    let mu_above = mu1 * above + 10 * (1 - above)
+    let const.mu_band[$at] = vecmin(mu_above)
     let const.mu[$at] = vecmin(mu1)
     let const.mu_prime[$at] = vecmin(mu2)
     let below = mu2 lt mu1
@@ -172,5 +197,7 @@ if vecmin(mu_prime) < least_mu
 end
 echo "vga_match_worst_db = $&worst_match"
 echo "vga_mu_min = $&least_mu"
+let least_band = vecmin(mu_band)
+echo "vga_mu_min_above_5ghz = $&least_band"
 .endc
 .end
