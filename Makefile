@@ -145,7 +145,7 @@ clean:
 MAGIC ?= magic
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := dacs
+LAYOUT_CELLS := dacs vga
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 .PHONY: layout layout-png

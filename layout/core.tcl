@@ -124,6 +124,55 @@ proc tie_ring {x1 y1 x2 y2} {
     }
 }
 
+# Fill a rectangle with cuts between two metals, with pads that keep the enclosures
+# Magic places the cuts of a via area itself, 5 nm inside it up to Via4, 0.1 um inside
+# it for TopVia1 and 0.5 um for TopVia2.
+proc cuts {via x1 y1 x2 y2} {
+    set pads {via1 {m1 m2 0.05 0.05} via2 {m2 m3 0.05 0.05} via3 {m3 m4 0.05 0.05}
+              via4 {m4 m5 0.05 0.05} via5 {m5 m6 0 0.35} via6 {m6 m7 0 0}}
+    lassign [dict get $pads $via] below above grow_below grow_above
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    rect $below [expr {$xa - $grow_below}] [expr {$ya - $grow_below}] [expr {$xb + $grow_below}] [expr {$yb + $grow_below}]
+    rect $above [expr {$xa - $grow_above}] [expr {$ya - $grow_above}] [expr {$xb + $grow_above}] [expr {$yb + $grow_above}]
+    rect $via $xa $ya $xb $yb
+}
+
+# Stack cuts from one metal up to another over the same rectangle
+proc stack {from to x1 y1 x2 y2} {
+    set order {m1 m2 m3 m4 m5 m6 m7}
+    for {set k [lsearch $order $from]} {$k < [lsearch $order $to]} {incr k} {
+        cuts via[expr {$k + 1}] $x1 $y1 $x2 $y2
+    }
+}
+
+# Place a kit cell other than a MOS, centred on x y
+proc kit {name type x y orient args} {
+    global kit_cells
+    set key [list $type {*}$args]
+    if {![info exists kit_cells($key)]} {
+        select clear
+        box 0 0 0 0
+        magic::gencell sg13g2::$type gen_tmp {*}$args
+        select cell gen_tmp
+        set kit_cells($key) [instance list celldef]
+        delete
+    }
+    select clear
+    getcell $kit_cells($key) $orient child 0 0 parent $x $y
+    identify $name
+    select clear
+}
+
+# Label an inner net on a metal rectangle
+proc tag {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select clear
+}
+
 # Write a cell's GDS
 proc write_cell {cell} {
     global out_dir
@@ -446,6 +495,155 @@ proc draw_dacs {} {
     }
 
     write_cell dacs
+}
+
+# vga
+
+# RF rows: finger width and count of each kit device, copies per cascode, row pitch and
+# the centre of the first row above and below the middle
+set vga_wf 1.5
+set vga_nf 8
+set vga_copies 8
+set vga_pitch 2.45
+set vga_first 1.6
+
+# Edges of the RF rows, the lines beside them and the gate bars
+set vga_half [expr {$vga_nf * 0.51}]
+set vga_bus [expr {$vga_half + 0.25}]
+set vga_line 5.2
+set vga_bar 6.2
+
+# One RF row: two kit devices that share their middle strip
+# The left device's outer strips are the cascode node, its inner strips the net outer_left;
+# the right device likewise. Side 1 puts the left gate below and the right gate above,
+# side -1 the reverse, so that a row turned by 180 degrees is a row of the other direction.
+proc vga_row {left right y side outer_left outer_right inner gate_left gate_right} {
+    global vga_wf vga_nf vga_half vga_line vga_bar
+    set lower {botc 1 topc 0}
+    set upper {botc 0 topc 1}
+    set left_gate [expr {$side > 0 ? $lower : $upper}]
+    set right_gate [expr {$side > 0 ? $upper : $lower}]
+    mos $left sg13_lv_nmos [expr {-$vga_half / 2}] [expr {$y - 0.095 * $side}] \
+        w $vga_wf l 0.13 nf $vga_nf conn_gates 1 {*}$left_gate
+    mos $right sg13_lv_nmos [expr {$vga_half / 2}] [expr {$y + 0.095 * $side}] \
+        w $vga_wf l 0.13 nf $vga_nf conn_gates 1 {*}$right_gate
+
+    # Narrow track of the inner strips, one piece per device, cut up to Metal4
+    set yn [expr {$y - 0.425 * $side}]
+    foreach device [list $left $right] {
+        set xa [strip_x $device 1]
+        set xb [strip_x $device [expr {$vga_nf - 1}]]
+        rect m3 [expr {$xa - 0.25}] [expr {$yn - 0.19}] [expr {$xb + 0.25}] [expr {$yn + 0.19}]
+        for {set k 1} {$k < $vga_nf} {incr k 2} {
+            set x [strip_x $device $k]
+            rect via2 [expr {$x - 0.1}] [expr {$yn - 0.1}] [expr {$x + 0.1}] [expr {$yn + 0.1}]
+        }
+        rect via3 [expr {$xa - 0.1}] [expr {$yn - 0.1}] [expr {$xb + 0.1}] [expr {$yn + 0.1}]
+    }
+
+    # Wide track of the cascode node, out to its line on the side of the row's input
+    set yw [expr {$y + 0.295 * $side}]
+    set xl [expr {-$vga_half - 0.25}]
+    set xr [expr {$vga_half + 0.25}]
+    set xline [expr {-$side * $vga_line}]
+    rect m3 [expr {min($xl, $xline - 0.25)}] [expr {$yw - 0.29}] [expr {max($xr, $xline + 0.25)}] [expr {$yw + 0.29}]
+    for {set k 0} {$k <= 2 * $vga_nf} {incr k 2} {
+        set x [expr {-$vga_half + $k * 0.51}]
+        rect via2 [expr {$x - 0.1}] [expr {$yw - 0.1}] [expr {$x + 0.1}] [expr {$yw + 0.1}]
+    }
+    rect via3 [expr {$xline - 0.1}] [expr {$yw - 0.1}] [expr {$xline + 0.1}] [expr {$yw + 0.1}]
+
+    # Gate bars on Metal3 over the kit's Metal2 bars, out to the gate bars at the sides
+    foreach device [list $left $right] sign {-1 1} {
+        set gy [expr {$y + $sign * $side * 0.97}]
+        set inner_x [expr {$sign * 0.0}]
+        set outer_x [expr {$sign * ($vga_bar + 0.3)}]
+        rect m3 $inner_x [expr {$gy - 0.145}] $outer_x [expr {$gy + 0.145}]
+        rect via2 [expr {$sign * 0.1}] [expr {$gy - 0.1}] [expr {$sign * ($vga_half - 0.1)}] [expr {$gy + 0.1}]
+    }
+}
+
+# Both cascodes: TX rows above the middle and RX rows below, turned by 180 degrees
+# TX takes its input at the left (a) and drives b at the right; RX the reverse, so each
+# port's common-source gate and cascode drain sit on the same side.
+proc vga_rf {} {
+    global vga_copies vga_pitch vga_first vga_half vga_bus vga_line vga_bar
+    set top [expr {$vga_first + ($vga_copies - 1) * $vga_pitch}]
+    for {set k 0} {$k < $vga_copies} {incr k} {
+        set y [expr {$vga_first + $k * $vga_pitch}]
+        vga_row M1_$k M2_$k $y 1 sgnd b xtx gtx ctx
+        vga_row M4_$k M3_$k [expr {-$y}] -1 a sgnd xrx crx grx
+    }
+
+    # Cascode node lines and gate bars, each the length of its rows
+    foreach side {1 -1} {
+        set y1 [expr {$side * ($vga_first + 0.295)}]
+        set y2 [expr {$side * ($top + 0.295)}]
+        vwire m4 [expr {-$side * $vga_line}] [expr {$y1 - 0.29 * $side}] [expr {$y2 + 0.29 * $side}] 0.5
+        foreach sign {-1 1} {
+            set g1 [expr {$side * ($vga_first + $sign * 0.97)}]
+            set g2 [expr {$side * ($top + $sign * 0.97)}]
+            vwire m3 [expr {$sign * $vga_bar}] [expr {$g1 - 0.145 * $side}] [expr {$g2 + 0.145 * $side}] 0.6
+        }
+    }
+
+    # Metal4 and Metal5 over each half: sgnd joined through the middle, b and a apart
+    set edge [expr {$top + 1.2}]
+    set inner 0.35
+    foreach layer {m4 m5} {
+        rect $layer -$vga_bus -0.5 -$inner $edge
+        rect $layer $inner 0.5 $vga_bus -$edge
+        rect $layer -$vga_bus -0.5 $vga_bus 0.5
+        rect $layer $inner 0.9 $vga_bus $edge
+        rect $layer -$vga_bus -0.9 -$inner -$edge
+    }
+    foreach {x1 y1 x2 y2} [list [expr {-$vga_bus + 0.3}] 0.0 [expr {-$inner - 0.3}] [expr {$edge - 0.3}] \
+                                [expr {$inner + 0.3}] 0.0 [expr {$vga_bus - 0.3}] [expr {0.3 - $edge}] \
+                                [expr {$inner + 0.3}] 1.2 [expr {$vga_bus - 0.3}] [expr {$edge - 0.3}] \
+                                [expr {-$vga_bus + 0.3}] -1.2 [expr {-$inner - 0.3}] [expr {0.3 - $edge}]] {
+        rect via4 $x1 $y1 $x2 $y2
+    }
+}
+
+# Coupling and cascode bypass capacitors beside the rows, and the RF straps
+# C1 and C2 sit at the middle of each side, between the common-source gate bar and the
+# other direction's cascode drains. C5 and C6 sit beyond the ends of the cascode gate
+# bars. Every piece is drawn for the left side and turned by 180 degrees for the right.
+set vga_cap_x 21.1
+set vga_cap_y 28.0
+
+proc vga_caps {} {
+    global vga_cap_x vga_cap_y vga_bar vga_bus
+    kit C1 cap_cmim -$vga_cap_x 0 0 w 26 l 26
+    kit C2 cap_cmim $vga_cap_x 0 0 w 26 l 26
+    kit C6 cap_cmim -$vga_cap_x -$vga_cap_y 0 w 26 l 26
+    kit C5 cap_cmim $vga_cap_x $vga_cap_y 0 w 26 l 26
+
+    foreach s {1 -1} {
+        # Common-source gate bar up to the bottom plate of its coupling capacitor
+        set bar [expr {-$s * $vga_bar}]
+        stack m3 m5 [expr {$bar - 0.2}] [expr {$s * 1.0}] [expr {$bar + 0.2}] [expr {$s * 12.5}]
+        rect m5 [expr {-$s * 7.6}] [expr {$s * 0.95}] [expr {$bar + $s * 0.25}] [expr {$s * 12.55}]
+
+        # Cascode drains on TopMetal1 to the top plate
+        set x1 [expr {-$s * ($vga_bus - 0.35)}]
+        set x2 [expr {-$s * 0.7}]
+        cuts via5 $x1 [expr {-$s * 1.25}] $x2 [expr {-$s * 19.6}]
+        rect m6 [expr {-$s * 10.5}] [expr {-$s * 2.0}] [expr {-$s * 4.0}] [expr {-$s * 12.0}]
+
+        # Cascode gate bar, run on past the rows, up to the top plate of its bypass
+        set bar [expr {-$s * $vga_bar}]
+        vwire m3 $bar [expr {-$s * 17.5}] [expr {-$s * 23.5}] 0.6
+        stack m3 m6 [expr {$bar - 0.5}] [expr {-$s * 22.5}] [expr {$bar + 0.5}] [expr {-$s * 23.5}]
+        rect m6 [expr {-$s * 10.5}] [expr {-$s * 21.95}] [expr {$bar + $s * 0.85}] [expr {-$s * 24.05}]
+    }
+}
+
+proc draw_vga {} {
+    load vga
+    vga_rf
+    vga_caps
+    write_cell vga
 }
 
 # Draw each cell asked for
