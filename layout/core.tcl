@@ -499,150 +499,171 @@ proc draw_dacs {} {
 
 # vga
 
-# RF rows: finger width and count of each kit device, copies per cascode, row pitch and
-# the centre of the first row above and below the middle
+# RF rows: finger width, fingers of each common-source and cascode copy, copies of each,
+# row pitch and the centre of the first row above the middle
 set vga_wf 1.5
-set vga_nf 8
+set vga_nf_cs 8
+set vga_nf_cas 8
 set vga_copies 8
 set vga_pitch 2.45
 set vga_first 1.6
 
-# Edges of the RF rows, the lines beside them and the gate bars
-set vga_half [expr {$vga_nf * 0.51}]
-set vga_bus [expr {$vga_half + 0.25}]
-set vga_line 5.2
-set vga_bar 6.2
-
-# One RF row: two kit devices that share their middle strip
-# The left device's outer strips are the cascode node, its inner strips the net outer_left;
-# the right device likewise. Side 1 puts the left gate below and the right gate above,
-# side -1 the reverse, so that a row turned by 180 degrees is a row of the other direction.
-proc vga_row {left right y side outer_left outer_right inner gate_left gate_right} {
-    global vga_wf vga_nf vga_half vga_line vga_bar
-    set lower {botc 1 topc 0}
-    set upper {botc 0 topc 1}
-    set left_gate [expr {$side > 0 ? $lower : $upper}]
-    set right_gate [expr {$side > 0 ? $upper : $lower}]
-    mos $left sg13_lv_nmos [expr {-$vga_half / 2}] [expr {$y - 0.095 * $side}] \
-        w $vga_wf l 0.13 nf $vga_nf conn_gates 1 {*}$left_gate
-    mos $right sg13_lv_nmos [expr {$vga_half / 2}] [expr {$y + 0.095 * $side}] \
-        w $vga_wf l 0.13 nf $vga_nf conn_gates 1 {*}$right_gate
-
-    # Narrow track of the inner strips, one piece per device, cut up to Metal4
-    set yn [expr {$y - 0.425 * $side}]
-    foreach device [list $left $right] {
-        set xa [strip_x $device 1]
-        set xb [strip_x $device [expr {$vga_nf - 1}]]
-        rect m3 [expr {$xa - 0.25}] [expr {$yn - 0.19}] [expr {$xb + 0.25}] [expr {$yn + 0.19}]
-        for {set k 1} {$k < $vga_nf} {incr k 2} {
-            set x [strip_x $device $k]
-            rect via2 [expr {$x - 0.1}] [expr {$yn - 0.1}] [expr {$x + 0.1}] [expr {$yn + 0.1}]
-        }
-        rect via3 [expr {$xa - 0.1}] [expr {$yn - 0.1}] [expr {$xb + 0.1}] [expr {$yn + 0.1}]
-    }
-
-    # Wide track of the cascode node, out to its line on the side of the row's input
-    set yw [expr {$y + 0.295 * $side}]
-    set xl [expr {-$vga_half - 0.25}]
-    set xr [expr {$vga_half + 0.25}]
-    set xline [expr {-$side * $vga_line}]
-    rect m3 [expr {min($xl, $xline - 0.25)}] [expr {$yw - 0.29}] [expr {max($xr, $xline + 0.25)}] [expr {$yw + 0.29}]
-    for {set k 0} {$k <= 2 * $vga_nf} {incr k 2} {
-        set x [expr {-$vga_half + $k * 0.51}]
-        rect via2 [expr {$x - 0.1}] [expr {$yw - 0.1}] [expr {$x + 0.1}] [expr {$yw + 0.1}]
-    }
-    rect via3 [expr {$xline - 0.1}] [expr {$yw - 0.1}] [expr {$xline + 0.1}] [expr {$yw + 0.1}]
-
-    # Gate bars on Metal3 over the kit's Metal2 bars, out to the gate bars at the sides
-    foreach device [list $left $right] sign {-1 1} {
-        set gy [expr {$y + $sign * $side * 0.97}]
-        set inner_x [expr {$sign * 0.0}]
-        set outer_x [expr {$sign * ($vga_bar + 0.3)}]
-        rect m3 $inner_x [expr {$gy - 0.145}] $outer_x [expr {$gy + 0.145}]
-        rect via2 [expr {$sign * 0.1}] [expr {$gy - 0.1}] [expr {$sign * ($vga_half - 0.1)}] [expr {$gy + 0.1}]
-    }
-}
-
-# Both cascodes: TX rows above the middle and RX rows below, turned by 180 degrees
-# TX takes its input at the left (a) and drives b at the right; RX the reverse, so each
-# port's common-source gate and cascode drain sit on the same side.
-proc vga_rf {} {
-    global vga_copies vga_pitch vga_first vga_half vga_bus vga_line vga_bar
-    set top [expr {$vga_first + ($vga_copies - 1) * $vga_pitch}]
-    for {set k 0} {$k < $vga_copies} {incr k} {
-        set y [expr {$vga_first + $k * $vga_pitch}]
-        vga_row M1_$k M2_$k $y 1 sgnd b xtx gtx ctx
-        vga_row M4_$k M3_$k [expr {-$y}] -1 a sgnd xrx crx grx
-    }
-
-    # Cascode node lines and gate bars, each the length of its rows
-    foreach side {1 -1} {
-        set y1 [expr {$side * ($vga_first + 0.295)}]
-        set y2 [expr {$side * ($top + 0.295)}]
-        vwire m4 [expr {-$side * $vga_line}] [expr {$y1 - 0.29 * $side}] [expr {$y2 + 0.29 * $side}] 0.5
-        foreach sign {-1 1} {
-            set g1 [expr {$side * ($vga_first + $sign * 0.97)}]
-            set g2 [expr {$side * ($top + $sign * 0.97)}]
-            vwire m3 [expr {$sign * $vga_bar}] [expr {$g1 - 0.145 * $side}] [expr {$g2 + 0.145 * $side}] 0.6
-        }
-    }
-
-    # Metal4 and Metal5 over each half: sgnd joined through the middle, b and a apart
-    set edge [expr {$top + 1.2}]
-    set inner 0.35
-    foreach layer {m4 m5} {
-        rect $layer -$vga_bus -0.5 -$inner $edge
-        rect $layer $inner 0.5 $vga_bus -$edge
-        rect $layer -$vga_bus -0.5 $vga_bus 0.5
-        rect $layer $inner 0.9 $vga_bus $edge
-        rect $layer -$vga_bus -0.9 -$inner -$edge
-    }
-    foreach {x1 y1 x2 y2} [list [expr {-$vga_bus + 0.3}] 0.0 [expr {-$inner - 0.3}] [expr {$edge - 0.3}] \
-                                [expr {$inner + 0.3}] 0.0 [expr {$vga_bus - 0.3}] [expr {0.3 - $edge}] \
-                                [expr {$inner + 0.3}] 1.2 [expr {$vga_bus - 0.3}] [expr {$edge - 0.3}] \
-                                [expr {-$vga_bus + 0.3}] -1.2 [expr {-$inner - 0.3}] [expr {0.3 - $edge}]] {
-        rect via4 $x1 $y1 $x2 $y2
-    }
-}
-
-# Coupling and cascode bypass capacitors beside the rows, and the RF straps
-# C1 and C2 sit at the middle of each side, between the common-source gate bar and the
-# other direction's cascode drains. C5 and C6 sit beyond the ends of the cascode gate
-# bars. Every piece is drawn for the left side and turned by 180 degrees for the right.
+# Coupling capacitor at the middle of each side, cascode bypass beyond its gate bar
 set vga_cap_x 21.1
 set vga_cap_y 28.0
 
-proc vga_caps {} {
-    global vga_cap_x vga_cap_y vga_bar vga_bus
-    kit C1 cap_cmim -$vga_cap_x 0 0 w 26 l 26
-    kit C2 cap_cmim $vga_cap_x 0 0 w 26 l 26
-    kit C6 cap_cmim -$vga_cap_x -$vga_cap_y 0 w 26 l 26
-    kit C5 cap_cmim $vga_cap_x $vga_cap_y 0 w 26 l 26
+# Draw in the TX frame
+# TX is drawn as given and RX as the same pieces turned by 180 degrees about the middle,
+# so turn is 1 for TX and -1 for RX.
+set turn 1
 
-    foreach s {1 -1} {
-        # Common-source gate bar up to the bottom plate of its coupling capacitor
-        set bar [expr {-$s * $vga_bar}]
-        stack m3 m5 [expr {$bar - 0.2}] [expr {$s * 1.0}] [expr {$bar + 0.2}] [expr {$s * 12.5}]
-        rect m5 [expr {-$s * 7.6}] [expr {$s * 0.95}] [expr {$bar + $s * 0.25}] [expr {$s * 12.55}]
+proc trect {layer x1 y1 x2 y2} {
+    global turn
+    rect $layer [expr {$turn * $x1}] [expr {$turn * $y1}] [expr {$turn * $x2}] [expr {$turn * $y2}]
+}
 
-        # Cascode drains on TopMetal1 to the top plate
-        set x1 [expr {-$s * ($vga_bus - 0.35)}]
-        set x2 [expr {-$s * 0.7}]
-        cuts via5 $x1 [expr {-$s * 1.25}] $x2 [expr {-$s * 19.6}]
-        rect m6 [expr {-$s * 10.5}] [expr {-$s * 2.0}] [expr {-$s * 4.0}] [expr {-$s * 12.0}]
+proc tcuts {via x1 y1 x2 y2} {
+    global turn
+    cuts $via [expr {$turn * $x1}] [expr {$turn * $y1}] [expr {$turn * $x2}] [expr {$turn * $y2}]
+}
 
-        # Cascode gate bar, run on past the rows, up to the top plate of its bypass
-        set bar [expr {-$s * $vga_bar}]
-        vwire m3 $bar [expr {-$s * 17.5}] [expr {-$s * 23.5}] 0.6
-        stack m3 m6 [expr {$bar - 0.5}] [expr {-$s * 22.5}] [expr {$bar + 0.5}] [expr {-$s * 23.5}]
-        rect m6 [expr {-$s * 10.5}] [expr {-$s * 21.95}] [expr {$bar + $s * 0.85}] [expr {-$s * 24.05}]
+proc tstack {from to x1 y1 x2 y2} {
+    global turn
+    stack $from $to [expr {$turn * $x1}] [expr {$turn * $y1}] [expr {$turn * $x2}] [expr {$turn * $y2}]
+}
+
+proc tkit {name type x y args} {
+    global turn
+    kit $name $type [expr {$turn * $x}] [expr {$turn * $y}] 0 {*}$args
+}
+
+# Place an RF device centred on x y, with its gate contacts below or above in the TX frame
+proc tmos {name x y gate nf} {
+    global turn vga_wf
+    set below [expr {($gate eq "below") == ($turn > 0)}]
+    set contacts [expr {$below ? {botc 1 topc 0} : {botc 0 topc 1}}]
+    set shift [expr {$below ? 0.095 : -0.095}]
+    mos $name sg13_lv_nmos [expr {$turn * $x}] [expr {$turn * $y - $shift}] \
+        w $vga_wf l 0.13 nf $nf conn_gates 1 {*}$contacts
+}
+
+# One RF row: a common-source copy at the left and a cascode copy at the right
+# The two kit devices share their middle strip. Both have the cascode node on their
+# outer strips, so the common-source sources and the cascode drains are the inner strips.
+proc vga_row {cs cascode y} {
+    global vga_nf_cs vga_nf_cas
+    set l1 [expr {$vga_nf_cs * 0.51}]
+    set l2 [expr {$vga_nf_cas * 0.51}]
+    tmos $cs [expr {-$l1 / 2}] $y below $vga_nf_cs
+    tmos $cascode [expr {$l2 / 2}] $y above $vga_nf_cas
+
+    # Narrow track of the inner strips, one piece per device, cut up to Metal4
+    set yn [expr {$y - 0.425}]
+    foreach {x0 nf} [list -$l1 $vga_nf_cs 0 $vga_nf_cas] {
+        set xa [expr {$x0 + 0.51}]
+        set xb [expr {$x0 + ($nf - 1) * 0.51}]
+        trect m3 [expr {$xa - 0.25}] [expr {$yn - 0.19}] [expr {$xb + 0.25}] [expr {$yn + 0.19}]
+        for {set k 1} {$k < $nf} {incr k 2} {
+            set x [expr {$x0 + $k * 0.51}]
+            trect via2 [expr {$x - 0.1}] [expr {$yn - 0.1}] [expr {$x + 0.1}] [expr {$yn + 0.1}]
+        }
+        trect via3 [expr {$xa - 0.1}] [expr {$yn - 0.1}] [expr {$xb + 0.1}] [expr {$yn + 0.1}]
     }
+
+    # Wide track of the cascode node, out to its line beyond the common-source device
+    set yw [expr {$y + 0.295}]
+    set line [expr {-$l1 - 1.12}]
+    trect m3 [expr {$line - 0.25}] [expr {$yw - 0.29}] [expr {$l2 + 0.25}] [expr {$yw + 0.29}]
+    for {set k 0} {$k <= $vga_nf_cs + $vga_nf_cas} {incr k 2} {
+        set x [expr {-$l1 + $k * 0.51}]
+        trect via2 [expr {$x - 0.1}] [expr {$yw - 0.1}] [expr {$x + 0.1}] [expr {$yw + 0.1}]
+    }
+    trect via3 [expr {$line - 0.1}] [expr {$yw - 0.1}] [expr {$line + 0.1}] [expr {$yw + 0.1}]
+
+    # Metal3 over the kit's gate bars, out to the gate bars at the sides
+    trect m3 0 [expr {$y - 1.115}] [expr {-$l1 - 2.42}] [expr {$y - 0.825}]
+    trect via2 -0.1 [expr {$y - 1.07}] [expr {0.1 - $l1}] [expr {$y - 0.87}]
+    trect m3 0 [expr {$y + 0.825}] [expr {$l2 + 2.42}] [expr {$y + 1.115}]
+    trect via2 0.1 [expr {$y + 0.87}] [expr {$l2 - 0.1}] [expr {$y + 1.07}]
+}
+
+# One direction's cascode in the TX frame, with its coupling capacitor and cascode bypass
+# nets: the source return, the drain port, the other port, and the four inner nets.
+proc vga_direction {names nets} {
+    global vga_nf_cs vga_nf_cas vga_copies vga_pitch vga_first vga_cap_x vga_cap_y turn
+    lassign $names cs cascode coupling bypass
+    lassign $nets source drain input node gate cascode_gate
+    set l1 [expr {$vga_nf_cs * 0.51}]
+    set l2 [expr {$vga_nf_cas * 0.51}]
+    set top [expr {$vga_first + ($vga_copies - 1) * $vga_pitch}]
+    set edge [expr {$top + 1.2}]
+    set copies {a b c d e f g h i j k l m n o p}
+    for {set k 0} {$k < $vga_copies} {incr k} {
+        set copy [lindex $copies $k]
+        vga_row $cs$copy $cascode$copy [expr {$vga_first + $k * $vga_pitch}]
+    }
+
+    # Cascode node line and the two gate bars
+    set line [expr {-$l1 - 1.12}]
+    trect m4 [expr {$line - 0.25}] [expr {$vga_first + 0.005}] [expr {$line + 0.25}] [expr {$top + 0.585}]
+    trect m3 [expr {-$l1 - 2.42}] [expr {$vga_first - 1.115}] [expr {-$l1 - 1.82}] [expr {$top - 0.825}]
+    trect m3 [expr {$l2 + 1.82}] [expr {$vga_first + 0.825}] [expr {$l2 + 2.42}] [expr {$top + 1.115}]
+    ttag $node m4 [expr {$line - 0.25}] [expr {$vga_first + 0.005}] [expr {$line + 0.25}] [expr {$vga_first + 0.505}]
+
+    # Metal4, Metal5 and TopMetal1 over each device column
+    foreach {x1 x2 net} [list [expr {-$l1 - 0.25}] -0.35 $source 0.35 [expr {$l2 + 0.25}] $drain] {
+        trect m4 $x1 0.9 $x2 $edge
+        trect m5 $x1 0.9 $x2 $edge
+        trect via4 [expr {$x1 + 0.3}] 1.2 [expr {$x2 - 0.3}] [expr {$edge - 0.3}]
+        set inner [expr {$x1 < 0 ? -0.83 : 0.83}]
+        set x1 [expr {$x1 < 0 ? $x1 : $inner}]
+        set x2 [expr {$x2 > 0 ? $x2 : $inner}]
+        tcuts via5 [expr {$x1 + 0.35}] 1.25 [expr {$x2 - 0.35}] [expr {$edge - 0.35}]
+    }
+    tpin $source m6 [expr {-$l1 - 0.25}] [expr {$edge - 2.0}] -0.83 $edge
+
+    # Common-source gate bar up to the bottom plate of the coupling capacitor
+    set bar [expr {-$l1 - 2.12}]
+    set plate [expr {-$vga_cap_x + 13.6}]
+    tkit $coupling cap_cmim -$vga_cap_x 0 w 26 l 26
+    tstack m3 m5 [expr {$bar - 0.2}] 1.0 [expr {$bar + 0.2}] 12.5
+    tpin $gate m5 [expr {$plate - 0.1}] 0.95 [expr {$bar + 0.25}] 12.55
+
+    # The other direction's cascode drains on TopMetal1 to the top plate
+    tpin $input m6 [expr {$plate - 3.0}] -12.0 [expr {-$l2 + 0.1}] -2.0
+
+    # Cascode gate bar, run on past the rows, up to the top plate of its bypass
+    set bar [expr {$l2 + 2.12}]
+    tkit $bypass cap_cmim $vga_cap_x $vga_cap_y w 26 l 26
+    trect m3 [expr {$bar - 0.3}] [expr {$top}] [expr {$bar + 0.3}] [expr {$top + 5.0}]
+    tstack m3 m6 [expr {$bar - 0.5}] [expr {$top + 4.0}] [expr {$bar + 0.5}] [expr {$top + 5.0}]
+    trect m6 [expr {$bar - 0.85}] [expr {$top + 3.45}] [expr {$vga_cap_x - 13.6 + 3.0}] [expr {$top + 5.55}]
+    ttag $cascode_gate m3 [expr {$bar - 0.3}] [expr {$top}] [expr {$bar + 0.3}] [expr {$top + 0.5}]
+}
+
+proc ttag {name layer x1 y1 x2 y2} {
+    global turn
+    tag $name $layer [expr {$turn * $x1}] [expr {$turn * $y1}] [expr {$turn * $x2}] [expr {$turn * $y2}]
+}
+
+proc tpin {name layer x1 y1 x2 y2} {
+    global turn
+    pin $name $layer [expr {$turn * $x1}] [expr {$turn * $y1}] [expr {$turn * $x2}] [expr {$turn * $y2}]
 }
 
 proc draw_vga {} {
+    global turn vga_nf_cs vga_nf_cas vga_first vga_copies vga_pitch
     load vga
-    vga_rf
-    vga_caps
+    set turn 1
+    vga_direction {M1 M2 C1 C5} {sgnd_tx b a xtx gtx ctx}
+    set turn -1
+    vga_direction {M3 M4 C2 C6} {sgnd_rx a b xrx grx crx}
+
+    # Substrate ties around the RF rows
+    set x [expr {max($vga_nf_cs, $vga_nf_cas) * 0.51 + 3.0}]
+    set y [expr {$vga_first + ($vga_copies - 1) * $vga_pitch + 2.2}]
+    tie_ring -$x -$y $x $y
+    pin vss m1 -$x -$y [expr {0.6 - $x}] [expr {0.6 - $y}]
     write_cell vga
 }
 
