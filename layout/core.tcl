@@ -173,6 +173,69 @@ proc tag {name layer x1 y1 x2 y2} {
     select clear
 }
 
+# Place a row of small devices and run their terminals to Metal3 tracks
+# Each device is {name type x w l nf gate strips}, with w the finger width and strips the
+# nets of its strips from left to right (repeated when shorter). Gates are contacted on
+# the side given and rise on Metal1 to the gate tracks; strips leave on Metal2 to the
+# strip tracks on the other side. Returns the points on each track, gates then strips.
+proc device_row {y side devices gate_tracks strip_tracks} {
+    set gate_points {}
+    set strip_points {}
+    set contacts [expr {$side eq "above" ? {botc 0 topc 1} : {botc 1 topc 0}}]
+    set sign [expr {$side eq "above" ? 1 : -1}]
+    foreach device $devices {
+        lassign $device name type x w l nf gate strips
+        set options [list w $w l $l nf $nf {*}$contacts viagate 0]
+        if {$nf > 1} {lappend options conn_gates 1}
+        mos $name $type $x $y {*}$options
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [lindex $strips [expr {$k % [llength $strips]}]]
+            set sx [strip_x $name $k]
+            stub $sx [body_y $name] [dict get $strip_tracks $net]
+            dict lappend strip_points $net $sx
+        }
+        set gy [dict get $gate_tracks $gate]
+        vwire m1 $x [gate_y $name $sign] [expr {$gy + $sign * 0.2}] 0.2
+        via1 $x $gy
+        via2 $x $gy
+        dict lappend gate_points $gate $x
+    }
+    return [list $gate_points $strip_points]
+}
+
+# Tie strip on a net's Metal3 track: diffusion, contacts and Metal1, cut up at both ends
+proc tie_strip {type x1 x2 y} {
+    set diffusion [expr {$type eq "ntap" ? "nsd" : "psd"}]
+    set contact [expr {$type eq "ntap" ? "nsc" : "psc"}]
+    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.15}]
+    foreach x [list [expr {$x1 + 0.4}] [expr {$x2 - 0.4}]] {
+        via1 $x $y
+        via2 $x $y
+    }
+    track $y [list [expr {$x1 + 0.2}] [expr {$x2 - 0.2}]]
+}
+
+# Bank of cap_cmim units in parallel, centred on x y, with both plates joined
+# The kit's generator stops at 30 um a side, so a larger capacitor is drawn as nx by ny
+# units; LVS adds their areas.
+proc mim_bank {name x y nx ny w l} {
+    set px [expr {$w + 1.0}]
+    set py [expr {$l + 1.0}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            kit ${name}_$i$j cap_cmim [expr {$x + ($i - ($nx - 1) / 2.0) * $px}] \
+                [expr {$y + ($j - ($ny - 1) / 2.0) * $py}] 0 w $w l $l
+        }
+    }
+    set hx [expr {(($nx - 1) * $px + $w) / 2.0}]
+    set hy [expr {(($ny - 1) * $py + $l) / 2.0}]
+    rect m5 [expr {$x - $hx - 0.6}] [expr {$y - $hy - 0.6}] [expr {$x + $hx + 0.6}] [expr {$y + $hy + 0.6}]
+    rect m6 [expr {$x - $hx + 0.2}] [expr {$y - $hy + 0.2}] [expr {$x + $hx - 0.2}] [expr {$y + $hy - 0.2}]
+    return [list $hx $hy]
+}
+
 # Write a cell's GDS
 proc write_cell {cell} {
     global out_dir
@@ -503,14 +566,23 @@ proc draw_dacs {} {
 # row pitch and the centre of the first row above the middle
 set vga_wf 1.5
 set vga_nf_cs 8
-set vga_nf_cas 8
+set vga_nf_cas 12
 set vga_copies 8
 set vga_pitch 2.45
 set vga_first 1.6
 
-# Coupling capacitor at the middle of each side, cascode bypass beyond its gate bar
-set vga_cap_x 21.1
-set vga_cap_y 28.0
+# Capacitors as unit side and units a side: coupling, cascode gate bypass, bias bypass,
+# mirror bypass and replica cascode gate bypass
+set vga_coupling {26 1}
+set vga_cascode_bypass {18.5 2}
+set vga_bias_bypass {18 2}
+set vga_mirror_bypass {20 4}
+set vga_vcg_bypass {25 4}
+
+# Shared lines in the channels beside the RF rows, at the same distance on both sides,
+# and the inner edge of the capacitor columns
+set vga_lines {vss 10.6 vdd 11.4 mirror 12.2 tx 13.0 en 13.8 vcg 14.6}
+set vga_column 19.8
 
 # Draw in the TX frame
 # TX is drawn as given and RX as the same pieces turned by 180 degrees about the middle,
@@ -532,9 +604,77 @@ proc tstack {from to x1 y1 x2 y2} {
     stack $from $to [expr {$turn * $x1}] [expr {$turn * $y1}] [expr {$turn * $x2}] [expr {$turn * $y2}]
 }
 
+proc ttag {name layer x1 y1 x2 y2} {
+    global turn
+    tag $name $layer [expr {$turn * $x1}] [expr {$turn * $y1}] [expr {$turn * $x2}] [expr {$turn * $y2}]
+}
+
+proc tpin {name layer x1 y1 x2 y2} {
+    global turn
+    pin $name $layer [expr {$turn * $x1}] [expr {$turn * $y1}] [expr {$turn * $x2}] [expr {$turn * $y2}]
+}
+
+proc ttrack {y xs} {
+    global turn
+    set actual {}
+    foreach x $xs {lappend actual [expr {$turn * $x}]}
+    track [expr {$turn * $y}] $actual
+}
+
+proc tline {x ys} {
+    global turn
+    set actual {}
+    foreach y $ys {lappend actual [expr {$turn * $y}]}
+    line [expr {$turn * $x}] $actual
+}
+
 proc tkit {name type x y args} {
     global turn
     kit $name $type [expr {$turn * $x}] [expr {$turn * $y}] 0 {*}$args
+}
+
+# Bank of capacitor units centred on x y; returns its half side over the MIM
+proc tbank {name x y unit} {
+    global turn
+    lassign $unit side count
+    if {$count == 1} {
+        tkit $name cap_cmim $x $y w $side l $side
+        return [expr {$side / 2.0}]
+    }
+    lindex [mim_bank $name [expr {$turn * $x}] [expr {$turn * $y}] $count $count $side $side] 0
+}
+
+# Place a device row of device_row in the TX frame, centred on y
+# Gates sit above or below in the TX frame and strips are listed from left to right in
+# the TX frame, so a turned row keeps its connections.
+proc tdevice_row {y side devices gate_tracks strip_tracks} {
+    global turn
+    set actual_side [expr {(($side eq "above") == ($turn > 0)) ? "above" : "below"}]
+    set shift [expr {$actual_side eq "above" ? -0.095 : 0.095}]
+    set turned {}
+    foreach device $devices {
+        lassign $device name type x w l nf gate strips
+        if {$turn < 0} {
+            set order {}
+            for {set k $nf} {$k >= 0} {incr k -1} {lappend order [lindex $strips [expr {$k % [llength $strips]}]]}
+            set strips $order
+        }
+        lappend turned [list $name $type [expr {$turn * $x}] $w $l $nf $gate $strips]
+    }
+    foreach group {gate_tracks strip_tracks} {
+        set actual {}
+        dict for {net ty} [set $group] {dict set actual $net [expr {$turn * $ty}]}
+        set $group $actual
+    }
+    set result {}
+    foreach points [device_row [expr {$turn * $y - $shift}] $actual_side $turned $gate_tracks $strip_tracks] {
+        set framed {}
+        dict for {net xs} $points {
+            foreach x $xs {dict lappend framed $net [expr {$turn * $x}]}
+        }
+        lappend result $framed
+    }
+    return $result
 }
 
 # Place an RF device centred on x y, with its gate contacts below or above in the TX frame
@@ -547,13 +687,21 @@ proc tmos {name x y gate nf} {
         w $vga_wf l 0.13 nf $nf conn_gates 1 {*}$contacts
 }
 
+# Extents of the RF rows: device lengths, last row, ring half width and half height
+proc vga_extent {} {
+    global vga_nf_cs vga_nf_cas vga_copies vga_pitch vga_first
+    set l1 [expr {$vga_nf_cs * 0.51}]
+    set l2 [expr {$vga_nf_cas * 0.51}]
+    set top [expr {$vga_first + ($vga_copies - 1) * $vga_pitch}]
+    list $l1 $l2 $top [expr {max($l1, $l2) + 3.0}] [expr {$top + 2.2}]
+}
+
 # One RF row: a common-source copy at the left and a cascode copy at the right
 # The two kit devices share their middle strip. Both have the cascode node on their
 # outer strips, so the common-source sources and the cascode drains are the inner strips.
 proc vga_row {cs cascode y} {
     global vga_nf_cs vga_nf_cas
-    set l1 [expr {$vga_nf_cs * 0.51}]
-    set l2 [expr {$vga_nf_cas * 0.51}]
+    lassign [vga_extent] l1 l2
     tmos $cs [expr {-$l1 / 2}] $y below $vga_nf_cs
     tmos $cascode [expr {$l2 / 2}] $y above $vga_nf_cas
 
@@ -587,15 +735,14 @@ proc vga_row {cs cascode y} {
     trect via2 0.1 [expr {$y + 0.87}] [expr {$l2 - 0.1}] [expr {$y + 1.07}]
 }
 
-# One direction's cascode in the TX frame, with its coupling capacitor and cascode bypass
-# nets: the source return, the drain port, the other port, and the four inner nets.
-proc vga_direction {names nets} {
-    global vga_nf_cs vga_nf_cas vga_copies vga_pitch vga_first vga_cap_x vga_cap_y turn
-    lassign $names cs cascode coupling bypass
+# One direction's cascode in the TX frame with its capacitors, port resistor and straps
+# names: common-source, cascode, coupling capacitor, cascode gate bypass, port resistor.
+# nets: source return, drain port, other port, cascode node, gate, cascode gate.
+proc vga_cascode {names nets} {
+    global vga_copies vga_pitch vga_first vga_column vga_coupling vga_cascode_bypass
+    lassign $names cs cascode coupling bypass resistor
     lassign $nets source drain input node gate cascode_gate
-    set l1 [expr {$vga_nf_cs * 0.51}]
-    set l2 [expr {$vga_nf_cas * 0.51}]
-    set top [expr {$vga_first + ($vga_copies - 1) * $vga_pitch}]
+    lassign [vga_extent] l1 l2 top rx ry
     set edge [expr {$top + 1.2}]
     set copies {a b c d e f g h i j k l m n o p}
     for {set k 0} {$k < $vga_copies} {incr k} {
@@ -605,65 +752,356 @@ proc vga_direction {names nets} {
 
     # Cascode node line and the two gate bars
     set line [expr {-$l1 - 1.12}]
-    trect m4 [expr {$line - 0.25}] [expr {$vga_first + 0.005}] [expr {$line + 0.25}] [expr {$top + 0.585}]
+    trect m4 [expr {$line - 0.25}] [expr {$vga_first + 0.005}] [expr {$line + 0.25}] [expr {$ry + 0.3}]
     trect m3 [expr {-$l1 - 2.42}] [expr {$vga_first - 1.115}] [expr {-$l1 - 1.82}] [expr {$top - 0.825}]
     trect m3 [expr {$l2 + 1.82}] [expr {$vga_first + 0.825}] [expr {$l2 + 2.42}] [expr {$top + 1.115}]
     ttag $node m4 [expr {$line - 0.25}] [expr {$vga_first + 0.005}] [expr {$line + 0.25}] [expr {$vga_first + 0.505}]
+    ttag $cascode_gate m3 [expr {$l2 + 1.82}] [expr {$vga_first + 0.825}] [expr {$l2 + 2.42}] [expr {$vga_first + 1.115}]
 
     # Metal4, Metal5 and TopMetal1 over each device column
-    foreach {x1 x2 net} [list [expr {-$l1 - 0.25}] -0.35 $source 0.35 [expr {$l2 + 0.25}] $drain] {
+    # TopMetal1 of the drains stops short of the cascode gate stack beside it.
+    foreach {x1 x2 via_x1 via_x2} [list [expr {-$l1 - 0.25}] -0.35 [expr {-$l1 + 0.1}] -1.18 \
+                                        0.35 [expr {$l2 + 0.25}] 1.18 [expr {$l2 - 1.0}]] {
         trect m4 $x1 0.9 $x2 $edge
         trect m5 $x1 0.9 $x2 $edge
         trect via4 [expr {$x1 + 0.3}] 1.2 [expr {$x2 - 0.3}] [expr {$edge - 0.3}]
-        set inner [expr {$x1 < 0 ? -0.83 : 0.83}]
-        set x1 [expr {$x1 < 0 ? $x1 : $inner}]
-        set x2 [expr {$x2 > 0 ? $x2 : $inner}]
-        tcuts via5 [expr {$x1 + 0.35}] 1.25 [expr {$x2 - 0.35}] [expr {$edge - 0.35}]
+        tcuts via5 $via_x1 1.25 $via_x2 [expr {$edge - 0.35}]
     }
     tpin $source m6 [expr {-$l1 - 0.25}] [expr {$edge - 2.0}] -0.83 $edge
 
     # Common-source gate bar up to the bottom plate of the coupling capacitor
+    set half [tbank $coupling [expr {-$vga_column - [lindex $vga_coupling 0] / 2.0 - 0.6}] 0 $vga_coupling]
     set bar [expr {-$l1 - 2.12}]
-    set plate [expr {-$vga_cap_x + 13.6}]
-    tkit $coupling cap_cmim -$vga_cap_x 0 w 26 l 26
     tstack m3 m5 [expr {$bar - 0.2}] 1.0 [expr {$bar + 0.2}] 12.5
-    tpin $gate m5 [expr {$plate - 0.1}] 0.95 [expr {$bar + 0.25}] 12.55
+    tpin $gate m5 [expr {-$vga_column - 1.0}] 0.95 [expr {$bar + 0.25}] 12.55
 
     # The other direction's cascode drains on TopMetal1 to the top plate
-    tpin $input m6 [expr {$plate - 3.0}] -12.0 [expr {-$l2 + 0.1}] -2.0
+    tpin $input m6 [expr {-$vga_column - 3.0}] -12.0 -1.5 -2.0
 
-    # Cascode gate bar, run on past the rows, up to the top plate of its bypass
+    # Cascode gate bar up to TopMetal1 at the end of the rows, and on to its bypass
+    set half [lindex $vga_cascode_bypass 0]
+    set half [expr {([lindex $vga_cascode_bypass 1] * ($half + 1.0) - 1.0) / 2.0}]
+    set bypass_x [expr {$vga_column + $half + 0.6}]
+    set bypass_y [expr {14.4 + $half + 0.6}]
+    tbank $bypass $bypass_x $bypass_y $vga_cascode_bypass
     set bar [expr {$l2 + 2.12}]
-    tkit $bypass cap_cmim $vga_cap_x $vga_cap_y w 26 l 26
-    trect m3 [expr {$bar - 0.3}] [expr {$top}] [expr {$bar + 0.3}] [expr {$top + 5.0}]
-    tstack m3 m6 [expr {$bar - 0.5}] [expr {$top + 4.0}] [expr {$bar + 0.5}] [expr {$top + 5.0}]
-    trect m6 [expr {$bar - 0.85}] [expr {$top + 3.45}] [expr {$vga_cap_x - 13.6 + 3.0}] [expr {$top + 5.55}]
-    ttag $cascode_gate m3 [expr {$bar - 0.3}] [expr {$top}] [expr {$bar + 0.3}] [expr {$top + 0.5}]
+    tstack m3 m6 [expr {$bar - 0.5}] [expr {$top - 0.8}] [expr {$bar + 0.5}] [expr {$top + 0.2}]
+    trect m6 [expr {$bar - 0.85}] [expr {$top - 1.35}] [expr {$vga_column + 3.0}] [expr {$top + 0.75}]
+
+    # Port resistor from the other port to vdd, in the channel under its strap
+    vga_port_resistor $resistor $input
 }
 
-proc ttag {name layer x1 y1 x2 y2} {
-    global turn
-    tag $name $layer [expr {$turn * $x1}] [expr {$turn * $y1}] [expr {$turn * $x2}] [expr {$turn * $y2}]
+# Port resistor in the channel at the left, its top end up to the port's strap and its
+# bottom end to the vdd line
+proc vga_port_resistor {name net} {
+    global vga_lines
+    set x -17.35
+    set y -7.0
+    set vdd [dict get $vga_lines vdd]
+    tkit $name rppd $x $y w 2 l 8 bar 0
+    trect via2 [expr {$x - 0.8}] [expr {$y + 4.14}] [expr {$x + 0.8}] [expr {$y + 4.34}]
+    tstack m3 m6 [expr {$x - 0.8}] [expr {$y + 3.5}] [expr {$x + 0.8}] [expr {$y + 5.1}]
+    trect via2 [expr {$x - 0.8}] [expr {$y - 4.34}] [expr {$x + 0.8}] [expr {$y - 4.14}]
+    trect m3 [expr {$x - 0.85}] [expr {$y - 4.39}] [expr {-$vdd + 0.25}] [expr {$y - 4.09}]
+    tline -$vdd [list [expr {$y - 4.24}]]
 }
 
-proc tpin {name layer x1 y1 x2 y2} {
+# Bias and control of one direction in the TX frame, above the RF rows
+# Pull-downs sit in one row with their strips on the tracks below it, pull-ups in a
+# row above with their strips on the tracks above it, and every gate on the tracks
+# between. The shared nets run on to the lines on both sides.
+# names: cascode node clamp, cascode gate clamp, bias clamp, bias pass PMOS and NMOS,
+#        cascode gate resistor, bias bypass, NAND pull-ups and pull-downs, driver,
+#        and the tx inverter (RX only).
+# nets: cascode node, cascode gate, bias, control, driver, NAND stack, NAND input,
+#       bypass return.
+set vga_below {vss 20.65 node 21.25 cascode_gate 21.85 bias 22.45 mirror 23.05 control 23.65
+               stack 24.25 driver 24.85 txb 25.45}
+set vga_gates {control 31.8 driver 32.4 tx 33.0 en 33.6 txb 34.2}
+set vga_above {bias 40.7 mirror 41.3 control 41.9 driver 42.5 vcg 43.1 txb 43.7 vdd 44.3}
+set vga_down_y 28.4
+set vga_up_y 37.5
+
+proc vga_region {names nets} {
+    global vga_below vga_gates vga_above vga_down_y vga_up_y vga_lines vga_column vga_bias_bypass
+    lassign $names clamp gate_clamp bias_clamp pass_p pass_n resistor bypass up_a up_b down_a down_b \
+        driver_p driver_n inverter_p inverter_n
+    lassign $nets node cascode_gate bias control driver stack input bypass_return
+    set rename [dict create node $node cascode_gate $cascode_gate bias $bias control $control \
+                    driver $driver stack $stack]
+    foreach group {below gates above} {
+        set $group {}
+        dict for {role y} [set vga_$group] {
+            set net [expr {[dict exists $rename $role] ? [dict get $rename $role] : $role}]
+            dict set $group $net $y
+        }
+    }
+    lassign [vga_extent] l1 l2 top rx ry
+
+    # Pull-downs
+    set down [list \
+        [list $pass_n sg13_lv_nmos -11.5 5 0.13 4 $driver [list mirror $bias]] \
+        [list $bias_clamp sg13_lv_nmos -8.0 2 0.13 2 $control [list vss $bias]] \
+        [list $clamp sg13_lv_nmos -3.0 5 0.13 12 $control [list vss $node]] \
+        [list $down_a sg13_lv_nmos 2.4 1 0.13 1 $input [list $control $stack]] \
+        [list $down_b sg13_lv_nmos 3.6 1 0.13 1 en [list $stack vss]] \
+        [list $driver_n sg13_lv_nmos 5.4 2 0.13 1 $control [list vss $driver]] \
+        [list $gate_clamp sg13_lv_nmos 16.3 5 0.13 2 $control [list $cascode_gate vss]]]
+    set up [list \
+        [list $pass_p sg13_lv_pmos -11.0 5 0.13 8 $control [list mirror $bias]] \
+        [list $up_a sg13_lv_pmos 2.4 1 0.13 1 $input [list vdd $control]] \
+        [list $up_b sg13_lv_pmos 3.6 1 0.13 1 en [list $control vdd]] \
+        [list $driver_p sg13_lv_pmos 5.4 2 0.13 2 $control [list vcg $driver]]]
+    if {$inverter_n ne ""} {
+        lappend down [list $inverter_n sg13_lv_nmos 7.0 0.5 0.13 1 tx {vss txb}]
+        lappend up [list $inverter_p sg13_lv_pmos 7.0 1 0.13 1 tx {vdd txb}]
+    }
+    lassign [tdevice_row $vga_down_y above $down $gates $below] down_gates down_strips
+    lassign [tdevice_row $vga_up_y below $up $gates $above] up_gates up_strips
+
+    # Well and ties
+    trect nwell -14.3 34.5 8.6 44.85
+    ttie ntap -14.0 8.2 [dict get $above vdd]
+    set vy [dict get $below vss]
+    foreach x {1.1 8.2} {
+        tcuts via1 [expr {$x - 0.2}] [expr {$vy - 0.2}] [expr {$x + 0.2}] [expr {$vy + 0.2}]
+        tcuts via2 [expr {$x - 0.2}] [expr {$vy - 0.2}] [expr {$x + 0.2}] [expr {$vy + 0.2}]
+    }
+
+    # Tracks, with the shared ones out to both lines
+    foreach {group points} [list below $down_strips above $up_strips gates $down_gates gates $up_gates] {
+        dict for {net xs} $points {
+            if {[dict exists $vga_lines $net]} {
+                set reach [dict get $vga_lines $net]
+                lappend xs -$reach $reach
+                foreach x [list -$reach $reach] {tvia3 $x [dict get [set $group] $net]}
+            }
+            switch -- $net \
+                $control {lappend xs 9.0} \
+                $driver {lappend xs 9.6} \
+                $bias {lappend xs -9.6} \
+                txb {lappend xs 7.8}
+            ttrack [dict get [set $group] $net] $xs
+        }
+    }
+    foreach net {vss vdd} group {below above} {
+        set reach [dict get $vga_lines $net]
+        ttrack [dict get [set $group] $net] [list -$reach $reach]
+        foreach x [list -$reach $reach] {tvia3 $x [dict get [set $group] $net]}
+    }
+    foreach {net x} [list $control 9.0 $driver 9.6 $bias -9.6] {
+        set ys {}
+        foreach group {below gates above} {
+            if {[dict exists [set $group] $net]} {lappend ys [dict get [set $group] $net]}
+        }
+        tline $x $ys
+        ttag $net m4 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [expr {[lindex $ys 0] + 0.3}]
+    }
+    if {$inverter_n ne ""} {
+        tline 7.8 [list [dict get $below txb] [dict get $gates txb] [dict get $above txb]]
+        ttag txb m4 7.65 [dict get $below txb] 7.95 [expr {[dict get $below txb] + 0.3}]
+    }
+    ttag $stack m3 2.6 [expr {[dict get $below $stack] - 0.15}] 3.4 [expr {[dict get $below $stack] + 0.15}]
+    foreach {net group} {mirror above vcg above} {
+        set y [dict get [set $group] $net]
+        ttag $net m3 -1.0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
+    }
+
+    # Cascode node out to the clamp, cascode gate from its strap to the clamp
+    set line [expr {-$l1 - 1.12}]
+    tline $line [list [dict get $below $node]]
+    set cy [dict get $below $cascode_gate]
+    tstack m3 m6 17.3 [expr {$top - 0.8}] 18.3 [expr {$top + 0.2}]
+    trect m3 17.65 [expr {$top - 0.3}] 17.95 [expr {$cy + 0.15}]
+    ttrack $cy {16.3 18.3}
+
+    # Cascode gate resistor from the driver, beside the gate clamp
+    tkit $resistor rppd 18.3 26.0 w 0.5 l 4 bar 0
+    trect m2 18.12 23.35 18.48 23.95
+    trect via2 18.15 23.66 18.45 23.86
+    trect m3 18.15 [expr {$cy - 0.15}] 18.45 23.96
+    trect m2 18.12 28.05 18.48 28.65
+    trect via2 18.15 28.14 18.45 28.34
+    set dy [dict get $below $driver]
+    trect m3 18.15 [expr {$dy - 0.15}] 18.45 28.44
+    ttrack $dy {9.6 18.3}
+
+    # Bias bypass at the left, its top plate the bias pin
+    set half [expr {([lindex $vga_bias_bypass 1] * ([lindex $vga_bias_bypass 0] + 1.0) - 1.0) / 2.0}]
+    set bypass_x [expr {-$vga_column - $half - 0.6}]
+    set bypass_y [expr {14.4 + $half + 0.6}]
+    tbank $bypass $bypass_x $bypass_y $vga_bias_bypass
+    tstack m4 m6 -10.1 38.3 -9.1 39.3
+    tpin $bias m6 [expr {$bypass_x + $half - 2.0}] 37.8 -8.75 39.8
+
+    # Bypass return joining the bottom plates of both bypasses
+    tpin $bypass_return m5 [expr {-$vga_column - 0.2}] 45.5 [expr {$vga_column + 0.2}] 47.5
+}
+
+proc tvia3 {x y} {
     global turn
-    pin $name $layer [expr {$turn * $x1}] [expr {$turn * $y1}] [expr {$turn * $x2}] [expr {$turn * $y2}]
+    via3 [expr {$turn * $x}] [expr {$turn * $y}]
+}
+
+proc ttie {type x1 x2 y} {
+    global turn
+    set a [expr {min($turn * $x1, $turn * $x2)}]
+    set b [expr {max($turn * $x1, $turn * $x2)}]
+    tie_strip $type $a $b [expr {$turn * $y}]
+}
+
+# Shared lines in both channels, from the bottom band to the top band
+proc vga_lines {} {
+    global vga_lines
+    set extents {vss {-56.4 56.4} vdd {-53.5 48.7} mirror {-56.05 41.45} tx {-54.4 33.15}
+                 en {-54.4 33.75} vcg {-55.45 51.7}}
+    dict for {net x} $vga_lines {
+        lassign [dict get $extents $net] y1 y2
+        foreach side {-1 1} {
+            vwire m4 [expr {$side * $x}] $y1 $y2 0.3
+        }
+    }
+
+    # vss into the bottom plates of both decoupling banks
+    foreach side {-1 1} {
+        set x [expr {$side * [dict get $vga_lines vss]}]
+        foreach y {55.0 -56.4} {
+            rect via4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + 1.4}]
+        }
+    }
+}
+
+# Replica cascode gate supply: R1 from vdd and its bypass above the TX bias
+proc vga_top {} {
+    global vga_lines vga_vcg_bypass
+    lassign $vga_vcg_bypass side count
+    set half [expr {($count * ($side + 1.0) - 1.0) / 2.0}]
+    mim_bank C8 0 [expr {54.4 + $half + 0.6}] $count $count $side $side
+    set vcg [dict get $vga_lines vcg]
+    foreach x [list -$vcg $vcg] {
+        stack m4 m6 [expr {$x - 0.5}] 50.0 [expr {$x + 0.5}] 51.0
+        rect m6 [expr {$x - 0.85}] 49.65 [expr {$x + 0.85}] [expr {54.4 + 0.6 + 2.2}]
+    }
+    tag vcg m4 [expr {$vcg - 0.15}] 47.0 [expr {$vcg + 0.15}] 47.3
+
+    kit R1 rppd 17.5 50.0 0 w 0.5 l 2.5 bar 0
+    rect m2 17.32 51.3 17.68 51.9
+    rect via2 17.35 51.39 17.65 51.59
+    track 51.49 [list $vcg 17.5]
+    rect m2 17.32 48.1 17.68 48.7
+    rect via2 17.35 48.41 17.65 48.61
+    track 48.51 [list [dict get $vga_lines vdd] 17.5]
+    via3 $vcg 51.49
+    via3 [dict get $vga_lines vdd] 48.51
+}
+
+# Mirror, its bypass and the replicas below the RX bias
+# The PMOS input diode M5 and its copy M6 are units of the same 24 fingers, M5 in the
+# middle of the column of seven. The replicas of the common-source and cascode devices
+# sit in one row above them.
+proc vga_bottom {} {
+    global vga_lines vga_mirror_bypass
+    lassign $vga_mirror_bypass side count
+    set half [expr {($count * ($side + 1.0) - 1.0) / 2.0}]
+    set cx [expr {-59.0 + $half + 0.6}]
+    mim_bank C7 $cx [expr {-54.4 - $half - 0.6}] $count $count $side $side
+    set mirror [dict get $vga_lines mirror]
+    rect via4 [expr {-$mirror - 0.1}] -50.6 [expr {-$mirror + 0.1}] -50.4
+    rect m5 [expr {-$mirror - 0.6}] -51.1 [expr {-$mirror + 0.6}] -49.9
+    cuts via5 [expr {-$mirror - 0.5}] -51.0 [expr {-$mirror + 0.5}] -50.0
+    rect m6 [expr {-$mirror - 0.85}] [expr {-54.4 - 0.6 - 2.2}] [expr {-$mirror + 0.85}] -49.65
+
+    # Replicas
+    set gates {mirror -55.9 vcg -55.3}
+    set strips {rtx -59.0 rrx -59.6 mirror -60.2 vss -60.8}
+    set replicas {
+        {M10 sg13_lv_nmos 30.6 1.5 0.13 8 mirror {vss rtx}}
+        {M9 sg13_lv_nmos 37.7 1.5 0.13 16 vcg {rtx mirror}}
+        {M12 sg13_lv_nmos 46.8 1.5 0.13 16 vcg {mirror rrx}}
+        {M13 sg13_lv_nmos 54.9 1.5 0.13 8 mirror {rrx vss}}
+    }
+    lassign [device_row -57.6 above $replicas $gates $strips] gate_points strip_points
+    tie_strip ptap 28.0 58.0 [dict get $strips vss]
+    set ends [dict create mirror [list $mirror 52.9] vcg [list [dict get $vga_lines vcg]] \
+                 vss [list [dict get $vga_lines vss]]]
+    foreach {group points} [list gates $gate_points strips $strip_points] {
+        dict for {net xs} $points {
+            if {[dict exists $ends $net]} {lappend xs {*}[dict get $ends $net]}
+            track [dict get [set $group] $net] $xs
+        }
+    }
+    via3 $mirror [dict get $gates mirror]
+    via3 [dict get $vga_lines vcg] [dict get $gates vcg]
+    via3 [dict get $vga_lines vss] [dict get $strips vss]
+    foreach net {rtx rrx} x {40.0 48.0} {
+        tag $net m3 $x [expr {[dict get $strips $net] - 0.15}] [expr {$x + 1.0}] [expr {[dict get $strips $net] + 0.15}]
+    }
+
+    # Mirror units
+    set top -67.0
+    set pitch 9.0
+    set units {M6a M6b M6c M5 M6d M6e M6f}
+    set ibias_ys {}
+    set mirror_ys {}
+    set vdd_ys {}
+    for {set k 0} {$k < 7} {incr k} {
+        set y [expr {$top - $k * $pitch}]
+        set name [lindex $units $k]
+        set drain [expr {$name eq "M5" ? "ibias" : "mirror"}]
+        set row [list [list $name sg13_lv_pmos 43.0 6 0.35 24 ibias [list vdd $drain]]]
+        set tracks [dict create $drain [expr {$y + 3.6}] vdd [expr {$y + 4.2}]]
+        device_row $y below $row [dict create ibias [expr {$y - 3.9}]] $tracks
+        tie_strip ntap 34.0 52.0 [expr {$y + 4.2}]
+        track [expr {$y + 4.2}] {32.4 52.0}
+        track [expr {$y - 3.9}] {33.4 52.0}
+        track [expr {$y + 3.6}] [list [expr {$drain eq "ibias" ? 33.4 : 34.97}] [expr {$drain eq "ibias" ? 51.03 : 52.9}]]
+        lappend ibias_ys [expr {$y - 3.9}]
+        lappend vdd_ys [expr {$y + 4.2}]
+        if {$drain eq "ibias"} {lappend ibias_ys [expr {$y + 3.6}]} else {lappend mirror_ys [expr {$y + 3.6}]}
+    }
+    rect nwell 33.4 [expr {$top - 6 * $pitch - 3.3}] 52.6 [expr {$top + 4.75}]
+    line 33.4 $ibias_ys
+    foreach {x ys} [list 32.4 $vdd_ys 52.9 $mirror_ys] {
+        vwire m4 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] 1.0
+        foreach y $ys {rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]}
+    }
+    vwire m4 52.9 -55.6 [lindex $mirror_ys 0] 1.0
+    foreach y {-60.2 -55.9} {rect via3 52.8 [expr {$y - 0.1}] 53.0 [expr {$y + 0.1}]}
+
+    # vdd from the channel line to the mirror units
+    set vdd [dict get $vga_lines vdd]
+    vwire m4 32.4 -53.8 [lindex $vdd_ys 0] 1.0
+    track -53.5 [list $vdd 32.4]
+    via3 $vdd -53.5
+    via3 32.4 -53.5
+
+    # Ports of the shared nets
+    pin ibias m4 33.25 [expr {[lindex $ibias_ys end] - 0.6}] 33.55 [lindex $ibias_ys end]
+    pin vdd m4 31.9 -53.8 32.9 -53.2
+    pin tx m4 [expr {[dict get $vga_lines tx] - 0.15}] -54.4 [expr {[dict get $vga_lines tx] + 0.15}] -53.8
+    pin en m4 [expr {[dict get $vga_lines en] - 0.15}] -54.4 [expr {[dict get $vga_lines en] + 0.15}] -53.8
+    tag mirror m4 52.4 -80.0 53.4 -79.0
 }
 
 proc draw_vga {} {
-    global turn vga_nf_cs vga_nf_cas vga_first vga_copies vga_pitch
+    global turn
     load vga
     set turn 1
-    vga_direction {M1 M2 C1 C5} {sgnd_tx b a xtx gtx ctx}
+    vga_cascode {M1 M2 C1 C5 R3} {sgnd_tx b a xtx gtx ctx}
+    vga_region {M15 M16 M11 M7 M33 R5 C3 M21 M22 M23 M24 M29 M30 {} {}} {xtx ctx dtx ntx ptx stx tx bgnd_tx}
     set turn -1
-    vga_direction {M3 M4 C2 C6} {sgnd_rx a b xrx grx crx}
+    vga_cascode {M3 M4 C2 C6 R4} {sgnd_rx a b xrx grx crx}
+    vga_region {M17 M18 M14 M8 M34 R6 C4 M25 M26 M27 M28 M31 M32 M19 M20} {xrx crx drx nrx prx srx txb bgnd_rx}
 
     # Substrate ties around the RF rows
-    set x [expr {max($vga_nf_cs, $vga_nf_cas) * 0.51 + 3.0}]
-    set y [expr {$vga_first + ($vga_copies - 1) * $vga_pitch + 2.2}]
-    tie_ring -$x -$y $x $y
-    pin vss m1 -$x -$y [expr {0.6 - $x}] [expr {0.6 - $y}]
+    lassign [vga_extent] l1 l2 top rx ry
+    tie_ring -$rx -$ry $rx $ry
+    pin vss m1 -$rx -$ry [expr {0.6 - $rx}] [expr {0.6 - $ry}]
+
+    vga_lines
+    vga_top
+    vga_bottom
     write_cell vga
 }
 
