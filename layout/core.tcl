@@ -572,17 +572,25 @@ set vga_pitch 2.45
 set vga_first 1.6
 
 # Capacitors as unit side and units a side: coupling, cascode gate bypass, bias bypass,
-# mirror bypass and replica cascode gate bypass
+# mirror bypass, replica cascode gate bypass and input bypass
 set vga_coupling {26 1}
 set vga_cascode_bypass {18.5 2}
-set vga_bias_bypass {18 2}
-set vga_mirror_bypass {20 4}
+set vga_bias_bypass {18 1}
+set vga_mirror_bypass {27.4 5}
 set vga_vcg_bypass {25 4}
+set vga_input_bypass {28.25 4}
 
 # Shared lines in the channels beside the RF rows, at the same distance on both sides,
 # and the inner edge of the capacitor columns
 set vga_lines {vss 10.6 vdd 11.4 mirror 12.2 tx 13.0 en 13.8 vcg 14.6}
-set vga_column 19.8
+set vga_column 24.0
+
+# Bias and control devices as finger width, length and fingers
+set vga_devices {
+    pass_n {5 0.13 12} bias_clamp {2 0.13 2} clamp {5 0.13 24} nand_n {1 0.13 1}
+    driver_n {2 0.13 1} inverter_n {0.5 0.13 1} gate_clamp {5 0.13 30}
+    pass_p {5 0.13 32} nand_p {1 0.13 1} driver_p {2 0.13 2} inverter_p {1 0.13 1}
+}
 
 # Draw in the TX frame
 # TX is drawn as given and RX as the same pieces turned by 180 degrees about the middle,
@@ -796,147 +804,190 @@ proc vga_cascode {names nets} {
 # bottom end to the vdd line
 proc vga_port_resistor {name net} {
     global vga_lines
-    set x -17.35
-    set y -7.0
+    set x -17.5
+    set y -11.0
+    set end 8.24
     set vdd [dict get $vga_lines vdd]
-    tkit $name rppd $x $y w 2 l 8 bar 0
-    trect via2 [expr {$x - 0.8}] [expr {$y + 4.14}] [expr {$x + 0.8}] [expr {$y + 4.34}]
-    tstack m3 m6 [expr {$x - 0.8}] [expr {$y + 3.5}] [expr {$x + 0.8}] [expr {$y + 5.1}]
-    trect via2 [expr {$x - 0.8}] [expr {$y - 4.34}] [expr {$x + 0.8}] [expr {$y - 4.14}]
-    trect m3 [expr {$x - 0.85}] [expr {$y - 4.39}] [expr {-$vdd + 0.25}] [expr {$y - 4.09}]
-    tline -$vdd [list [expr {$y - 4.24}]]
+    tkit $name rppd $x $y w 2 l 16 bar 0
+    trect via2 [expr {$x - 0.8}] [expr {$y + $end - 0.1}] [expr {$x + 0.8}] [expr {$y + $end + 0.1}]
+    tstack m3 m6 [expr {$x - 0.8}] [expr {$y + $end - 0.74}] [expr {$x + 0.8}] [expr {$y + $end + 0.86}]
+    trect via2 [expr {$x - 0.8}] [expr {$y - $end - 0.1}] [expr {$x + 0.8}] [expr {$y - $end + 0.1}]
+    trect m3 [expr {$x - 0.85}] [expr {$y - $end - 0.15}] [expr {-$vdd + 0.25}] [expr {$y - $end + 0.15}]
+    tline -$vdd [list [expr {$y - $end}]]
 }
 
 # Bias and control of one direction in the TX frame, above the RF rows
-# Pull-downs sit in one row with their strips on the tracks below it, pull-ups in a
-# row above with their strips on the tracks above it, and every gate on the tracks
-# between. The shared nets run on to the lines on both sides.
+# Pull-downs sit in one row with their strips on the tracks below it and pull-ups in a
+# row above with their strips on the tracks above it. Gates rise to the tracks between,
+# those of the pull-downs to the lower half and those of the pull-ups to the upper half,
+# so that no two rises meet. Shared nets run on to the lines on both sides.
 # names: cascode node clamp, cascode gate clamp, bias clamp, bias pass PMOS and NMOS,
-#        cascode gate resistor, bias bypass, NAND pull-ups and pull-downs, driver,
-#        and the tx inverter (RX only).
+#        cascode gate resistor, bias bypass, NAND pull-ups and pull-downs, driver, and
+#        the tx inverter (RX only).
 # nets: cascode node, cascode gate, bias, control, driver, NAND stack, NAND input,
 #       bypass return.
-set vga_below {vss 20.65 node 21.25 cascode_gate 21.85 bias 22.45 mirror 23.05 control 23.65
-               stack 24.25 driver 24.85 txb 25.45}
-set vga_gates {control 31.8 driver 32.4 tx 33.0 en 33.6 txb 34.2}
-set vga_above {bias 40.7 mirror 41.3 control 41.9 driver 42.5 vcg 43.1 txb 43.7 vdd 44.3}
-set vga_down_y 28.4
-set vga_up_y 37.5
+set vga_below {vss node cascode_gate bias mirror control stack driver txb}
+set vga_gates_down {control driver input en tx}
+set vga_gates_up {control input en tx}
+set vga_above {bias mirror control driver vcg txb vdd}
+set vga_region_lines {bias -16.0 control 15.6 driver 16.3 txb 17.0}
 
 proc vga_region {names nets} {
-    global vga_below vga_gates vga_above vga_down_y vga_up_y vga_lines vga_column vga_bias_bypass
+    global vga_below vga_gates_down vga_gates_up vga_above vga_lines vga_column vga_bias_bypass \
+        vga_region_lines vga_region_top
     lassign $names clamp gate_clamp bias_clamp pass_p pass_n resistor bypass up_a up_b down_a down_b \
         driver_p driver_n inverter_p inverter_n
     lassign $nets node cascode_gate bias control driver stack input bypass_return
     set rename [dict create node $node cascode_gate $cascode_gate bias $bias control $control \
-                    driver $driver stack $stack]
-    foreach group {below gates above} {
-        set $group {}
-        dict for {role y} [set vga_$group] {
-            set net [expr {[dict exists $rename $role] ? [dict get $rename $role] : $role}]
-            dict set $group $net $y
-        }
-    }
+                    driver $driver stack $stack input $input]
     lassign [vga_extent] l1 l2 top rx ry
 
-    # Pull-downs
-    set down [list \
-        [list $pass_n sg13_lv_nmos -11.5 5 0.13 4 $driver [list mirror $bias]] \
-        [list $bias_clamp sg13_lv_nmos -8.0 2 0.13 2 $control [list vss $bias]] \
-        [list $clamp sg13_lv_nmos -3.0 5 0.13 12 $control [list vss $node]] \
-        [list $down_a sg13_lv_nmos 2.4 1 0.13 1 $input [list $control $stack]] \
-        [list $down_b sg13_lv_nmos 3.6 1 0.13 1 en [list $stack vss]] \
-        [list $driver_n sg13_lv_nmos 5.4 2 0.13 1 $control [list vss $driver]] \
-        [list $gate_clamp sg13_lv_nmos 16.3 5 0.13 2 $control [list $cascode_gate vss]]]
-    set up [list \
-        [list $pass_p sg13_lv_pmos -11.0 5 0.13 8 $control [list mirror $bias]] \
-        [list $up_a sg13_lv_pmos 2.4 1 0.13 1 $input [list vdd $control]] \
-        [list $up_b sg13_lv_pmos 3.6 1 0.13 1 en [list $control vdd]] \
-        [list $driver_p sg13_lv_pmos 5.4 2 0.13 2 $control [list vcg $driver]]]
-    if {$inverter_n ne ""} {
-        lappend down [list $inverter_n sg13_lv_nmos 7.0 0.5 0.13 1 tx {vss txb}]
-        lappend up [list $inverter_p sg13_lv_pmos 7.0 1 0.13 1 tx {vdd txb}]
+    # Track heights from the ring upwards, 0.6 um apart
+    set y [expr {$ry + 0.45}]
+    foreach {group roles} [list below $vga_below gates_down $vga_gates_down gates_up $vga_gates_up \
+                               above $vga_above] {
+        set $group {}
+        if {$group eq "gates_down"} {set down_y [expr {$y + 2.6}]; set y [expr {$down_y + 3.32}]}
+        if {$group eq "above"} {set up_y [expr {$y + 2.72}]; set y [expr {$up_y + 3.2}]}
+        foreach role $roles {
+            set net [expr {[dict exists $rename $role] ? [dict get $rename $role] : $role}]
+            dict set $group $net $y
+            set y [expr {$y + 0.6}]
+        }
+        if {$group eq "gates_down"} {set y [expr {$y + 0.0}]}
     }
-    lassign [tdevice_row $vga_down_y above $down $gates $below] down_gates down_strips
-    lassign [tdevice_row $vga_up_y below $up $gates $above] up_gates up_strips
+    set region_top $y
 
-    # Well and ties
-    trect nwell -14.3 34.5 8.6 44.85
-    ttie ntap -14.0 8.2 [dict get $above vdd]
-    set vy [dict get $below vss]
-    foreach x {1.1 8.2} {
-        tcuts via1 [expr {$x - 0.2}] [expr {$vy - 0.2}] [expr {$x + 0.2}] [expr {$vy + 0.2}]
-        tcuts via2 [expr {$x - 0.2}] [expr {$vy - 0.2}] [expr {$x + 0.2}] [expr {$vy + 0.2}]
+    # Devices packed from the left, pull-downs then pull-ups
+    set down {}
+    set up {}
+    foreach {list entry} [list \
+            down [list $pass_n sg13_lv_nmos pass_n $driver [list mirror $bias]] \
+            down [list $bias_clamp sg13_lv_nmos bias_clamp $control [list vss $bias]] \
+            down [list $clamp sg13_lv_nmos clamp $control [list vss $node]] \
+            down [list $down_a sg13_lv_nmos nand_n $input [list $control $stack]] \
+            down [list $down_b sg13_lv_nmos nand_n en [list $stack vss]] \
+            down [list $driver_n sg13_lv_nmos driver_n $control [list vss $driver]] \
+            down [list $inverter_n sg13_lv_nmos inverter_n tx {vss txb}] \
+            down [list $gate_clamp sg13_lv_nmos gate_clamp $control [list $cascode_gate vss]] \
+            up [list $pass_p sg13_lv_pmos pass_p $control [list mirror $bias]] \
+            up [list $up_a sg13_lv_pmos nand_p $input [list vdd $control]] \
+            up [list $up_b sg13_lv_pmos nand_p en [list $control vdd]] \
+            up [list $driver_p sg13_lv_pmos driver_p $control [list vcg $driver]] \
+            up [list $inverter_p sg13_lv_pmos inverter_p tx {vdd txb}]] {
+        lassign $entry name type role gate strips
+        if {$name eq ""} continue
+        lappend $list [list $name $type $role $gate $strips]
     }
+    set placed_down [vga_pack $down [expr {-$vga_column + 0.6}]]
+    set placed_up [vga_pack $up [expr {-$vga_column + 0.6}]]
+    lassign [tdevice_row $down_y above $placed_down $gates_down $below] down_gates down_strips
+    lassign [tdevice_row $up_y below $placed_up $gates_up $above] up_gates up_strips
 
-    # Tracks, with the shared ones out to both lines
-    foreach {group points} [list below $down_strips above $up_strips gates $down_gates gates $up_gates] {
+    # Well and tie of the pull-ups
+    set x2 [expr {[vga_pack_end $up [expr {-$vga_column + 0.6}]] + 1.2}]
+    trect nwell [expr {-$vga_column + 0.3}] [expr {$up_y - 3.3}] [expr {$x2 + 0.3}] [expr {[dict get $above vdd] + 0.55}]
+    ttie ntap [expr {-$vga_column + 0.6}] $x2 [dict get $above vdd]
+
+    # Tracks, shared ones out to the lines on both sides and the others to their own line
+    set own [dict create]
+    dict for {role x} $vga_region_lines {
+        dict set own [expr {[dict exists $rename $role] ? [dict get $rename $role] : $role}] $x
+    }
+    foreach {group points} [list below $down_strips above $up_strips gates_down $down_gates gates_up $up_gates] {
         dict for {net xs} $points {
+            set ty [dict get [set $group] $net]
             if {[dict exists $vga_lines $net]} {
                 set reach [dict get $vga_lines $net]
                 lappend xs -$reach $reach
-                foreach x [list -$reach $reach] {tvia3 $x [dict get [set $group] $net]}
+                foreach x [list -$reach $reach] {tvia3 $x $ty}
+            } elseif {[dict exists $own $net]} {
+                lappend xs [dict get $own $net]
+                lappend line_ys($net) $ty
             }
-            switch -- $net \
-                $control {lappend xs 9.0} \
-                $driver {lappend xs 9.6} \
-                $bias {lappend xs -9.6} \
-                txb {lappend xs 7.8}
-            ttrack [dict get [set $group] $net] $xs
+            ttrack $ty $xs
         }
     }
-    foreach net {vss vdd} group {below above} {
-        set reach [dict get $vga_lines $net]
-        ttrack [dict get [set $group] $net] [list -$reach $reach]
-        foreach x [list -$reach $reach] {tvia3 $x [dict get [set $group] $net]}
+    foreach net [array names line_ys] {
+        set x [dict get $own $net]
+        tline $x $line_ys($net)
+        set y0 [tcl::mathfunc::min {*}$line_ys($net)]
+        ttag $net m4 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$y0 + 0.3}]
     }
-    foreach {net x} [list $control 9.0 $driver 9.6 $bias -9.6] {
-        set ys {}
-        foreach group {below gates above} {
-            if {[dict exists [set $group] $net]} {lappend ys [dict get [set $group] $net]}
-        }
-        tline $x $ys
-        ttag $net m4 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [expr {[lindex $ys 0] + 0.3}]
-    }
-    if {$inverter_n ne ""} {
-        tline 7.8 [list [dict get $below txb] [dict get $gates txb] [dict get $above txb]]
-        ttag txb m4 7.65 [dict get $below txb] 7.95 [expr {[dict get $below txb] + 0.3}]
-    }
-    ttag $stack m3 2.6 [expr {[dict get $below $stack] - 0.15}] 3.4 [expr {[dict get $below $stack] + 0.15}]
+    set sy [dict get $below $stack]
+    ttag $stack m3 [expr {[lindex [dict get $down_strips $stack] 0] - 0.1}] [expr {$sy - 0.15}] \
+        [expr {[lindex [dict get $down_strips $stack] 0] + 0.1}] [expr {$sy + 0.15}]
     foreach {net group} {mirror above vcg above} {
-        set y [dict get [set $group] $net]
-        ttag $net m3 -1.0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
+        set ty [dict get [set $group] $net]
+        ttag $net m3 -1.0 [expr {$ty - 0.15}] 1.0 [expr {$ty + 0.15}]
     }
 
-    # Cascode node out to the clamp, cascode gate from its strap to the clamp
-    set line [expr {-$l1 - 1.12}]
-    tline $line [list [dict get $below $node]]
+    # Cascode node line up to its track
+    set nx [expr {-$l1 - 1.12}]
+    trect m4 [expr {$nx - 0.25}] [expr {$ry}] [expr {$nx + 0.25}] [dict get $below $node]
+    tline $nx [list [dict get $below $node]]
+
+    # Cascode gate on a Metal4 line from its strap, past the clamp, up to the resistor
     set cy [dict get $below $cascode_gate]
-    tstack m3 m6 17.3 [expr {$top - 0.8}] 18.3 [expr {$top + 0.2}]
-    trect m3 17.65 [expr {$top - 0.3}] 17.95 [expr {$cy + 0.15}]
-    ttrack $cy {16.3 18.3}
+    set cx [expr {$vga_column - 1.4}]
+    tstack m3 m6 [expr {$cx - 0.5}] [expr {$top - 0.8}] [expr {$cx + 0.5}] [expr {$top + 0.2}]
+    ttrack $cy [list {*}[dict get $down_strips $cascode_gate] $cx]
+    set ry_res [expr {[dict get $above $bias] - 1.6}]
+    trect m4 [expr {$cx - 0.15}] [expr {$top - 0.3}] [expr {$cx + 0.15}] [expr {$ry_res - 2.0}]
+    tvia3 $cx $cy
 
-    # Cascode gate resistor from the driver, beside the gate clamp
-    tkit $resistor rppd 18.3 26.0 w 0.5 l 4 bar 0
-    trect m2 18.12 23.35 18.48 23.95
-    trect via2 18.15 23.66 18.45 23.86
-    trect m3 18.15 [expr {$cy - 0.15}] 18.45 23.96
-    trect m2 18.12 28.05 18.48 28.65
-    trect via2 18.15 28.14 18.45 28.34
-    set dy [dict get $below $driver]
-    trect m3 18.15 [expr {$dy - 0.15}] 18.45 28.44
-    ttrack $dy {9.6 18.3}
+    # Cascode gate resistor from the driver's track above the pull-ups
+    tkit $resistor rppd $cx $ry_res w 0.5 l 4 bar 0
+    foreach end {-1 1} {
+        set ey [expr {$ry_res + $end * 2.24}]
+        trect m2 [expr {$cx - 0.18}] [expr {$ey - 0.3}] [expr {$cx + 0.18}] [expr {$ey + 0.3}]
+        trect via2 [expr {$cx - 0.15}] [expr {$ey - 0.1}] [expr {$cx + 0.15}] [expr {$ey + 0.1}]
+    }
+    set low [expr {$ry_res - 2.24}]
+    trect m3 [expr {$cx - 0.25}] [expr {$low - 0.25}] [expr {$cx + 0.25}] [expr {$low + 0.15}]
+    trect via3 [expr {$cx - 0.1}] [expr {$low - 0.2}] [expr {$cx + 0.1}] [expr {$low}]
+    set dy [dict get $above $driver]
+    trect m3 [expr {$cx - 0.15}] [expr {$ry_res + 2.09}] [expr {$cx + 0.15}] [expr {$dy + 0.15}]
+    ttrack $dy [list [dict get $own $driver] $cx]
 
-    # Bias bypass at the left, its top plate the bias pin
-    set half [expr {([lindex $vga_bias_bypass 1] * ([lindex $vga_bias_bypass 0] + 1.0) - 1.0) / 2.0}]
+    # Bias bypass at the top of the left column, its top plate the bias pin
+    lassign $vga_bias_bypass side count
+    set half [expr {($count * ($side + 1.0) - 1.0) / 2.0}]
     set bypass_x [expr {-$vga_column - $half - 0.6}]
-    set bypass_y [expr {14.4 + $half + 0.6}]
+    set bypass_y [expr {$region_top + 2.6 - $half - 0.6}]
     tbank $bypass $bypass_x $bypass_y $vga_bias_bypass
-    tstack m4 m6 -10.1 38.3 -9.1 39.3
-    tpin $bias m6 [expr {$bypass_x + $half - 2.0}] 37.8 -8.75 39.8
+    set bx [dict get $own $bias]
+    set by [expr {[dict get $above $bias] + 2.0}]
+    tline $bx [list $by]
+    trect m4 [expr {$bx - 0.15}] [dict get $above $bias] [expr {$bx + 0.15}] $by
+    tstack m4 m6 [expr {$bx - 0.5}] [expr {$by - 0.5}] [expr {$bx + 0.5}] [expr {$by + 0.5}]
+    tpin $bias m6 [expr {$bypass_x + $half - 2.0}] [expr {$by - 1.0}] [expr {$bx + 0.85}] [expr {$by + 1.0}]
 
     # Bypass return joining the bottom plates of both bypasses
-    tpin $bypass_return m5 [expr {-$vga_column - 0.2}] 45.5 [expr {$vga_column + 0.2}] 47.5
+    tpin $bypass_return m5 [expr {-$vga_column - 0.2}] [expr {$region_top + 0.6}] \
+        [expr {$vga_column + 0.2}] [expr {$region_top + 2.6}]
+    set vga_region_top [expr {$region_top + 2.6}]
+}
+
+# Place devices left to right from x0, 0.6 um apart; sizes come from vga_devices
+proc vga_pack {devices x0} {
+    global vga_devices
+    set placed {}
+    set x $x0
+    foreach device $devices {
+        lassign $device name type role gate strips
+        lassign [dict get $vga_devices $role] w l nf
+        set width [expr {$nf * ($l + 0.38) + 0.3}]
+        lappend placed [list $name $type [expr {$x + $width / 2.0}] $w $l $nf $gate $strips]
+        set x [expr {$x + $width + 0.6}]
+    }
+    return $placed
+}
+
+proc vga_pack_end {devices x0} {
+    set last [lindex [vga_pack $devices $x0] end]
+    lassign $last name type x w l nf
+    expr {$x + ($nf * ($l + 0.38) + 0.3) / 2.0}
 }
 
 proc tvia3 {x y} {
@@ -951,137 +1002,185 @@ proc ttie {type x1 x2 y} {
     tie_strip $type $a $b [expr {$turn * $y}]
 }
 
-# Shared lines in both channels, from the bottom band to the top band
+# Shared lines in both channels
+# Each runs from the lowest to the highest point it serves on its side; the right-hand
+# lines also go down past the mirror bypass to the mirror and the replicas.
 proc vga_lines {} {
-    global vga_lines
-    set extents {vss {-56.4 56.4} vdd {-53.5 48.7} mirror {-56.05 41.45} tx {-54.4 33.15}
-                 en {-54.4 33.75} vcg {-55.45 51.7}}
+    global vga_lines vga_band
+    set bottom [dict get $vga_band tracks]
+    set extents [dict create \
+        vss [list -56.4 56.4 [dict get $bottom vss] 56.4] \
+        vdd [list -47.8 47.8 [dict get $bottom vdd] 51.9] \
+        mirror [list -53.6 44.8 [dict get $bottom mirror] 44.8] \
+        tx [list -37.7 37.7 -54.0 37.7] \
+        en [list -37.1 37.1 -54.0 37.1] \
+        vcg [list -46.6 54.0 [dict get $bottom vcg] 54.0]]
     dict for {net x} $vga_lines {
-        lassign [dict get $extents $net] y1 y2
-        foreach side {-1 1} {
-            vwire m4 [expr {$side * $x}] $y1 $y2 0.3
-        }
+        lassign [dict get $extents $net] left_low left_high right_low right_high
+        vwire m4 -$x [expr {$left_low - 0.15}] [expr {$left_high + 0.15}] 0.3
+        vwire m4 $x [expr {$right_low - 0.15}] [expr {$right_high + 0.15}] 0.3
     }
 
-    # vss into the bottom plates of both decoupling banks
-    foreach side {-1 1} {
-        set x [expr {$side * [dict get $vga_lines vss]}]
+    # vss into the bottom plates of the mirror and vcg bypasses
+    foreach x [list -[dict get $vga_lines vss] [dict get $vga_lines vss]] {
         foreach y {55.0 -56.4} {
             rect via4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + 1.4}]
         }
     }
+    pin tx m4 [expr {[dict get $vga_lines tx] - 0.15}] -54.15 [expr {[dict get $vga_lines tx] + 0.15}] -53.55
+    pin en m4 [expr {[dict get $vga_lines en] - 0.15}] -54.15 [expr {[dict get $vga_lines en] + 0.15}] -53.55
 }
 
-# Replica cascode gate supply: R1 from vdd and its bypass above the TX bias
+# Replica cascode gate bypass above the TX bias, and R1 from vdd beside it
 proc vga_top {} {
     global vga_lines vga_vcg_bypass
     lassign $vga_vcg_bypass side count
     set half [expr {($count * ($side + 1.0) - 1.0) / 2.0}]
     mim_bank C8 0 [expr {54.4 + $half + 0.6}] $count $count $side $side
     set vcg [dict get $vga_lines vcg]
+    set vdd [dict get $vga_lines vdd]
     foreach x [list -$vcg $vcg] {
-        stack m4 m6 [expr {$x - 0.5}] 50.0 [expr {$x + 0.5}] 51.0
-        rect m6 [expr {$x - 0.85}] 49.65 [expr {$x + 0.85}] [expr {54.4 + 0.6 + 2.2}]
+        stack m4 m6 [expr {$x - 0.5}] 52.9 [expr {$x + 0.5}] 53.9
+        rect m6 [expr {$x - 0.85}] 52.55 [expr {$x + 0.85}] 57.2
     }
-    tag vcg m4 [expr {$vcg - 0.15}] 47.0 [expr {$vcg + 0.15}] 47.3
+    tag vcg m4 [expr {$vcg - 0.15}] 50.0 [expr {$vcg + 0.15}] 50.3
 
-    kit R1 rppd 17.5 50.0 0 w 0.5 l 2.5 bar 0
-    rect m2 17.32 51.3 17.68 51.9
-    rect via2 17.35 51.39 17.65 51.59
-    track 51.49 [list $vcg 17.5]
-    rect m2 17.32 48.1 17.68 48.7
-    rect via2 17.35 48.41 17.65 48.61
-    track 48.51 [list [dict get $vga_lines vdd] 17.5]
-    via3 $vcg 51.49
-    via3 [dict get $vga_lines vdd] 48.51
+    kit R1 rppd 18.5 52.6 0 w 0.5 l 1.25 bar 0
+    foreach ey {51.735 53.465} x [list $vdd $vcg] {
+        rect m2 18.32 [expr {$ey - 0.3}] 18.68 [expr {$ey + 0.3}]
+        rect via2 18.35 [expr {$ey - 0.1}] 18.65 [expr {$ey + 0.1}]
+        track $ey [list $x 18.5]
+        via3 $x $ey
+    }
 }
 
-# Mirror, its bypass and the replicas below the RX bias
+# Mirror bypass below the RX bias, and below it the input bypass beside the mirror
 # The PMOS input diode M5 and its copy M6 are units of the same 24 fingers, M5 in the
 # middle of the column of seven. The replicas of the common-source and cascode devices
-# sit in one row above them.
+# sit in two rows above them.
 proc vga_bottom {} {
-    global vga_lines vga_mirror_bypass
+    global vga_lines vga_mirror_bypass vga_input_bypass vga_band
     lassign $vga_mirror_bypass side count
-    set half [expr {($count * ($side + 1.0) - 1.0) / 2.0}]
-    set cx [expr {-59.0 + $half + 0.6}]
-    mim_bank C7 $cx [expr {-54.4 - $half - 0.6}] $count $count $side $side
+    set half7 [expr {($count * ($side + 1.0) - 1.0) / 2.0}]
+    set y7 [expr {-54.4 - $half7 - 0.6}]
+    mim_bank C7 0 $y7 $count $count $side $side
     set mirror [dict get $vga_lines mirror]
-    rect via4 [expr {-$mirror - 0.1}] -50.6 [expr {-$mirror + 0.1}] -50.4
-    rect m5 [expr {-$mirror - 0.6}] -51.1 [expr {-$mirror + 0.6}] -49.9
-    cuts via5 [expr {-$mirror - 0.5}] -51.0 [expr {-$mirror + 0.5}] -50.0
-    rect m6 [expr {-$mirror - 0.85}] [expr {-54.4 - 0.6 - 2.2}] [expr {-$mirror + 0.85}] -49.65
+    rect via4 [expr {-$mirror - 0.1}] -53.1 [expr {-$mirror + 0.1}] -52.9
+    rect m5 [expr {-$mirror - 0.6}] -53.6 [expr {-$mirror + 0.6}] -52.4
+    cuts via5 [expr {-$mirror - 0.5}] -53.5 [expr {-$mirror + 0.5}] -52.5
+    rect m6 [expr {-$mirror - 0.85}] -57.2 [expr {-$mirror + 0.85}] -52.15
 
-    # Replicas
-    set gates {mirror -55.9 vcg -55.3}
-    set strips {rtx -59.0 rrx -59.6 mirror -60.2 vss -60.8}
-    set replicas {
-        {M10 sg13_lv_nmos 30.6 1.5 0.13 8 mirror {vss rtx}}
-        {M9 sg13_lv_nmos 37.7 1.5 0.13 16 vcg {rtx mirror}}
-        {M12 sg13_lv_nmos 46.8 1.5 0.13 16 vcg {mirror rrx}}
-        {M13 sg13_lv_nmos 54.9 1.5 0.13 8 mirror {rrx vss}}
+    # Input bypass, left-aligned under the mirror bypass
+    lassign $vga_input_bypass side count
+    set half9 [expr {($count * ($side + 1.0) - 1.0) / 2.0}]
+    set top2 [expr {$y7 - $half7 - 0.6 - 0.8}]
+    set x9 [expr {-$half7 + $half9}]
+    set y9 [expr {$top2 - $half9 - 0.6}]
+    mim_bank C9 $x9 $y9 $count $count $side $side
+    set right9 [expr {$x9 + $half9 + 0.6}]
+
+    # Tracks from the lines at the top of the band
+    set tracks [dict create vcg [expr {$top2 - 0.6}] mirror [expr {$top2 - 1.2}] \
+                    vdd [expr {$top2 - 1.8}] vss [expr {$top2 - 2.4}]]
+    set vga_band [dict create tracks $tracks]
+    set ax [expr {$right9 + 1.0}]
+    set vdd_x [expr {$ax + 0.5}]
+    set ibias_x [expr {$ax + 1.5}]
+    set unit_x [expr {$ax + 2.1 + 8.91}]
+    set mirror_x [expr {$unit_x + 8.91 + 1.2}]
+    set vcg_x [expr {$ax + 17.5}]
+    set vss_x [expr {$ax + 18.5}]
+    dict for {net y} $tracks {
+        set ends [dict create vcg $vcg_x mirror $mirror_x vdd $vdd_x vss $vss_x]
+        track $y [list [dict get $vga_lines $net] [dict get $ends $net]]
+        via3 [dict get $vga_lines $net] $y
+        via3 [dict get $ends $net] $y
     }
-    lassign [device_row -57.6 above $replicas $gates $strips] gate_points strip_points
-    tie_strip ptap 28.0 58.0 [dict get $strips vss]
-    set ends [dict create mirror [list $mirror 52.9] vcg [list [dict get $vga_lines vcg]] \
-                 vss [list [dict get $vga_lines vss]]]
-    foreach {group points} [list gates $gate_points strips $strip_points] {
-        dict for {net xs} $points {
-            if {[dict exists $ends $net]} {lappend xs {*}[dict get $ends $net]}
-            track [dict get [set $group] $net] $xs
+
+    # Replicas, two rows with their gates above
+    set row_y [expr {$top2 - 6.0}]
+    set vss_ys [list [dict get $tracks vss]]
+    set mirror_ys [list [dict get $tracks mirror]]
+    set vcg_ys [list [dict get $tracks vcg]]
+    foreach pair {{M10 8 mirror {vss rtx} M9 16 vcg {rtx mirror}} {M12 16 vcg {mirror rrx} M13 8 mirror {rrx vss}}} {
+        lassign $pair name_a nf_a gate_a strips_a name_b nf_b gate_b strips_b
+        set xa [expr {$ax + 2.9 + ($nf_a * 0.51 + 0.3) / 2.0}]
+        set xb [expr {$ax + 2.9 + $nf_a * 0.51 + 0.9 + ($nf_b * 0.51 + 0.3) / 2.0}]
+        set devices [list [list $name_a sg13_lv_nmos $xa 1.5 0.13 $nf_a $gate_a $strips_a] \
+                          [list $name_b sg13_lv_nmos $xb 1.5 0.13 $nf_b $gate_b $strips_b]]
+        set node [lindex $strips_a 1]
+        if {$node eq "vss"} {set node [lindex $strips_a 0]}
+        set gates [dict create mirror [expr {$row_y + 1.6}] vcg [expr {$row_y + 2.2}]]
+        set strips [dict create $node [expr {$row_y - 1.4}] mirror [expr {$row_y - 2.0}] vss [expr {$row_y - 2.6}]]
+        if {$name_a ne "M10"} {
+            dict set gates mirror [expr {$row_y + 2.2}]
+            dict set gates vcg [expr {$row_y + 1.6}]
         }
+        lassign [device_row $row_y above $devices $gates $strips] gate_points strip_points
+        tie_strip ptap [expr {$ax + 1.6}] [expr {$ax + 17.6}] [dict get $strips vss]
+        foreach {group points} [list gates $gate_points strips $strip_points] {
+            dict for {net xs} $points {
+                set ty [dict get [set $group] $net]
+                switch -- $net mirror {lappend xs $mirror_x} vcg {lappend xs $vcg_x} vss {lappend xs $vss_x}
+                track $ty $xs
+                if {$net in {mirror vcg vss}} {
+                    lappend ${net}_ys $ty
+                }
+            }
+        }
+        tag $node m3 [expr {$xb - 0.5}] [expr {[dict get $strips $node] - 0.15}] [expr {$xb + 0.5}] [expr {[dict get $strips $node] + 0.15}]
+        set row_y [expr {$row_y - 7.0}]
     }
-    via3 $mirror [dict get $gates mirror]
-    via3 [dict get $vga_lines vcg] [dict get $gates vcg]
-    via3 [dict get $vga_lines vss] [dict get $strips vss]
-    foreach net {rtx rrx} x {40.0 48.0} {
-        tag $net m3 $x [expr {[dict get $strips $net] - 0.15}] [expr {$x + 1.0}] [expr {[dict get $strips $net] + 0.15}]
-    }
+    foreach {x ys} [list $vcg_x $vcg_ys $vss_x $vss_ys] {line $x $ys}
 
     # Mirror units
-    set top -67.0
+    set top [expr {$row_y - 1.6}]
     set pitch 9.0
     set units {M6a M6b M6c M5 M6d M6e M6f}
     set ibias_ys {}
-    set mirror_ys {}
-    set vdd_ys {}
+    set vdd_ys [list [dict get $tracks vdd]]
     for {set k 0} {$k < 7} {incr k} {
         set y [expr {$top - $k * $pitch}]
         set name [lindex $units $k]
         set drain [expr {$name eq "M5" ? "ibias" : "mirror"}]
-        set row [list [list $name sg13_lv_pmos 43.0 6 0.35 24 ibias [list vdd $drain]]]
-        set tracks [dict create $drain [expr {$y + 3.6}] vdd [expr {$y + 4.2}]]
-        device_row $y below $row [dict create ibias [expr {$y - 3.9}]] $tracks
-        tie_strip ntap 34.0 52.0 [expr {$y + 4.2}]
-        track [expr {$y + 4.2}] {32.4 52.0}
-        track [expr {$y - 3.9}] {33.4 52.0}
-        track [expr {$y + 3.6}] [list [expr {$drain eq "ibias" ? 33.4 : 34.97}] [expr {$drain eq "ibias" ? 51.03 : 52.9}]]
+        set row [list [list $name sg13_lv_pmos $unit_x 6 0.35 24 ibias [list vdd $drain]]]
+        set tracks_k [dict create $drain [expr {$y + 3.6}] vdd [expr {$y + 4.2}]]
+        device_row $y below $row [dict create ibias [expr {$y - 3.9}]] $tracks_k
+        tie_strip ntap [expr {$unit_x - 9.0}] [expr {$unit_x + 9.0}] [expr {$y + 4.2}]
+        track [expr {$y + 4.2}] [list $vdd_x [expr {$unit_x + 9.0}]]
+        track [expr {$y - 3.9}] [list $ibias_x [expr {$unit_x + 8.76}]]
+        if {$drain eq "ibias"} {
+            track [expr {$y + 3.6}] [list $ibias_x [expr {$unit_x + 8.03}]]
+            lappend ibias_ys [expr {$y + 3.6}]
+        } else {
+            track [expr {$y + 3.6}] [list [expr {$unit_x - 8.03}] $mirror_x]
+            lappend mirror_ys [expr {$y + 3.6}]
+        }
         lappend ibias_ys [expr {$y - 3.9}]
         lappend vdd_ys [expr {$y + 4.2}]
-        if {$drain eq "ibias"} {lappend ibias_ys [expr {$y + 3.6}]} else {lappend mirror_ys [expr {$y + 3.6}]}
     }
-    rect nwell 33.4 [expr {$top - 6 * $pitch - 3.3}] 52.6 [expr {$top + 4.75}]
-    line 33.4 $ibias_ys
-    foreach {x ys} [list 32.4 $vdd_ys 52.9 $mirror_ys] {
+    rect nwell [expr {$unit_x - 9.6}] [expr {$top - 6 * $pitch - 3.3}] [expr {$unit_x + 9.6}] [expr {$top + 4.75}]
+    line $ibias_x $ibias_ys
+    foreach {x ys} [list $vdd_x $vdd_ys $mirror_x $mirror_ys] {
         vwire m4 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] 1.0
         foreach y $ys {rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]}
     }
-    vwire m4 52.9 -55.6 [lindex $mirror_ys 0] 1.0
-    foreach y {-60.2 -55.9} {rect via3 52.8 [expr {$y - 0.1}] 53.0 [expr {$y + 0.1}]}
+    tag mirror m4 [expr {$mirror_x - 0.5}] [expr {[lindex $mirror_ys end] - 0.3}] [expr {$mirror_x + 0.5}] [lindex $mirror_ys end]
 
-    # vdd from the channel line to the mirror units
-    set vdd [dict get $vga_lines vdd]
-    vwire m4 32.4 -53.8 [lindex $vdd_ys 0] 1.0
-    track -53.5 [list $vdd 32.4]
-    via3 $vdd -53.5
-    via3 32.4 -53.5
+    # Input bypass: bottom plate to vdd, top plate to ibias
+    set low [tcl::mathfunc::min {*}$vdd_ys]
+    rect via4 [expr {$vdd_x - 0.4}] [expr {$low + 1.0}] [expr {$vdd_x + 0.4}] [expr {$low + 3.0}]
+    rect m5 [expr {$right9 - 1.0}] [expr {$low + 0.9}] [expr {$vdd_x + 0.5}] [expr {$low + 3.1}]
+    set iy [expr {[lindex $ibias_ys end] - 1.5}]
+    vwire m4 $ibias_x [expr {$iy - 0.75}] [lindex $ibias_ys end] 0.3
+    rect via4 [expr {$ibias_x - 0.1}] [expr {$iy - 0.1}] [expr {$ibias_x + 0.1}] [expr {$iy + 0.1}]
+    rect m5 [expr {$ibias_x - 0.6}] [expr {$iy - 0.6}] [expr {$ibias_x + 0.6}] [expr {$iy + 0.6}]
+    cuts via5 [expr {$ibias_x - 0.5}] [expr {$iy - 0.5}] [expr {$ibias_x + 0.5}] [expr {$iy + 0.5}]
+    rect m6 [expr {$right9 - 2.6}] [expr {$iy - 0.85}] [expr {$ibias_x + 0.85}] [expr {$iy + 0.85}]
 
     # Ports of the shared nets
-    pin ibias m4 33.25 [expr {[lindex $ibias_ys end] - 0.6}] 33.55 [lindex $ibias_ys end]
-    pin vdd m4 31.9 -53.8 32.9 -53.2
-    pin tx m4 [expr {[dict get $vga_lines tx] - 0.15}] -54.4 [expr {[dict get $vga_lines tx] + 0.15}] -53.8
-    pin en m4 [expr {[dict get $vga_lines en] - 0.15}] -54.4 [expr {[dict get $vga_lines en] + 0.15}] -53.8
-    tag mirror m4 52.4 -80.0 53.4 -79.0
+    pin ibias m4 [expr {$ibias_x - 0.15}] [expr {$iy - 0.75}] [expr {$ibias_x + 0.15}] [expr {$iy - 0.15}]
+    pin vdd m4 [expr {$vdd_x - 0.5}] [expr {$low - 0.3}] [expr {$vdd_x + 0.5}] [expr {$low + 0.3}]
 }
 
 proc draw_vga {} {
@@ -1099,9 +1198,9 @@ proc draw_vga {} {
     tie_ring -$rx -$ry $rx $ry
     pin vss m1 -$rx -$ry [expr {0.6 - $rx}] [expr {0.6 - $ry}]
 
+    vga_bottom
     vga_lines
     vga_top
-    vga_bottom
     write_cell vga
 }
 
