@@ -7,10 +7,12 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH_PX = 1400
+# Longer side of the picture
+SIDE_PX = 1400
 
-# Implants, markers and text are hidden so that wells, devices and metals can be read
-HIDDEN = {(7, 0), (14, 0), (28, 0), (111, 0), (189, 4), (235, 4)}
+# Implants, markers, text and the dense MIM contact arrays are hidden so that wells,
+# devices and metals can be read
+HIDDEN = {(7, 0), (14, 0), (28, 0), (111, 0), (129, 0), (189, 4), (235, 4)}
 
 
 def main(gds, png):
@@ -36,10 +38,12 @@ def main(gds, png):
         node.next()
 
     box = layout.top_cell().dbbox().enlarged(1.0, 1.0)
-    height_px = round(WIDTH_PX * box.height() / box.width())
-    view.resize(WIDTH_PX, height_px)
+    scale = SIDE_PX / max(box.width(), box.height())
+    width_px = round(scale * box.width())
+    height_px = round(scale * box.height())
+    view.resize(width_px, height_px)
     view.zoom_box(box)
-    view.save_image(png, WIDTH_PX, height_px)
+    view.save_image(png, width_px, height_px)
     print(f"wrote {png} ({os.path.getsize(png) // 1024} kB)")
 
 
