@@ -177,21 +177,31 @@ proc tag {name layer x1 y1 x2 y2} {
 # Each device is {name type x w l nf gate strips}, with w the finger width and strips the
 # nets of its strips from left to right (repeated when shorter). Gates are contacted on
 # the side given and rise on Metal1 to the gate tracks; strips leave on Metal2 to the
-# strip tracks on the other side. Returns the points on each track, gates then strips.
+# strip tracks on the other side. A device may add bare 1: its strips then get short
+# contacts and no Metal2 from the kit, and leave through one cut near their end, which
+# keeps the coupling between strips low. Returns the points on each track, gates then
+# strips.
 proc device_row {y side devices gate_tracks strip_tracks} {
     set gate_points {}
     set strip_points {}
     set contacts [expr {$side eq "above" ? {botc 0 topc 1} : {botc 1 topc 0}}]
     set sign [expr {$side eq "above" ? 1 : -1}]
     foreach device $devices {
-        lassign $device name type x w l nf gate strips
+        lassign $device name type x w l nf gate strips bare
         set options [list w $w l $l nf $nf {*}$contacts viagate 0]
         if {$nf > 1} {lappend options conn_gates 1}
+        if {$bare eq "1"} {lappend options viasrc 0 viadrn 0 diffcov 40}
         mos $name $type $x $y {*}$options
         for {set k 0} {$k <= $nf} {incr k} {
             set net [lindex $strips [expr {$k % [llength $strips]}]]
             set sx [strip_x $name $k]
-            stub $sx [body_y $name] [dict get $strip_tracks $net]
+            set from [body_y $name]
+            if {$bare eq "1"} {
+                set from [expr {$from - $sign * (0.2 * $w - 0.25)}]
+                rect via1 [expr {$sx - 0.1}] [expr {$from - 0.1}] [expr {$sx + 0.1}] [expr {$from + 0.1}]
+                rect m2 [expr {$sx - 0.1}] [expr {$from - 0.2}] [expr {$sx + 0.1}] [expr {$from + 0.2}]
+            }
+            stub $sx $from [dict get $strip_tracks $net]
             dict lappend strip_points $net $sx
         }
         set gy [dict get $gate_tracks $gate]
@@ -569,7 +579,7 @@ set vga_nf_cs 8
 set vga_nf_cas 12
 set vga_copies 8
 set vga_pitch 2.45
-set vga_first 1.6
+set vga_first 2.1
 
 # Capacitors as unit side and units a side: coupling, cascode gate bypass, bias bypass,
 # mirror bypass, replica cascode gate bypass and input bypass
@@ -661,13 +671,13 @@ proc tdevice_row {y side devices gate_tracks strip_tracks} {
     set shift [expr {$actual_side eq "above" ? -0.095 : 0.095}]
     set turned {}
     foreach device $devices {
-        lassign $device name type x w l nf gate strips
+        lassign $device name type x w l nf gate strips bare
         if {$turn < 0} {
             set order {}
             for {set k $nf} {$k >= 0} {incr k -1} {lappend order [lindex $strips [expr {$k % [llength $strips]}]]}
             set strips $order
         }
-        lappend turned [list $name $type [expr {$turn * $x}] $w $l $nf $gate $strips]
+        lappend turned [list $name $type [expr {$turn * $x}] $w $l $nf $gate $strips $bare]
     }
     foreach group {gate_tracks strip_tracks} {
         set actual {}
@@ -686,13 +696,16 @@ proc tdevice_row {y side devices gate_tracks strip_tracks} {
 }
 
 # Place an RF device centred on x y, with its gate contacts below or above in the TX frame
+# Contacts cover the middle 40% of each strip and the kit draws no Metal2 on them, so
+# that the strips of the two nets couple on short Metal1 only. Each strip gets its own
+# Metal2 pad, the inner net's below the middle and the cascode node's above it.
 proc tmos {name x y gate nf} {
     global turn vga_wf
     set below [expr {($gate eq "below") == ($turn > 0)}]
     set contacts [expr {$below ? {botc 1 topc 0} : {botc 0 topc 1}}]
     set shift [expr {$below ? 0.095 : -0.095}]
     mos $name sg13_lv_nmos [expr {$turn * $x}] [expr {$turn * $y - $shift}] \
-        w $vga_wf l 0.13 nf $nf conn_gates 1 {*}$contacts
+        w $vga_wf l 0.13 nf $nf conn_gates 1 viasrc 0 viadrn 0 diffcov 40 {*}$contacts
 }
 
 # Extents of the RF rows: device lengths, last row, ring half width and half height
@@ -713,34 +726,49 @@ proc vga_row {cs cascode y} {
     tmos $cs [expr {-$l1 / 2}] $y below $vga_nf_cs
     tmos $cascode [expr {$l2 / 2}] $y above $vga_nf_cas
 
-    # Narrow track of the inner strips, one piece per device, cut up to Metal4
+    # Narrow track of the inner strips, one piece per device, cut up through Metal4 and
+    # Metal5 stripes below the middle of the row to TopMetal1
+    # The stripes stay clear of the cascode node's track above the middle.
     set yn [expr {$y - 0.425}]
-    foreach {x0 nf} [list -$l1 $vga_nf_cs 0 $vga_nf_cas] {
+    foreach {x0 nf stripe_x1 stripe_x2 via_x1 via_x2} [list -$l1 $vga_nf_cs [expr {-$l1 - 0.25}] -0.26 \
+            [expr {-$l1 + 0.1}] -1.18 0 $vga_nf_cas 0.26 [expr {$l2 + 0.25}] 1.18 [expr {$l2 - 1.0}]] {
         set xa [expr {$x0 + 0.51}]
         set xb [expr {$x0 + ($nf - 1) * 0.51}]
         trect m3 [expr {$xa - 0.25}] [expr {$yn - 0.19}] [expr {$xb + 0.25}] [expr {$yn + 0.19}]
         for {set k 1} {$k < $nf} {incr k 2} {
             set x [expr {$x0 + $k * 0.51}]
+            trect m2 [expr {$x - 0.12}] [expr {$y - 0.615}] [expr {$x + 0.12}] [expr {$y + 0.05}]
+            trect via1 [expr {$x - 0.1}] [expr {$y - 0.22}] [expr {$x + 0.1}] [expr {$y - 0.02}]
             trect via2 [expr {$x - 0.1}] [expr {$yn - 0.1}] [expr {$x + 0.1}] [expr {$yn + 0.1}]
         }
+        trect m4 $stripe_x1 [expr {$y - 0.8}] $stripe_x2 [expr {$y - 0.18}]
+        trect m5 $stripe_x1 [expr {$y - 0.8}] $stripe_x2 [expr {$y - 0.18}]
         trect via3 [expr {$xa - 0.1}] [expr {$yn - 0.1}] [expr {$xb + 0.1}] [expr {$yn + 0.1}]
+        trect via4 [expr {$xa - 0.1}] [expr {$yn - 0.1}] [expr {$xb + 0.1}] [expr {$yn + 0.1}]
+        trect via5 $via_x1 [expr {$y - 0.8}] $via_x2 [expr {$y - 0.18}]
     }
 
     # Wide track of the cascode node, out to its line beyond the common-source device
-    set yw [expr {$y + 0.295}]
+    set yw [expr {$y + 0.36}]
     set line [expr {-$l1 - 1.12}]
-    trect m3 [expr {$line - 0.25}] [expr {$yw - 0.29}] [expr {$l2 + 0.25}] [expr {$yw + 0.29}]
+    trect m3 [expr {$line - 0.25}] [expr {$yw - 0.225}] [expr {$l2 + 0.25}] [expr {$yw + 0.225}]
     for {set k 0} {$k <= $vga_nf_cs + $vga_nf_cas} {incr k 2} {
         set x [expr {-$l1 + $k * 0.51}]
+        trect m2 [expr {$x - 0.12}] [expr {$y - 0.05}] [expr {$x + 0.12}] [expr {$y + 0.615}]
+        trect via1 [expr {$x - 0.1}] [expr {$y + 0.02}] [expr {$x + 0.1}] [expr {$y + 0.22}]
         trect via2 [expr {$x - 0.1}] [expr {$yw - 0.1}] [expr {$x + 0.1}] [expr {$yw + 0.1}]
     }
     trect via3 [expr {$line - 0.1}] [expr {$yw - 0.1}] [expr {$line + 0.1}] [expr {$yw + 0.1}]
 
-    # Metal3 over the kit's gate bars, out to the gate bars at the sides
-    trect m3 0 [expr {$y - 1.115}] [expr {-$l1 - 2.42}] [expr {$y - 0.825}]
-    trect via2 -0.1 [expr {$y - 1.07}] [expr {0.1 - $l1}] [expr {$y - 0.87}]
-    trect m3 0 [expr {$y + 0.825}] [expr {$l2 + 2.42}] [expr {$y + 1.115}]
-    trect via2 0.1 [expr {$y + 0.87}] [expr {$l2 - 0.1}] [expr {$y + 1.07}]
+    # The kit's Metal2 gate bars run on past each device and rise there to the gate bars
+    # at the sides, so no Metal3 lies along the strips.
+    foreach {inner outer gy} [list [expr {-$l1}] [expr {-$l1 - 2.42}] [expr {$y - 0.97}] \
+                                   $l2 [expr {$l2 + 2.42}] [expr {$y + 0.97}]] {
+        set s [expr {$outer < 0 ? -1 : 1}]
+        trect m2 [expr {$inner - $s * 0.3}] [expr {$gy - 0.145}] [expr {$inner + $s * 0.9}] [expr {$gy + 0.145}]
+        trect via2 [expr {$inner + $s * 0.4}] [expr {$gy - 0.1}] [expr {$inner + $s * 0.8}] [expr {$gy + 0.1}]
+        trect m3 [expr {$inner + $s * 0.3}] [expr {$gy - 0.145}] $outer [expr {$gy + 0.145}]
+    }
 }
 
 # One direction's cascode in the TX frame with its capacitors, port resistor and straps
@@ -760,21 +788,17 @@ proc vga_cascode {names nets} {
 
     # Cascode node line and the two gate bars
     set line [expr {-$l1 - 1.12}]
-    trect m4 [expr {$line - 0.25}] [expr {$vga_first + 0.005}] [expr {$line + 0.25}] [expr {$ry + 0.3}]
+    trect m4 [expr {$line - 0.25}] [expr {$vga_first + 0.1}] [expr {$line + 0.25}] [expr {$ry + 0.3}]
     trect m3 [expr {-$l1 - 2.42}] [expr {$vga_first - 1.115}] [expr {-$l1 - 1.82}] [expr {$top - 0.825}]
     trect m3 [expr {$l2 + 1.82}] [expr {$vga_first + 0.825}] [expr {$l2 + 2.42}] [expr {$top + 1.115}]
-    ttag $node m4 [expr {$line - 0.25}] [expr {$vga_first + 0.005}] [expr {$line + 0.25}] [expr {$vga_first + 0.505}]
+    ttag $node m4 [expr {$line - 0.25}] [expr {$vga_first + 0.1}] [expr {$line + 0.25}] [expr {$vga_first + 0.6}]
     ttag $cascode_gate m3 [expr {$l2 + 1.82}] [expr {$vga_first + 0.825}] [expr {$l2 + 2.42}] [expr {$vga_first + 1.115}]
 
-    # Metal4, Metal5 and TopMetal1 over each device column
+    # TopMetal1 over each device column
     # TopMetal1 of the drains stops short of the cascode gate stack beside it.
-    foreach {x1 x2 via_x1 via_x2} [list [expr {-$l1 - 0.25}] -0.35 [expr {-$l1 + 0.1}] -1.18 \
-                                        0.35 [expr {$l2 + 0.25}] 1.18 [expr {$l2 - 1.0}]] {
-        trect m4 $x1 0.9 $x2 $edge
-        trect m5 $x1 0.9 $x2 $edge
-        trect via4 [expr {$x1 + 0.3}] 1.2 [expr {$x2 - 0.3}] [expr {$edge - 0.3}]
-        tcuts via5 $via_x1 1.25 $via_x2 [expr {$edge - 0.35}]
-    }
+    set low [expr {$vga_first - 1.25}]
+    trect m6 [expr {-$l1 - 0.25}] $low -0.83 $edge
+    trect m6 0.83 $low [expr {$l2 - 0.65}] $edge
     tpin $source m6 [expr {-$l1 - 0.25}] [expr {$edge - 2.0}] -0.83 $edge
 
     # Common-source gate bar up to the bottom plate of the coupling capacitor
@@ -969,7 +993,8 @@ proc vga_region {names nets} {
     set vga_region_top [expr {$region_top + 2.6}]
 }
 
-# Place devices left to right from x0, 0.6 um apart; sizes come from vga_devices
+# Place devices left to right from x0, 0.6 um apart; sizes come from vga_devices, and
+# the cascode node clamp keeps its node strips bare
 proc vga_pack {devices x0} {
     global vga_devices
     set placed {}
@@ -978,7 +1003,8 @@ proc vga_pack {devices x0} {
         lassign $device name type role gate strips
         lassign [dict get $vga_devices $role] w l nf
         set width [expr {$nf * ($l + 0.38) + 0.3}]
-        lappend placed [list $name $type [expr {$x + $width / 2.0}] $w $l $nf $gate $strips]
+        set bare [expr {$role eq "clamp"}]
+        lappend placed [list $name $type [expr {$x + $width / 2.0}] $w $l $nf $gate $strips $bare]
         set x [expr {$x + $width + 0.6}]
     }
     return $placed
