@@ -586,7 +586,7 @@ set vga_first 2.1
 set vga_coupling {26 1}
 set vga_cascode_bypass {18.5 2}
 set vga_bias_bypass {18 1}
-set vga_mirror_bypass {27.4 5}
+set vga_mirror_bypass {26.65 6}
 set vga_vcg_bypass {25 4}
 set vga_input_bypass {28.25 4}
 
@@ -1040,7 +1040,7 @@ proc vga_lines {} {
         mirror [list -53.6 44.8 [dict get $bottom mirror] 44.8] \
         tx [list -37.7 37.7 -54.0 37.7] \
         en [list -37.1 37.1 -54.0 37.1] \
-        vcg [list -46.6 54.0 [dict get $bottom vcg] 54.0]]
+        vcg [list -46.6 54.0 -46.6 54.0]]
     dict for {net x} $vga_lines {
         lassign [dict get $extents $net] left_low left_high right_low right_high
         vwire m4 -$x [expr {$left_low - 0.15}] [expr {$left_high + 0.15}] 0.3
@@ -1083,7 +1083,7 @@ proc vga_top {} {
 # Mirror bypass below the RX bias, and below it the input bypass beside the mirror
 # The PMOS input diode M5 and its copy M6 are units of the same 24 fingers, M5 in the
 # middle of the column of seven. The replicas of the common-source and cascode devices
-# sit in two rows above them.
+# sit in two rows above them, the cascode replicas with their gates on vdd.
 proc vga_bottom {} {
     global vga_lines vga_mirror_bypass vga_input_bypass vga_band
     lassign $vga_mirror_bypass side count
@@ -1106,18 +1106,16 @@ proc vga_bottom {} {
     set right9 [expr {$x9 + $half9 + 0.6}]
 
     # Tracks from the lines at the top of the band
-    set tracks [dict create vcg [expr {$top2 - 0.6}] mirror [expr {$top2 - 1.2}] \
-                    vdd [expr {$top2 - 1.8}] vss [expr {$top2 - 2.4}]]
+    set tracks [dict create mirror [expr {$top2 - 1.2}] vdd [expr {$top2 - 1.8}] vss [expr {$top2 - 2.4}]]
     set vga_band [dict create tracks $tracks]
     set ax [expr {$right9 + 1.0}]
     set vdd_x [expr {$ax + 0.5}]
     set ibias_x [expr {$ax + 1.5}]
     set unit_x [expr {$ax + 2.1 + 8.91}]
     set mirror_x [expr {$unit_x + 8.91 + 1.2}]
-    set vcg_x [expr {$ax + 17.5}]
     set vss_x [expr {$ax + 18.5}]
     dict for {net y} $tracks {
-        set ends [dict create vcg $vcg_x mirror $mirror_x vdd $vdd_x vss $vss_x]
+        set ends [dict create mirror $mirror_x vdd $vdd_x vss $vss_x]
         track $y [list [dict get $vga_lines $net] [dict get $ends $net]]
         via3 [dict get $vga_lines $net] $y
         via3 [dict get $ends $net] $y
@@ -1127,8 +1125,8 @@ proc vga_bottom {} {
     set row_y [expr {$top2 - 6.0}]
     set vss_ys [list [dict get $tracks vss]]
     set mirror_ys [list [dict get $tracks mirror]]
-    set vcg_ys [list [dict get $tracks vcg]]
-    foreach pair {{M10 8 mirror {vss rtx} M9 16 vcg {rtx mirror}} {M12 16 vcg {mirror rrx} M13 8 mirror {rrx vss}}} {
+    set vdd_ys [list [dict get $tracks vdd]]
+    foreach pair {{M10 8 mirror {vss rtx} M9 16 vdd {rtx mirror}} {M12 16 vdd {mirror rrx} M13 8 mirror {rrx vss}}} {
         lassign $pair name_a nf_a gate_a strips_a name_b nf_b gate_b strips_b
         set xa [expr {$ax + 2.9 + ($nf_a * 0.51 + 0.3) / 2.0}]
         set xb [expr {$ax + 2.9 + $nf_a * 0.51 + 0.9 + ($nf_b * 0.51 + 0.3) / 2.0}]
@@ -1136,20 +1134,20 @@ proc vga_bottom {} {
                           [list $name_b sg13_lv_nmos $xb 1.5 0.13 $nf_b $gate_b $strips_b]]
         set node [lindex $strips_a 1]
         if {$node eq "vss"} {set node [lindex $strips_a 0]}
-        set gates [dict create mirror [expr {$row_y + 1.6}] vcg [expr {$row_y + 2.2}]]
+        set gates [dict create mirror [expr {$row_y + 1.6}] vdd [expr {$row_y + 2.2}]]
         set strips [dict create $node [expr {$row_y - 1.4}] mirror [expr {$row_y - 2.0}] vss [expr {$row_y - 2.6}]]
         if {$name_a ne "M10"} {
             dict set gates mirror [expr {$row_y + 2.2}]
-            dict set gates vcg [expr {$row_y + 1.6}]
+            dict set gates vdd [expr {$row_y + 1.6}]
         }
         lassign [device_row $row_y above $devices $gates $strips] gate_points strip_points
         tie_strip ptap [expr {$ax + 1.6}] [expr {$ax + 17.6}] [dict get $strips vss]
         foreach {group points} [list gates $gate_points strips $strip_points] {
             dict for {net xs} $points {
                 set ty [dict get [set $group] $net]
-                switch -- $net mirror {lappend xs $mirror_x} vcg {lappend xs $vcg_x} vss {lappend xs $vss_x}
+                switch -- $net mirror {lappend xs $mirror_x} vdd {lappend xs $vdd_x} vss {lappend xs $vss_x}
                 track $ty $xs
-                if {$net in {mirror vcg vss}} {
+                if {$net in {mirror vdd vss}} {
                     lappend ${net}_ys $ty
                 }
             }
@@ -1157,14 +1155,13 @@ proc vga_bottom {} {
         tag $node m3 [expr {$xb - 0.5}] [expr {[dict get $strips $node] - 0.15}] [expr {$xb + 0.5}] [expr {[dict get $strips $node] + 0.15}]
         set row_y [expr {$row_y - 7.0}]
     }
-    foreach {x ys} [list $vcg_x $vcg_ys $vss_x $vss_ys] {line $x $ys}
+    line $vss_x $vss_ys
 
     # Mirror units
     set top [expr {$row_y - 1.6}]
     set pitch 9.0
     set units {M6a M6b M6c M5 M6d M6e M6f}
     set ibias_ys {}
-    set vdd_ys [list [dict get $tracks vdd]]
     for {set k 0} {$k < 7} {incr k} {
         set y [expr {$top - $k * $pitch}]
         set name [lindex $units $k]
