@@ -1207,7 +1207,7 @@ proc vga_bottom {} {
 }
 
 proc draw_vga {} {
-    global turn
+    global turn vga_lines
     load vga
     set turn 1
     vga_cascode {M1 M2 C1 C5 R3} {sgnd_tx b a xtx gtx ctx}
@@ -1216,10 +1216,15 @@ proc draw_vga {} {
     vga_cascode {M3 M4 C2 C6 R4} {sgnd_rx a b xrx grx crx}
     vga_region {M17 M18 M14 M8 M34 R6 C4 M25 M26 M27 M28 M31 M32 M19 M20} {xrx crx drx nrx prx srx txb bgnd_rx}
 
-    # Substrate ties around the RF rows
+    # Substrate ties around the RF rows, joined to the vss lines at the middle
     lassign [vga_extent] l1 l2 top rx ry
     tie_ring -$rx -$ry $rx $ry
     pin vss m1 -$rx -$ry [expr {0.6 - $rx}] [expr {0.6 - $ry}]
+    set vss [dict get $vga_lines vss]
+    foreach s {-1 1} {
+        rect m1 [expr {$s * ($rx - 0.6)}] -0.3 [expr {$s * ($vss + 0.25)}] 0.3
+        stack m1 m4 [expr {$s * $vss - 0.15}] -0.15 [expr {$s * $vss + 0.15}] 0.15
+    }
 
     vga_bottom
     vga_lines
