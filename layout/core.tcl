@@ -726,24 +726,25 @@ proc vga_row {cs cascode y} {
     tmos $cs [expr {-$l1 / 2}] $y below $vga_nf_cs
     tmos $cascode [expr {$l2 / 2}] $y above $vga_nf_cas
 
-    # Narrow track of the inner strips, one piece per device, cut up through Metal4 and
-    # Metal5 stripes below the middle of the row to TopMetal1
-    # The stripes stay clear of the cascode node's track above the middle.
+    # Inner strips, each cut up on its own pads through Metal4 and Metal5 stripes below
+    # the middle of the row to TopMetal1
+    # Pads in place of a Metal3 track, and stripes clear of the cascode node's track above
+    # the middle, keep the drains' coupling to the cascode node low.
     set yn [expr {$y - 0.425}]
     foreach {x0 nf stripe_x1 stripe_x2 via_x1 via_x2} [list -$l1 $vga_nf_cs [expr {-$l1 - 0.25}] -0.26 \
             [expr {-$l1 + 0.1}] -1.18 0 $vga_nf_cas 0.26 [expr {$l2 + 0.25}] 1.18 [expr {$l2 - 1.0}]] {
         set xa [expr {$x0 + 0.51}]
         set xb [expr {$x0 + ($nf - 1) * 0.51}]
-        trect m3 [expr {$xa - 0.25}] [expr {$yn - 0.19}] [expr {$xb + 0.25}] [expr {$yn + 0.19}]
         for {set k 1} {$k < $nf} {incr k 2} {
             set x [expr {$x0 + $k * 0.51}]
             trect m2 [expr {$x - 0.12}] [expr {$y - 0.615}] [expr {$x + 0.12}] [expr {$y + 0.05}]
             trect via1 [expr {$x - 0.1}] [expr {$y - 0.22}] [expr {$x + 0.1}] [expr {$y - 0.02}]
+            trect m3 [expr {$x - 0.25}] [expr {$yn - 0.19}] [expr {$x + 0.25}] [expr {$yn + 0.19}]
             trect via2 [expr {$x - 0.1}] [expr {$yn - 0.1}] [expr {$x + 0.1}] [expr {$yn + 0.1}]
+            trect via3 [expr {$x - 0.1}] [expr {$yn - 0.1}] [expr {$x + 0.1}] [expr {$yn + 0.1}]
         }
         trect m4 $stripe_x1 [expr {$y - 0.8}] $stripe_x2 [expr {$y - 0.18}]
         trect m5 $stripe_x1 [expr {$y - 0.8}] $stripe_x2 [expr {$y - 0.18}]
-        trect via3 [expr {$xa - 0.1}] [expr {$yn - 0.1}] [expr {$xb + 0.1}] [expr {$yn + 0.1}]
         trect via4 [expr {$xa - 0.1}] [expr {$yn - 0.1}] [expr {$xb + 0.1}] [expr {$yn + 0.1}]
         trect via5 $via_x1 [expr {$y - 0.8}] $via_x2 [expr {$y - 0.18}]
     }
@@ -850,7 +851,7 @@ proc vga_port_resistor {name net} {
 #        the tx inverter (RX only).
 # nets: cascode node, cascode gate, bias, control, driver, NAND stack, NAND input,
 #       bypass return.
-set vga_below {vss node cascode_gate bias mirror control stack driver txb}
+set vga_below {txb driver stack control cascode_gate mirror bias node vss}
 set vga_gates_down {control driver input en tx}
 set vga_gates_up {control input en tx}
 set vga_above {bias mirror control driver vcg txb vdd}
@@ -994,7 +995,7 @@ proc vga_region {names nets} {
 }
 
 # Place devices left to right from x0, 0.6 um apart; sizes come from vga_devices, and
-# the cascode node clamp keeps its node strips bare
+# the cascode node clamp and the bias pass gate keep their strips bare
 proc vga_pack {devices x0} {
     global vga_devices
     set placed {}
@@ -1003,7 +1004,7 @@ proc vga_pack {devices x0} {
         lassign $device name type role gate strips
         lassign [dict get $vga_devices $role] w l nf
         set width [expr {$nf * ($l + 0.38) + 0.3}]
-        set bare [expr {$role eq "clamp"}]
+        set bare [expr {$role in {clamp pass_p pass_n}}]
         lappend placed [list $name $type [expr {$x + $width / 2.0}] $w $l $nf $gate $strips $bare]
         set x [expr {$x + $width + 0.6}]
     }
