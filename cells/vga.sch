@@ -250,169 +250,183 @@ C {lab_pin.sym} -20 1650 0 0 {name=l162 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 20 1680 2 0 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1650 2 0 {name=l164 sig_type=std_logic lab=vss}
 T {as M10} 60 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M35 w=0.5e-6 l=1.5e-6 ng=1 m=1 model=sg13_lv_nmos}
+C {lab_pin.sym} 20 1770 2 0 {name=l165 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -20 1800 0 0 {name=l166 sig_type=std_logic lab=ntx}
+C {lab_pin.sym} 20 1830 2 0 {name=l167 sig_type=std_logic lab=kal}
+C {lab_pin.sym} 20 1800 2 0 {name=l168 sig_type=std_logic lab=vss}
+T {with M36, about one code step of current while en is low, so that ibias and the bias node stay near their code-1 level} 60 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1950 0 0 {name=M36 w=0.5e-6 l=1.5e-6 ng=1 m=1 model=sg13_lv_nmos}
+C {lab_pin.sym} 20 1920 2 0 {name=l169 sig_type=std_logic lab=kal}
+C {lab_pin.sym} -20 1950 0 0 {name=l170 sig_type=std_logic lab=nrx}
+C {lab_pin.sym} 20 1980 2 0 {name=l171 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1950 2 0 {name=l172 sig_type=std_logic lab=vss}
+T {as M35, in series} 60 1910 0 0 0.2 0.2 {}
 T {Gate-bias switches} 1400 300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 450 0 0 {name=M7 w=160e-6 l=0.13e-6 ng=32 m=1 model=sg13_lv_pmos}
-C {lab_pin.sym} 1420 420 2 0 {name=l165 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1380 450 0 0 {name=l166 sig_type=std_logic lab=ntx}
-C {lab_pin.sym} 1420 480 2 0 {name=l167 sig_type=std_logic lab=dtx}
-C {lab_pin.sym} 1420 450 2 0 {name=l168 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 420 2 0 {name=l173 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1380 450 0 0 {name=l174 sig_type=std_logic lab=ntx}
+C {lab_pin.sym} 1420 480 2 0 {name=l175 sig_type=std_logic lab=dtx}
+C {lab_pin.sym} 1420 450 2 0 {name=l176 sig_type=std_logic lab=vdd}
 T {with M33, a transmission gate of about 20 ohm, small against C1 at 100 MHz} 1460 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=M33 w=60e-6 l=0.13e-6 ng=12 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 1420 570 2 0 {name=l169 sig_type=std_logic lab=dtx}
-C {lab_pin.sym} 1380 600 0 0 {name=l170 sig_type=std_logic lab=ptx}
-C {lab_pin.sym} 1420 630 2 0 {name=l171 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1420 600 2 0 {name=l172 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 570 2 0 {name=l177 sig_type=std_logic lab=dtx}
+C {lab_pin.sym} 1380 600 0 0 {name=l178 sig_type=std_logic lab=ptx}
+C {lab_pin.sym} 1420 630 2 0 {name=l179 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1420 600 2 0 {name=l180 sig_type=std_logic lab=vss}
+T {NMOS half, for the low bias levels of the low codes} 1460 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 750 0 0 {name=M11 w=4e-6 l=0.13e-6 ng=2 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 1420 720 2 0 {name=l173 sig_type=std_logic lab=dtx}
-C {lab_pin.sym} 1380 750 0 0 {name=l174 sig_type=std_logic lab=ntx}
-C {lab_pin.sym} 1420 780 2 0 {name=l175 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 750 2 0 {name=l176 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 720 2 0 {name=l181 sig_type=std_logic lab=dtx}
+C {lab_pin.sym} 1380 750 0 0 {name=l182 sig_type=std_logic lab=ntx}
+C {lab_pin.sym} 1420 780 2 0 {name=l183 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 750 2 0 {name=l184 sig_type=std_logic lab=vss}
 T {holds the idle gate and its coil at vss} 1460 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 900 0 0 {name=C3 model=cap_cmim w=18e-6 l=18e-6 m=1}
-C {lab_pin.sym} 1400 870 0 0 {name=l177 sig_type=std_logic lab=dtx}
-C {lab_pin.sym} 1400 930 0 0 {name=l178 sig_type=std_logic lab=bgnd_tx}
+C {lab_pin.sym} 1400 870 0 0 {name=l185 sig_type=std_logic lab=dtx}
+C {lab_pin.sym} 1400 930 0 0 {name=l186 sig_type=std_logic lab=bgnd_tx}
 T {0.5 pF: RF ground of the gate coil while the switches are off} 1460 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1050 0 0 {name=M8 w=160e-6 l=0.13e-6 ng=32 m=1 model=sg13_lv_pmos}
-C {lab_pin.sym} 1420 1020 2 0 {name=l179 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1380 1050 0 0 {name=l180 sig_type=std_logic lab=nrx}
-C {lab_pin.sym} 1420 1080 2 0 {name=l181 sig_type=std_logic lab=drx}
-C {lab_pin.sym} 1420 1050 2 0 {name=l182 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 1020 2 0 {name=l187 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1380 1050 0 0 {name=l188 sig_type=std_logic lab=nrx}
+C {lab_pin.sym} 1420 1080 2 0 {name=l189 sig_type=std_logic lab=drx}
+C {lab_pin.sym} 1420 1050 2 0 {name=l190 sig_type=std_logic lab=vdd}
 T {as M7} 1460 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=M34 w=60e-6 l=0.13e-6 ng=12 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 1420 1170 2 0 {name=l183 sig_type=std_logic lab=drx}
-C {lab_pin.sym} 1380 1200 0 0 {name=l184 sig_type=std_logic lab=prx}
-C {lab_pin.sym} 1420 1230 2 0 {name=l185 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1420 1200 2 0 {name=l186 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 1170 2 0 {name=l191 sig_type=std_logic lab=drx}
+C {lab_pin.sym} 1380 1200 0 0 {name=l192 sig_type=std_logic lab=prx}
+C {lab_pin.sym} 1420 1230 2 0 {name=l193 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1420 1200 2 0 {name=l194 sig_type=std_logic lab=vss}
 T {as M33} 1460 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1350 0 0 {name=M14 w=4e-6 l=0.13e-6 ng=2 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 1420 1320 2 0 {name=l187 sig_type=std_logic lab=drx}
-C {lab_pin.sym} 1380 1350 0 0 {name=l188 sig_type=std_logic lab=nrx}
-C {lab_pin.sym} 1420 1380 2 0 {name=l189 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 1350 2 0 {name=l190 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 1320 2 0 {name=l195 sig_type=std_logic lab=drx}
+C {lab_pin.sym} 1380 1350 0 0 {name=l196 sig_type=std_logic lab=nrx}
+C {lab_pin.sym} 1420 1380 2 0 {name=l197 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 1350 2 0 {name=l198 sig_type=std_logic lab=vss}
 T {as M11} 1460 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 1500 0 0 {name=C4 model=cap_cmim w=18e-6 l=18e-6 m=1}
-C {lab_pin.sym} 1400 1470 0 0 {name=l191 sig_type=std_logic lab=drx}
-C {lab_pin.sym} 1400 1530 0 0 {name=l192 sig_type=std_logic lab=bgnd_rx}
+C {lab_pin.sym} 1400 1470 0 0 {name=l199 sig_type=std_logic lab=drx}
+C {lab_pin.sym} 1400 1530 0 0 {name=l200 sig_type=std_logic lab=bgnd_rx}
 T {as C3} 1460 1460 0 0 0.2 0.2 {}
 T {Cascode gates} 2600 300 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 2600 450 0 0 {name=R1 w=0.5e-6 l=1.25e-6 model=rppd body=vss b=0 m=1}
-C {lab_pin.sym} 2600 420 0 0 {name=l193 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2600 480 0 0 {name=l194 sig_type=std_logic lab=vcg}
+C {lab_pin.sym} 2600 420 0 0 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2600 480 0 0 {name=l202 sig_type=std_logic lab=vcg}
 T {650 ohm: with C8, a 10 ns low-pass on the supply of the cascode-gate drivers} 2660 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 600 0 0 {name=C8 model=cap_cmim w=100e-6 l=100e-6 m=1}
-C {lab_pin.sym} 2600 570 0 0 {name=l195 sig_type=std_logic lab=vcg}
-C {lab_pin.sym} 2600 630 0 0 {name=l196 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2600 570 0 0 {name=l203 sig_type=std_logic lab=vcg}
+C {lab_pin.sym} 2600 630 0 0 {name=l204 sig_type=std_logic lab=vss}
 T {15 pF, seven times C5, so that a direction change dips vcg by about 12%} 2660 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2600 750 0 0 {name=R5 w=0.5e-6 l=4e-6 model=rppd body=vss b=0 m=1}
-C {lab_pin.sym} 2600 720 0 0 {name=l197 sig_type=std_logic lab=ptx}
-C {lab_pin.sym} 2600 780 0 0 {name=l198 sig_type=std_logic lab=ctx}
+C {lab_pin.sym} 2600 720 0 0 {name=l205 sig_type=std_logic lab=ptx}
+C {lab_pin.sym} 2600 780 0 0 {name=l206 sig_type=std_logic lab=ctx}
 T {2 kohm: isolates the driver from the RF ground of the gate} 2660 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 900 0 0 {name=C5 model=cap_cmim w=37e-6 l=37e-6 m=1}
-C {lab_pin.sym} 2600 870 0 0 {name=l199 sig_type=std_logic lab=ctx}
-C {lab_pin.sym} 2600 930 0 0 {name=l200 sig_type=std_logic lab=bgnd_tx}
+C {lab_pin.sym} 2600 870 0 0 {name=l207 sig_type=std_logic lab=ctx}
+C {lab_pin.sym} 2600 930 0 0 {name=l208 sig_type=std_logic lab=bgnd_tx}
 T {2 pF: a few ohms at 28 GHz with the 40 pH return} 2660 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2600 1050 0 0 {name=R6 w=0.5e-6 l=4e-6 model=rppd body=vss b=0 m=1}
-C {lab_pin.sym} 2600 1020 0 0 {name=l201 sig_type=std_logic lab=prx}
-C {lab_pin.sym} 2600 1080 0 0 {name=l202 sig_type=std_logic lab=crx}
+C {lab_pin.sym} 2600 1020 0 0 {name=l209 sig_type=std_logic lab=prx}
+C {lab_pin.sym} 2600 1080 0 0 {name=l210 sig_type=std_logic lab=crx}
 T {as R5} 2660 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 1200 0 0 {name=C6 model=cap_cmim w=37e-6 l=37e-6 m=1}
-C {lab_pin.sym} 2600 1170 0 0 {name=l203 sig_type=std_logic lab=crx}
-C {lab_pin.sym} 2600 1230 0 0 {name=l204 sig_type=std_logic lab=bgnd_rx}
+C {lab_pin.sym} 2600 1170 0 0 {name=l211 sig_type=std_logic lab=crx}
+C {lab_pin.sym} 2600 1230 0 0 {name=l212 sig_type=std_logic lab=bgnd_rx}
 T {as C5} 2660 1160 0 0 0.2 0.2 {}
 T {Idle clamps} 2600 1400 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1550 0 0 {name=M15 w=120e-6 l=0.13e-6 ng=24 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 2620 1520 2 0 {name=l205 sig_type=std_logic lab=xtx}
-C {lab_pin.sym} 2580 1550 0 0 {name=l206 sig_type=std_logic lab=ntx}
-C {lab_pin.sym} 2620 1580 2 0 {name=l207 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2620 1550 2 0 {name=l208 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 1520 2 0 {name=l213 sig_type=std_logic lab=xtx}
+C {lab_pin.sym} 2580 1550 0 0 {name=l214 sig_type=std_logic lab=ntx}
+C {lab_pin.sym} 2620 1580 2 0 {name=l215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 1550 2 0 {name=l216 sig_type=std_logic lab=vss}
 T {grounds the idle cascode node, which the M1 gate still drives through its gate-drain capacitance} 2660 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1700 0 0 {name=M16 w=150e-6 l=0.13e-6 ng=30 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 2620 1670 2 0 {name=l209 sig_type=std_logic lab=ctx}
-C {lab_pin.sym} 2580 1700 0 0 {name=l210 sig_type=std_logic lab=ntx}
-C {lab_pin.sym} 2620 1730 2 0 {name=l211 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2620 1700 2 0 {name=l212 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 1670 2 0 {name=l217 sig_type=std_logic lab=ctx}
+C {lab_pin.sym} 2580 1700 0 0 {name=l218 sig_type=std_logic lab=ntx}
+C {lab_pin.sym} 2620 1730 2 0 {name=l219 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 1700 2 0 {name=l220 sig_type=std_logic lab=vss}
 T {holds the idle cascode gate at vss, wide enough for a code-0 residual below -40 dB} 2660 1660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1850 0 0 {name=M17 w=120e-6 l=0.13e-6 ng=24 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 2620 1820 2 0 {name=l213 sig_type=std_logic lab=xrx}
-C {lab_pin.sym} 2580 1850 0 0 {name=l214 sig_type=std_logic lab=nrx}
-C {lab_pin.sym} 2620 1880 2 0 {name=l215 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2620 1850 2 0 {name=l216 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 1820 2 0 {name=l221 sig_type=std_logic lab=xrx}
+C {lab_pin.sym} 2580 1850 0 0 {name=l222 sig_type=std_logic lab=nrx}
+C {lab_pin.sym} 2620 1880 2 0 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 1850 2 0 {name=l224 sig_type=std_logic lab=vss}
 T {as M15} 2660 1810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2000 0 0 {name=M18 w=150e-6 l=0.13e-6 ng=30 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 2620 1970 2 0 {name=l217 sig_type=std_logic lab=crx}
-C {lab_pin.sym} 2580 2000 0 0 {name=l218 sig_type=std_logic lab=nrx}
-C {lab_pin.sym} 2620 2030 2 0 {name=l219 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2620 2000 2 0 {name=l220 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 1970 2 0 {name=l225 sig_type=std_logic lab=crx}
+C {lab_pin.sym} 2580 2000 0 0 {name=l226 sig_type=std_logic lab=nrx}
+C {lab_pin.sym} 2620 2030 2 0 {name=l227 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 2000 2 0 {name=l228 sig_type=std_logic lab=vss}
 T {as M16} 2660 1960 0 0 0.2 0.2 {}
 T {Direction and enable logic, minimum size} 0 2200 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2350 0 0 {name=M19 w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos}
-C {lab_pin.sym} 20 2320 2 0 {name=l221 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 2350 0 0 {name=l222 sig_type=std_logic lab=tx}
-C {lab_pin.sym} 20 2380 2 0 {name=l223 sig_type=std_logic lab=txb}
-C {lab_pin.sym} 20 2350 2 0 {name=l224 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2320 2 0 {name=l229 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 2350 0 0 {name=l230 sig_type=std_logic lab=tx}
+C {lab_pin.sym} 20 2380 2 0 {name=l231 sig_type=std_logic lab=txb}
+C {lab_pin.sym} 20 2350 2 0 {name=l232 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=M20 w=0.5e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 20 2470 2 0 {name=l225 sig_type=std_logic lab=txb}
-C {lab_pin.sym} -20 2500 0 0 {name=l226 sig_type=std_logic lab=tx}
-C {lab_pin.sym} 20 2530 2 0 {name=l227 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2500 2 0 {name=l228 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2470 2 0 {name=l233 sig_type=std_logic lab=txb}
+C {lab_pin.sym} -20 2500 0 0 {name=l234 sig_type=std_logic lab=tx}
+C {lab_pin.sym} 20 2530 2 0 {name=l235 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2500 2 0 {name=l236 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 2350 0 0 {name=M21 w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos}
-C {lab_pin.sym} 240 2320 2 0 {name=l229 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 200 2350 0 0 {name=l230 sig_type=std_logic lab=tx}
-C {lab_pin.sym} 240 2380 2 0 {name=l231 sig_type=std_logic lab=ntx}
-C {lab_pin.sym} 240 2350 2 0 {name=l232 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 2320 2 0 {name=l237 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 2350 0 0 {name=l238 sig_type=std_logic lab=tx}
+C {lab_pin.sym} 240 2380 2 0 {name=l239 sig_type=std_logic lab=ntx}
+C {lab_pin.sym} 240 2350 2 0 {name=l240 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 2350 0 0 {name=M22 w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos}
-C {lab_pin.sym} 460 2320 2 0 {name=l233 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 2350 0 0 {name=l234 sig_type=std_logic lab=en}
-C {lab_pin.sym} 460 2380 2 0 {name=l235 sig_type=std_logic lab=ntx}
-C {lab_pin.sym} 460 2350 2 0 {name=l236 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 2320 2 0 {name=l241 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 2350 0 0 {name=l242 sig_type=std_logic lab=en}
+C {lab_pin.sym} 460 2380 2 0 {name=l243 sig_type=std_logic lab=ntx}
+C {lab_pin.sym} 460 2350 2 0 {name=l244 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 2500 0 0 {name=M23 w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 240 2470 2 0 {name=l237 sig_type=std_logic lab=ntx}
-C {lab_pin.sym} 200 2500 0 0 {name=l238 sig_type=std_logic lab=tx}
-C {lab_pin.sym} 240 2530 2 0 {name=l239 sig_type=std_logic lab=stx}
-C {lab_pin.sym} 240 2500 2 0 {name=l240 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 2470 2 0 {name=l245 sig_type=std_logic lab=ntx}
+C {lab_pin.sym} 200 2500 0 0 {name=l246 sig_type=std_logic lab=tx}
+C {lab_pin.sym} 240 2530 2 0 {name=l247 sig_type=std_logic lab=stx}
+C {lab_pin.sym} 240 2500 2 0 {name=l248 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 2650 0 0 {name=M24 w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 240 2620 2 0 {name=l241 sig_type=std_logic lab=stx}
-C {lab_pin.sym} 200 2650 0 0 {name=l242 sig_type=std_logic lab=en}
-C {lab_pin.sym} 240 2680 2 0 {name=l243 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 240 2650 2 0 {name=l244 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 2620 2 0 {name=l249 sig_type=std_logic lab=stx}
+C {lab_pin.sym} 200 2650 0 0 {name=l250 sig_type=std_logic lab=en}
+C {lab_pin.sym} 240 2680 2 0 {name=l251 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 2650 2 0 {name=l252 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 2350 0 0 {name=M25 w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos}
-C {lab_pin.sym} 680 2320 2 0 {name=l245 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 640 2350 0 0 {name=l246 sig_type=std_logic lab=txb}
-C {lab_pin.sym} 680 2380 2 0 {name=l247 sig_type=std_logic lab=nrx}
-C {lab_pin.sym} 680 2350 2 0 {name=l248 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 2320 2 0 {name=l253 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640 2350 0 0 {name=l254 sig_type=std_logic lab=txb}
+C {lab_pin.sym} 680 2380 2 0 {name=l255 sig_type=std_logic lab=nrx}
+C {lab_pin.sym} 680 2350 2 0 {name=l256 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 2350 0 0 {name=M26 w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos}
-C {lab_pin.sym} 900 2320 2 0 {name=l249 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 2350 0 0 {name=l250 sig_type=std_logic lab=en}
-C {lab_pin.sym} 900 2380 2 0 {name=l251 sig_type=std_logic lab=nrx}
-C {lab_pin.sym} 900 2350 2 0 {name=l252 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 2320 2 0 {name=l257 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 2350 0 0 {name=l258 sig_type=std_logic lab=en}
+C {lab_pin.sym} 900 2380 2 0 {name=l259 sig_type=std_logic lab=nrx}
+C {lab_pin.sym} 900 2350 2 0 {name=l260 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 2500 0 0 {name=M27 w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 680 2470 2 0 {name=l253 sig_type=std_logic lab=nrx}
-C {lab_pin.sym} 640 2500 0 0 {name=l254 sig_type=std_logic lab=txb}
-C {lab_pin.sym} 680 2530 2 0 {name=l255 sig_type=std_logic lab=srx}
-C {lab_pin.sym} 680 2500 2 0 {name=l256 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 2470 2 0 {name=l261 sig_type=std_logic lab=nrx}
+C {lab_pin.sym} 640 2500 0 0 {name=l262 sig_type=std_logic lab=txb}
+C {lab_pin.sym} 680 2530 2 0 {name=l263 sig_type=std_logic lab=srx}
+C {lab_pin.sym} 680 2500 2 0 {name=l264 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 2650 0 0 {name=M28 w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 680 2620 2 0 {name=l257 sig_type=std_logic lab=srx}
-C {lab_pin.sym} 640 2650 0 0 {name=l258 sig_type=std_logic lab=en}
-C {lab_pin.sym} 680 2680 2 0 {name=l259 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 680 2650 2 0 {name=l260 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 2620 2 0 {name=l265 sig_type=std_logic lab=srx}
+C {lab_pin.sym} 640 2650 0 0 {name=l266 sig_type=std_logic lab=en}
+C {lab_pin.sym} 680 2680 2 0 {name=l267 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 2650 2 0 {name=l268 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2350 0 0 {name=M29 w=4e-6 l=0.13e-6 ng=2 m=1 model=sg13_lv_pmos}
-C {lab_pin.sym} 1120 2320 2 0 {name=l261 sig_type=std_logic lab=vcg}
-C {lab_pin.sym} 1080 2350 0 0 {name=l262 sig_type=std_logic lab=ntx}
-C {lab_pin.sym} 1120 2380 2 0 {name=l263 sig_type=std_logic lab=ptx}
-C {lab_pin.sym} 1120 2350 2 0 {name=l264 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 2320 2 0 {name=l269 sig_type=std_logic lab=vcg}
+C {lab_pin.sym} 1080 2350 0 0 {name=l270 sig_type=std_logic lab=ntx}
+C {lab_pin.sym} 1120 2380 2 0 {name=l271 sig_type=std_logic lab=ptx}
+C {lab_pin.sym} 1120 2350 2 0 {name=l272 sig_type=std_logic lab=vdd}
+T {4 um: charges C5 through R5 in a few ns} 1160 2310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2500 0 0 {name=M30 w=2e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 1120 2470 2 0 {name=l265 sig_type=std_logic lab=ptx}
-C {lab_pin.sym} 1080 2500 0 0 {name=l266 sig_type=std_logic lab=ntx}
-C {lab_pin.sym} 1120 2530 2 0 {name=l267 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1120 2500 2 0 {name=l268 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 2470 2 0 {name=l273 sig_type=std_logic lab=ptx}
+C {lab_pin.sym} 1080 2500 0 0 {name=l274 sig_type=std_logic lab=ntx}
+C {lab_pin.sym} 1120 2530 2 0 {name=l275 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 2500 2 0 {name=l276 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 2350 0 0 {name=M31 w=4e-6 l=0.13e-6 ng=2 m=1 model=sg13_lv_pmos}
-C {lab_pin.sym} 1340 2320 2 0 {name=l269 sig_type=std_logic lab=vcg}
-C {lab_pin.sym} 1300 2350 0 0 {name=l270 sig_type=std_logic lab=nrx}
-C {lab_pin.sym} 1340 2380 2 0 {name=l271 sig_type=std_logic lab=prx}
-C {lab_pin.sym} 1340 2350 2 0 {name=l272 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1340 2320 2 0 {name=l277 sig_type=std_logic lab=vcg}
+C {lab_pin.sym} 1300 2350 0 0 {name=l278 sig_type=std_logic lab=nrx}
+C {lab_pin.sym} 1340 2380 2 0 {name=l279 sig_type=std_logic lab=prx}
+C {lab_pin.sym} 1340 2350 2 0 {name=l280 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 2500 0 0 {name=M32 w=2e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 1340 2470 2 0 {name=l273 sig_type=std_logic lab=prx}
-C {lab_pin.sym} 1300 2500 0 0 {name=l274 sig_type=std_logic lab=nrx}
-C {lab_pin.sym} 1340 2530 2 0 {name=l275 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1340 2500 2 0 {name=l276 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1340 2470 2 0 {name=l281 sig_type=std_logic lab=prx}
+C {lab_pin.sym} 1300 2500 0 0 {name=l282 sig_type=std_logic lab=nrx}
+C {lab_pin.sym} 1340 2530 2 0 {name=l283 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1340 2500 2 0 {name=l284 sig_type=std_logic lab=vss}
 T {txb = not tx, ntx = not (tx and en), nrx = not (txb and en), ptx = not ntx and prx = not nrx on the filtered vcg} 0 2800 0 0 0.3 0.3 {}

@@ -7,8 +7,18 @@ Figures of the present design were run again on this revision; figures of
 earlier versions, and of copies with one element changed, come from the runs
 made while the block was designed.
 
-VGA (``benches/blocks/vga_stage.sp``)
--------------------------------------
+VGA (``benches/blocks/vga_stage.sp``, ``vga_switch.sp``, ``vga_ripple.sp``)
+---------------------------------------------------------------------------
+
+Each common-source gate takes its bias through a 2 nH coil in vga_stage from
+its gate-bias node (dtx or drx). A transmission gate connects the active
+direction's node to the shared bias node mirror, and a pull-down holds the
+idle one at vss. The PMOS copy (six times the input diode) feeds mirror, where
+two replica stacks, each one M1 instance under a cascode, set the bias, so M1
+carries four times the copy current. Both replicas and the 38 pF on mirror stay
+biased through a direction change, and only the gate side is charged again.
+The figures below are schematic figures from the block benches named, at the
+four corners unless a corner is given.
 
 Mirror current 30% low
    The PMOS input mirror at 10/1 um could not carry the 300 uA full-code DAC
@@ -21,37 +31,135 @@ Gain near -6 dB with the first common-source device
 
 Port resistance near 60 ohm and low gain
    The kit's RF model adds a fixed gate resistance of about 40 ohm to each
-   instance, whatever its width. Each RF device is therefore eight parallel
-   instances (m=8), which brings the gate resistance to about 5 ohm.
+   instance, whatever its width. Each RF device is therefore eight instances,
+   which brings the gate resistance to about 5 ohm. They are eight separate
+   instances, as they will be drawn, so that each has its own mismatch draw.
 
 Port match of -10 dB between code 0 and full code
    The input capacitance of M1 moves by about 40 fF between off and full
-   code. A 295 ohm rppd from each port to vdd steadies the port resistance,
-   and the match is centred between the two states. It costs about 1 dB of
-   gain.
+   code. A 295 ohm rppd from each port to vdd steadied the port resistance,
+   and the match was centred between the two states at a cost of about 1 dB of
+   gain. The load is now 2 kohm (see below).
 
 Parallel resonance near 18 GHz
    A bypass capacitor from vdd to the bypass return resonated with the 40 pH
    return inductance. It was removed.
 
-Residual only 24 dB below full code (open)
-   The idle gate still swings with its port, and its gate-drain capacitance
-   drives the floating cascode node. The 40 pH returns of the source ground
-   and the bypasses are shared by both cascodes and couple them. With ideal
-   returns the leak is 69 dB down, and with 40 pH on the source return alone
-   36 dB. Clamps on the idle cascode node and gate, and bulk ties to vss,
-   gained only 1 to 2 dB. The residual row stays pending.
+M1, its replica and the PMOS copy out of saturation at 1.08 V
+   At full code and ss_hot, M1 had 0.24 V of VDS against 0.32 V of VDSAT and
+   the copy 0.15 V of VSD behind its steering switch, so the full-code
+   current fell short and the gain law flattened at the slow corners, away
+   from the typical law the tables are searched on. VDS of M1 is the cascode
+   gate less VGS of M2, so the
+   cascodes are now 144 um, and the full-code current is 7.2 mA. The copy
+   drives the replica node with no switch in series. VDS less VDSAT at full
+   code is 25 and 28 mV for M1 at ss_cold and ss_hot, 43 and 46 mV for the
+   replica and 95 and 68 mV for the copy, and at least 170 mV at tt and
+   ff_cold (``vga_stage.sp``).
 
-Phase spread of 42 degrees over codes 1 to 15 (open)
-   The pole at the cascode node, M2's gm over the node capacitance, moves with
-   the code current, and codes 1 and 2 carry most of the spread. A smaller M2
-   cuts the spread but starves M1 of VDS. The table search absorbs the spread
-   at typical; its drift over corners stays open.
+Wider common-source devices lost gain
+   M1 and M2 at 144 um and 7.2 mA kept more VDS margin but gave 2.4 dB less
+   full-code gain at tt than at 96 um. The current density and with it fT
+   fall, and the input conductance that the 40 pH source return adds grows
+   with gm and the gate capacitance, so less of the input power reaches the
+   gate. M1 stays at 96 um.
 
-Flat gain law and 8.4 mA at ss_hot (open)
-   At 1.08 V, M1 has 0.24 V of VDS against 0.32 V of saturation voltage, and
-   the PMOS copy has only 0.15 V. A wider M2 gained 0.9 dB at ss_hot but cost
-   residual and match, so the sizes were kept.
+Wide cascodes starved the low codes
+   M2 at 288 um cost 4 dB at full code and collapsed the gain at code 1,
+   because the pole at the cascode node, gm of M2 over the node capacitance,
+   falls with the code current. 144 um is the widest that kept the gain law.
+
+Bias copy in triode behind the steering switch
+   With one copy steered between dtx and drx, the copy saw vdd less VGS of M1
+   less the switch drop, which left it 60 mV short of saturation at ss_hot.
+   The copy now feeds the shared node mirror, and the switches sit between
+   mirror and the gate-bias nodes, where they carry no DC current.
+
+Idle gate left biased
+   Keeping the idle direction's common-source gate at its bias, so that a
+   direction change would need no charge, cost 11 dB of gain. The channel
+   under the idle gate, at zero VDS, loads the other port through C1. The
+   idle gate-bias node is pulled to vss.
+
+Overshoot after a direction change
+   With the shared node and replica cascodes that took their gates from ctx
+   and crx, the copy charged mirror while the new cascode gate rose, and the
+   branch overshot by 34% (``vga_switch.sp``, tt). The replica cascodes are
+   now always on, and the cascode-gate drivers run from vcg, an RC-filtered
+   supply, with only 2 kohm before each cascode gate, so no slow filter sits
+   in the switching path. After a tx edge each way the new direction's branch
+   current and bias nodes are within 2% of their final values after 25 to
+   48 ns at code 15 and 46 to 82 ns at code 1, with no overshoot. The
+   cascode gates themselves take 35 to 54 ns, set by the recovery of vcg
+   after it charges C5, so R1 is 650 ohm (10 ns).
+
+Gate bias carrying a fifth of the supply ripple
+   With the coil in place the stage alone still gave -41 dBc at code 15 and
+   -34 dBc at code 4 (``vga_ripple.sp``, tt). C1 injects the feed's ripple
+   into the bias node, and the PMOS copy injects more. Its VSG lags the
+   supply through its gate-drain capacitance, and its current follows its
+   VSD. The bias node got 38 pF (C7), the transmission gates 160 and 60 um
+   for about 20 ohm, the copy a 19 pF gate-source capacitor (C9), and the
+   replica cascodes their gates on vdd, so that the replica draws more as the
+   supply rises, as the copy does. The stage alone now gives -46.6 dBc at
+   code 15 and -42.5 dBc at code 5 (``vga_ripple.sp``, tt).
+
+PMOS wells on a filtered supply
+   Tying the wells of the bias PMOS to vcg doubled the ripple on the bias
+   node, because the supply then moved their threshold through the
+   source-bulk voltage. The wells stay on vdd.
+
+Slow turn-on from code 0
+   The 19 pF of C9 and the 38 pF of C7 are charged by the DAC current, and
+   with both discharged at code 0 the branch took 400 ns to settle at code 1
+   (``vga_switch.sp``, tt). M35 and M36 now draw about one code step from
+   ibias while en is low, so that ibias and mirror wait near their code-1
+   level, and code 0 to 1 settles in 62 to 203 ns over the corners.
+
+Code steps longer than 100 ns (open)
+   Code steps of the stage (0 to 1, 0 to 15, 15 to 1 and 1 to 15) settle
+   within 2% in 62 to 203 ns over the corners, against 101 to 209 ns for the
+   landed stage on the same bench at tt, ss_cold and ss_hot. At code 1 the
+   branch is in weak inversion and needs its gate within about 1 mV, so the
+   bias node and the DAC current must settle to about 0.2%.
+
+Mismatch set by a minimum-size replica
+   The 1:32 replica at 3/0.13 um had the largest threshold spread of the bias
+   path, and the RF devices written with m=8 shared one mismatch draw. The
+   replica is now two 12 um stacks (M1/4), and each RF device is eight
+   separate instances. Over the 10 fixed seeds of the ``states`` bench the
+   RMS phase error is 1.97 to 2.41 deg TX and 2.25 to 2.90 deg RX at ss_hot,
+   and 0.74 to 1.32 deg TX and 1.76 to 1.95 deg RX at tt.
+
+Code-0 residual 17 dB below full code at ss_hot
+   Separate source and bypass returns for each cascode took the shared
+   return out of the leak, but only to -32 dB in the stage at ss_hot. The
+   idle cascode node and gate, which the gate-drain capacitances of the
+   swinging idle gate and of the idle cascode drive, were clamped by 8 and
+   10 um switches. With 120 um on the cascode nodes (M15, M17) and 150 um on
+   the cascode gates (M16, M18) the residual is -46.5 dB in the stage at
+   ss_hot, and -43.1 dB in the channel (``states`` bench).
+
+Port load costing gain
+   With the wider cascodes and the feed retuned to 130 pH, raising the port
+   loads from 295 ohm to 2 kohm kept the worst port match of the stage
+   between -10.6 and -12.2 dB and added about 1.5 dB of full-code gain at
+   ss_hot. The stage gains 0.5 dB at tt and -1.2 dB at ss_hot at full code.
+
+Phase spread of 34 to 46 degrees over codes 1 to 15 (open)
+   The pole at the cascode node, gm of M2 over the node capacitance, moves
+   with the code current, and codes 1 and 2 carry most of the spread. The
+   table search absorbs it at typical. With M1 saturated at every corner its
+   drift no longer dominates, and the channel's RMS phase error at ss_hot is
+   2.3 deg TX and 2.6 deg RX.
+
+Drain-side supply sensitivity (open)
+   The ripple rows are met, but the channel sidebands stay between -43.1 and
+   -45.4 dBc, short of the -46 dBc aim. About 14 deg/V and 1.3 dB/V come from
+   the drain side alone, which no bias filter reaches. The ports sit on vdd
+   through the feeds, so the drain junctions of the cascodes and the bodies
+   of the rppd port loads follow the supply (the stage with its feeds alone
+   on a stepped supply, tt).
 
 DACs (``benches/blocks/dacs.sp``)
 ---------------------------------
@@ -72,8 +180,8 @@ Wide single-finger PMOS load
    An 80 um single-finger PMOS stand-in for the vga diode behaved wrongly, its
    gate voltage rising with width. Fingers are kept at 5 um or less.
 
-Passive blocks (``benches/blocks/hybrid.sp``, ``piva.sp``, ``wilkinson.sp``)
-----------------------------------------------------------------------------
+Passive blocks (``benches/blocks/hybrid.sp``, ``piva.sp``, ``wilkinson.sp``, ``piva_ripple.sp``, ``piva_switch.sp``)
+--------------------------------------------------------------------------------------------------------------------
 
 PIVA sign step moving 4 to 5 degrees over the capacitor corners
    The hybrid's direct leakage to its isolated port does not change sign with
@@ -99,6 +207,17 @@ Sign step magnitude spread of 0.33 dB
    The switch on-resistance (about 7.8 ohm at 89 um) varies 1.8 times between
    ff_cold and ss_hot. A wider switch or a larger coil breaks the conditions
    for a 180 degree step. This is the smallest margin of the passive blocks.
+
+PIVA switch gates following the supply ripple
+   The gate inverter of refl_load ran from vdd, so in the receive states the
+   on-resistance of the switches followed the ripple. A PIVA alone gave a
+   -50.7 dBc sideband with its switches on at ss_cold (``piva_ripple.sp``,
+   with the landed refl_load). A 10 kohm and 2 pF low-pass (20 ns) now feeds
+   the inverter, which draws no DC current, and the PIVA gives -68.2 dBc. A filter in series with the gate
+   would slow a sign change to about 200 ns. With the filter on the driver
+   supply the switch gate settles within 2% of its swing in 36 ns at ss_hot
+   and 34 ns at tt (``piva_switch.sp``), and the sign step stays at
+   180.5 degrees at tt (``piva.sp``).
 
 Channel (``signoff run signoff/phasor.toml``)
 ---------------------------------------------

@@ -12,7 +12,7 @@ Bsource source 0 v = v(amplitude) * sin(2 * pi * 28e9 * time)
 Rsource source a 50
 Rload b 0 50
 
-* DAC at a fixed code, TX on
+* DAC at a fixed code, its bits following the supply as logic on vdd drives them
 Iref 0 iref dc 20u
 Vb0 b0 0 dc 0
 Vb1 b1 0 dc 0
@@ -23,17 +23,17 @@ Bc1 c1 0 v = v(vdd) * v(b1)
 Bc2 c2 0 v = v(vdd) * v(b2)
 Bc3 c3 0 v = v(vdd) * v(b3)
 xdacs iref c0 c1 c2 c3 0 0 0 0 ibias ibias_q en en_q vdd 0 dacs
+
+* Stage in TX
 X1 a b ibias vdd en vdd 0 vga_stage
 
 .control
 set noaskquit
-if $?codes eq 0
-  set codes = ( 15 10 5 )
-end
 set wr_vecnames
 set wr_singlescale
-* Step the code bits with the supply so that the DAC sees what the logic drives
-foreach code $codes
+
+* Run the full code and the codes of a two-branch max-gain state
+foreach code 15 10 5
   let bits = $code
   let level = (bits - 2 * floor(bits / 2))
   alter vb0 dc = $&level
@@ -48,6 +48,22 @@ foreach code $codes
   let supply = v(vdd)
   let out = v(b)
   wrdata ripple_code{$code}.txt supply out
+
+  * Take the carrier and the worst sideband up to the fifth order from the 10 ns after 2 ns
+  let window = (time ge 2e-9) * (time lt 11.9995e-9)
+  let scale = 2 * length(window) / (mean(window) * length(window))
+  let turn = 2 * pi * 28e9 * time
+  let carrier = scale * sqrt(mean(out * cos(turn) * window)^2 + mean(out * sin(turn) * window)^2)
+  let worst = 0
+  foreach order -5 -4 -3 -2 -1 1 2 3 4 5
+    let turn = 2 * pi * (28e9 + $order * 100e6) * time
+    let side = scale * sqrt(mean(out * cos(turn) * window)^2 + mean(out * sin(turn) * window)^2)
+    if side gt worst
+      let worst = side
+    end
+  end
+  let sideband = 20 * log10(worst / carrier)
+  echo "sideband_dbc_code{$code} = $&sideband"
   destroy all
 end
 echo "ripple waveforms written"

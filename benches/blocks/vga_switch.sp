@@ -34,6 +34,7 @@ let edge = 20e-9
 let limit = 0.02
 destroy all
 
+* Change the direction each way at full code and at code 1
 foreach code 15 1
   foreach start 1 0
     setplot const
@@ -62,6 +63,7 @@ foreach code 15 1
       set old = rx
     end
 
+    * Follow the new direction's branch and bias nodes
     tran 0.1n 420n 0 0.5n
     if $start eq 1
       let branch = abs(l.x1.xfeed_a.l1#branch)
@@ -74,12 +76,11 @@ foreach code 15 1
       let cascode = v(x1.x1.ctx)
       let replica = v(x1.x1.rtx)
     end
-    let mirror = v(x1.x1.mirror)
+    let hold = v(x1.x1.mirror)
     let bias = v(ibias)
 
     * Time after the edge at which each quantity last leaves 2% of its final value
-    set worst = 0
-    foreach name branch gate cascode replica mirror bias
+    foreach name branch gate cascode replica hold bias
       let trace = $name
       let final = trace[length(trace) - 1]
       let outside = abs(trace - final) gt limit * abs(final)
@@ -90,13 +91,61 @@ foreach code 15 1
       end
       echo "code $code $old to $new: $name final $&final settles in $&settle ns"
     end
+    * Report the overshoot and keep the waveforms
     let peak = vecmax(branch) / branch[length(branch) - 1]
     echo "code $code $old to $new: branch peak over final $&peak"
     set wr_singlescale
     set wr_vecnames
-    wrdata switch_{$code}_{$old}.txt branch gate cascode replica mirror bias
+    wrdata switch_{$code}_{$old}.txt branch gate cascode replica hold bias
     destroy all
   end
+end
+
+* Step the code in TX, each code bit with a 100 ps edge
+compose step_from values 0 0 15 1
+compose step_to values 15 1 1 15
+let step = 0
+while step lt 4
+  setplot const
+  alter @vtx[pwl] = [ 0 $&vhigh 1 $&vhigh ]
+  let edge_end = edge + 100e-12
+  let first = step_from[step]
+  let last = step_to[step]
+  let level_from = (first - 2 * floor(first / 2)) * vhigh
+  let level_to = (last - 2 * floor(last / 2)) * vhigh
+  alter @vc0[pwl] = [ 0 $&level_from $&edge $&level_from $&edge_end $&level_to ]
+  let level_from = (floor(first / 2) - 2 * floor(first / 4)) * vhigh
+  let level_to = (floor(last / 2) - 2 * floor(last / 4)) * vhigh
+  alter @vc1[pwl] = [ 0 $&level_from $&edge $&level_from $&edge_end $&level_to ]
+  let level_from = (floor(first / 4) - 2 * floor(first / 8)) * vhigh
+  let level_to = (floor(last / 4) - 2 * floor(last / 8)) * vhigh
+  alter @vc2[pwl] = [ 0 $&level_from $&edge $&level_from $&edge_end $&level_to ]
+  let level_from = floor(first / 8) * vhigh
+  let level_to = floor(last / 8) * vhigh
+  alter @vc3[pwl] = [ 0 $&level_from $&edge $&level_from $&edge_end $&level_to ]
+
+  * Follow the TX branch and its bias nodes
+  tran 0.1n 420n 0 0.5n
+  let branch = abs(l.x1.xfeed_b.l1#branch)
+  let gate = v(x1.dtx)
+  let hold = v(x1.x1.mirror)
+  let bias = v(ibias)
+  set first = "$&const.first"
+  set last = "$&const.last"
+  foreach name branch gate hold bias
+    let trace = $name
+    let final = trace[length(trace) - 1]
+    let outside = abs(trace - final) gt limit * abs(final)
+    let late = time * outside
+    let settle = (vecmax(late) - edge) * 1e9
+    if settle lt 0
+      let settle = 0
+    end
+    echo "code $first to $last in tx: $name final $&final settles in $&settle ns"
+  end
+  destroy all
+  setplot const
+  let step = step + 1
 end
 .endc
 .end
