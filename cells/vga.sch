@@ -311,7 +311,7 @@ T {Cascode gates} 2600 300 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 2600 450 0 0 {name=R1 w=0.5e-6 l=1.25e-6 model=rppd body=vss b=0 m=1}
 C {lab_pin.sym} 2600 420 0 0 {name=l201 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2600 480 0 0 {name=l202 sig_type=std_logic lab=vcg}
-T {650 ohm: with C8, a 10 ns low-pass on the supply of the cascode-gate drivers} 2660 410 0 0 0.2 0.2 {}
+T {775 ohm: with C8, a 12 ns low-pass on the supply of the cascode-gate drivers} 2660 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 600 0 0 {name=C8 model=cap_cmim w=100e-6 l=100e-6 m=1}
 C {lab_pin.sym} 2600 570 0 0 {name=l203 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 2600 630 0 0 {name=l204 sig_type=std_logic lab=vss}

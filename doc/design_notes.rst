@@ -91,7 +91,7 @@ Overshoot after a direction change
    current and bias nodes are within 2% of their final values after 25 to
    48 ns at code 15 and 46 to 82 ns at code 1, with no overshoot. The
    cascode gates themselves take 35 to 54 ns, set by the recovery of vcg
-   after it charges C5, so R1 is 650 ohm (10 ns).
+   after it charges C5, so R1 is 775 ohm (12 ns).
 
 Gate bias carrying a fifth of the supply ripple
    With the coil in place the stage alone still gave -41 dBc at code 15 and
