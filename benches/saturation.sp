@@ -15,17 +15,18 @@ Rcode code_drive code 1k
 xdacs iref code code code code 0 0 0 0 ibias ibias_q en en_q vdd 0 dacs
 xstage stage_a stage_b ibias tx en vdd 0 vga_stage
 
-* kit devices of the VGA's sizes, biased at the voltages read from the stage
+* kit devices of the sizes of one M1 instance, one replica (M10, M13) and the
+* PMOS copy M6, biased at the voltages read from the stage
 Vcs_d cs_d 0 dc 0
 Vcs_g cs_g 0 dc 0
 Vcs_s cs_s 0 dc 0
 Xcs cs_d cs_g cs_s 0 sg13_lv_nmos w=12e-6 l=0.13e-6 ng=8 m=1 rfmode=1
 Vreplica_d replica_d 0 dc 0
 Vreplica_g replica_g 0 dc 0
-Xreplica replica_d replica_g 0 0 sg13_lv_nmos w=3e-6 l=0.13e-6 ng=2 m=1
+Xreplica replica_d replica_g 0 0 sg13_lv_nmos w=12e-6 l=0.13e-6 ng=8 m=1
 Vcopy_d copy_d 0 dc 0
 Vcopy_g copy_g 0 dc 0
-Xcopy copy_d copy_g vdd vdd sg13_lv_pmos w=96e-6 l=0.5e-6 ng=16 m=1
+Xcopy copy_d copy_g vdd vdd sg13_lv_pmos w=864e-6 l=0.35e-6 ng=144 m=1
 
 .control
 set project = "$ROOT"
@@ -44,16 +45,16 @@ foreach transmit 1 0
   op
   if $transmit eq 1
     let cs_d = v(xstage.x1.xtx)
-    let cs_g = v(xstage.x1.gtx)
+    let cs_g = v(xstage.gtx)
+    let cs_s = v(xstage.sgnd_tx)
     let replica_d = v(xstage.x1.rtx)
-    let replica_g = v(xstage.x1.dtx)
   else
     let cs_d = v(xstage.x1.xrx)
-    let cs_g = v(xstage.x1.grx)
+    let cs_g = v(xstage.grx)
+    let cs_s = v(xstage.sgnd_rx)
     let replica_d = v(xstage.x1.rrx)
-    let replica_g = v(xstage.x1.drx)
   end
-  let cs_s = v(xstage.sgnd)
+  let replica_g = v(xstage.x1.mirror)
   let copy_d = v(xstage.x1.mirror)
   let copy_g = v(ibias)
   alter vcs_d dc = $&cs_d

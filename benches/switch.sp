@@ -63,17 +63,17 @@ while entry lt 2
   echo "entry{$tag} $&ctl_tx $&ctl_code_i $&ctl_code_q" >> switch.dat
 
   save i(l.xdut.xvga_i.xfeed_b.l1) i(l.xdut.xvga_q.xfeed_b.l1) i(l.xdut.xvga_i.xfeed_a.l1) i(l.xdut.xvga_q.xfeed_a.l1)
-  save v(xdut.xvga_i.x1.dtx) v(xdut.xvga_q.x1.dtx) v(xdut.xvga_i.x1.drx) v(xdut.xvga_q.x1.drx)
+  save v(xdut.xvga_i.dtx) v(xdut.xvga_q.dtx) v(xdut.xvga_i.drx) v(xdut.xvga_q.drx)
   save v(xdut.xvga_i.x1.ctx) v(xdut.xvga_q.x1.ctx) v(xdut.xvga_i.x1.crx) v(xdut.xvga_q.x1.crx)
   tran 0.1n 605n 0 0.5n
   let tx_current_i = i(l.xdut.xvga_i.xfeed_b.l1)
   let tx_current_q = i(l.xdut.xvga_q.xfeed_b.l1)
   let rx_current_i = i(l.xdut.xvga_i.xfeed_a.l1)
   let rx_current_q = i(l.xdut.xvga_q.xfeed_a.l1)
-  let tx_bias_i = v(xdut.xvga_i.x1.dtx)
-  let tx_bias_q = v(xdut.xvga_q.x1.dtx)
-  let rx_bias_i = v(xdut.xvga_i.x1.drx)
-  let rx_bias_q = v(xdut.xvga_q.x1.drx)
+  let tx_bias_i = v(xdut.xvga_i.dtx)
+  let tx_bias_q = v(xdut.xvga_q.dtx)
+  let rx_bias_i = v(xdut.xvga_i.drx)
+  let rx_bias_q = v(xdut.xvga_q.drx)
   let tx_cascode_i = v(xdut.xvga_i.x1.ctx)
   let tx_cascode_q = v(xdut.xvga_q.x1.ctx)
   let rx_cascode_i = v(xdut.xvga_i.x1.crx)

@@ -11,7 +11,9 @@ from .measure import MeasureError, exit_status
 
 CARRIER = 28e9
 RIPPLE = 100e6
-MIRROR_RATIO = 32
+# full-code VGA current over the DAC current: a six-fold PMOS copy into a
+# replica of a quarter of M1
+MIRROR_RATIO = 24
 
 
 def figure(name, value):
