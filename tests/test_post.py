@@ -78,7 +78,7 @@ def test_current_picks_the_worst_in_either_order(tmp_path, capsys):
     for order in (1, -1):
         idd = np.linspace(0.010, 0.020, 32)[::order]
         (tmp_path / "current.dat").write_text(
-            "idd " + " ".join(f"{v:.9g}" for v in idd) + "\nvga_full_code 0.0096\ndac_full_code 300e-6\n")
+            "idd " + " ".join(f"{v:.9g}" for v in idd) + "\nvga_full_code 0.0072\ndac_full_code 300e-6\n")
         post.current(str(tmp_path))
         values = figures(capsys)
         assert values["idd_ma"] == pytest.approx(20.0)
