@@ -177,31 +177,35 @@ proc tag {name layer x1 y1 x2 y2} {
 # Each device is {name type x w l nf gate strips}, with w the finger width and strips the
 # nets of its strips from left to right (repeated when shorter). Gates are contacted on
 # the side given and rise on Metal1 to the gate tracks; strips leave on Metal2 to the
-# strip tracks on the other side. A device may add bare 1: its strips then get short
-# contacts and no Metal2 from the kit, and leave through one cut near their end, which
-# keeps the coupling between strips low. Returns the points on each track, gates then
-# strips.
+# strip tracks on the other side. A device may add a dict of its strip nets and heights
+# from its centre: its strips then get short contacts and no Metal2 from the kit, and
+# each rises on its own pad to a track over the device at the height of its net, which
+# keeps the coupling between strips low. Returns the points on each track, gates, strips
+# and the tracks over devices, these keyed by net and height.
 proc device_row {y side devices gate_tracks strip_tracks} {
     set gate_points {}
     set strip_points {}
+    set over_points {}
     set contacts [expr {$side eq "above" ? {botc 0 topc 1} : {botc 1 topc 0}}]
     set sign [expr {$side eq "above" ? 1 : -1}]
     foreach device $devices {
         lassign $device name type x w l nf gate strips bare
         set options [list w $w l $l nf $nf {*}$contacts viagate 0]
         if {$nf > 1} {lappend options conn_gates 1}
-        if {$bare eq "1"} {lappend options viasrc 0 viadrn 0 diffcov 40}
+        if {$bare ne ""} {lappend options viasrc 0 viadrn 0 diffcov 40}
         mos $name $type $x $y {*}$options
         for {set k 0} {$k <= $nf} {incr k} {
             set net [lindex $strips [expr {$k % [llength $strips]}]]
             set sx [strip_x $name $k]
-            set from [body_y $name]
-            if {$bare eq "1"} {
-                set from [expr {$from - $sign * (0.2 * $w - 0.25)}]
-                rect via1 [expr {$sx - 0.1}] [expr {$from - 0.1}] [expr {$sx + 0.1}] [expr {$from + 0.1}]
-                rect m2 [expr {$sx - 0.1}] [expr {$from - 0.2}] [expr {$sx + 0.1}] [expr {$from + 0.2}]
+            if {$bare ne ""} {
+                set ty [expr {[body_y $name] + [dict get $bare $net]}]
+                rect m2 [expr {$sx - 0.12}] [expr {$ty - 0.3}] [expr {$sx + 0.12}] [expr {$ty + 0.3}]
+                rect via1 [expr {$sx - 0.1}] [expr {$ty - 0.1}] [expr {$sx + 0.1}] [expr {$ty + 0.1}]
+                via2 $sx $ty
+                dict lappend over_points [list $net $ty] $sx
+                continue
             }
-            stub $sx $from [dict get $strip_tracks $net]
+            stub $sx [body_y $name] [dict get $strip_tracks $net]
             dict lappend strip_points $net $sx
         }
         set gy [dict get $gate_tracks $gate]
@@ -210,7 +214,7 @@ proc device_row {y side devices gate_tracks strip_tracks} {
         via2 $x $gy
         dict lappend gate_points $gate $x
     }
-    return [list $gate_points $strip_points]
+    return [list $gate_points $strip_points $over_points]
 }
 
 # Tie strip on a net's Metal3 track: diffusion, contacts and Metal1, cut up at both ends
@@ -602,6 +606,12 @@ set vga_devices {
     pass_p {5 0.13 32} nand_p {1 0.13 1} driver_p {2 0.13 2} inverter_p {1 0.13 1}
 }
 
+# Tracks over the cascode node clamp and the bias pass gate, by role of the strip nets,
+# as heights from the device centre in the TX frame
+set vga_over {
+    clamp {vss 0.765 node -0.765} pass_n {mirror 0.255 bias -0.255} pass_p {mirror 0.5 bias -0.5}
+}
+
 # Draw in the TX frame
 # TX is drawn as given and RX as the same pieces turned by 180 degrees about the middle,
 # so turn is 1 for TX and -1 for RX.
@@ -672,6 +682,9 @@ proc tdevice_row {y side devices gate_tracks strip_tracks} {
     set turned {}
     foreach device $devices {
         lassign $device name type x w l nf gate strips bare
+        set framed_bare {}
+        dict for {net offset} $bare {dict set framed_bare $net [expr {$turn * $offset}]}
+        set bare $framed_bare
         if {$turn < 0} {
             set order {}
             for {set k $nf} {$k >= 0} {incr k -1} {lappend order [lindex $strips [expr {$k % [llength $strips]}]]}
@@ -687,8 +700,9 @@ proc tdevice_row {y side devices gate_tracks strip_tracks} {
     set result {}
     foreach points [device_row [expr {$turn * $y - $shift}] $actual_side $turned $gate_tracks $strip_tracks] {
         set framed {}
-        dict for {net xs} $points {
-            foreach x $xs {dict lappend framed $net [expr {$turn * $x}]}
+        dict for {key xs} $points {
+            if {[llength $key] == 2} {set key [list [lindex $key 0] [expr {$turn * [lindex $key 1]}]]}
+            foreach x $xs {dict lappend framed $key [expr {$turn * $x}]}
         }
         lappend result $framed
     }
@@ -902,12 +916,12 @@ proc vga_region {names nets} {
             up [list $inverter_p sg13_lv_pmos inverter_p tx {vdd txb}]] {
         lassign $entry name type role gate strips
         if {$name eq ""} continue
-        lappend $list [list $name $type $role $gate $strips]
+        lappend $list [list $name $type $role $gate $strips [vga_over_nets $role $rename]]
     }
     set placed_down [vga_pack $down [expr {-$vga_column + 0.6}]]
     set placed_up [vga_pack $up [expr {-$vga_column + 0.6}]]
-    lassign [tdevice_row $down_y above $placed_down $gates_down $below] down_gates down_strips
-    lassign [tdevice_row $up_y below $placed_up $gates_up $above] up_gates up_strips
+    lassign [tdevice_row $down_y above $placed_down $gates_down $below] down_gates down_strips down_over
+    lassign [tdevice_row $up_y below $placed_up $gates_up $above] up_gates up_strips up_over
 
     # Well and tie of the pull-ups
     set x2 [expr {[vga_pack_end $up [expr {-$vga_column + 0.6}]] + 1.2}]
@@ -933,6 +947,25 @@ proc vga_region {names nets} {
             ttrack $ty $xs
         }
     }
+
+    # Tracks over the clamp and the pass gate, out to their lines; the cascode node's
+    # line comes up from the rows
+    set nx [expr {-$l1 - 1.12}]
+    set ends [dict create $node [list $nx] $bias [list [dict get $own $bias]]]
+    foreach {net reach} $vga_lines {dict set ends $net [list -$reach $reach]}
+    dict for {key xs} [dict merge $down_over $up_over] {
+        lassign $key net ty
+        foreach x [dict get $ends $net] {
+            lappend xs $x
+            tvia3 $x $ty
+        }
+        ttrack $ty $xs
+        if {$net eq $node} {
+            trect m4 [expr {$nx - 0.25}] $ry [expr {$nx + 0.25}] $ty
+        }
+        if {$net eq $bias} {lappend line_ys($bias) $ty}
+    }
+
     foreach net [array names line_ys] {
         set x [dict get $own $net]
         tline $x $line_ys($net)
@@ -947,10 +980,6 @@ proc vga_region {names nets} {
         ttag $net m3 -1.0 [expr {$ty - 0.15}] 1.0 [expr {$ty + 0.15}]
     }
 
-    # Cascode node line up to its track
-    set nx [expr {-$l1 - 1.12}]
-    trect m4 [expr {$nx - 0.25}] [expr {$ry}] [expr {$nx + 0.25}] [dict get $below $node]
-    tline $nx [list [dict get $below $node]]
 
     # Cascode gate on a Metal4 line from its strap, past the clamp, up to the resistor
     set cy [dict get $below $cascode_gate]
@@ -984,7 +1013,7 @@ proc vga_region {names nets} {
     set bx [dict get $own $bias]
     set by [expr {[dict get $above $bias] + 2.0}]
     tline $bx [list $by]
-    trect m4 [expr {$bx - 0.15}] [dict get $above $bias] [expr {$bx + 0.15}] $by
+    trect m4 [expr {$bx - 0.15}] [tcl::mathfunc::max {*}$line_ys($bias)] [expr {$bx + 0.15}] $by
     tstack m4 m6 [expr {$bx - 0.5}] [expr {$by - 0.5}] [expr {$bx + 0.5}] [expr {$by + 0.5}]
     tpin $bias m6 [expr {$bypass_x + $half - 2.0}] [expr {$by - 1.0}] [expr {$bx + 0.85}] [expr {$by + 1.0}]
 
@@ -995,20 +1024,31 @@ proc vga_region {names nets} {
 }
 
 # Place devices left to right from x0, 0.6 um apart; sizes come from vga_devices, and
-# the cascode node clamp and the bias pass gate keep their strips bare
+# the cascode node clamp and the bias pass gate take their tracks over them
 proc vga_pack {devices x0} {
     global vga_devices
     set placed {}
     set x $x0
     foreach device $devices {
-        lassign $device name type role gate strips
+        lassign $device name type role gate strips over
         lassign [dict get $vga_devices $role] w l nf
         set width [expr {$nf * ($l + 0.38) + 0.3}]
-        set bare [expr {$role in {clamp pass_p pass_n}}]
-        lappend placed [list $name $type [expr {$x + $width / 2.0}] $w $l $nf $gate $strips $bare]
+        lappend placed [list $name $type [expr {$x + $width / 2.0}] $w $l $nf $gate $strips $over]
         set x [expr {$x + $width + 0.6}]
     }
     return $placed
+}
+
+# Heights of the tracks over a device of a role, keyed by net
+proc vga_over_nets {role rename} {
+    global vga_over
+    set nets {}
+    if {[dict exists $vga_over $role]} {
+        dict for {key offset} [dict get $vga_over $role] {
+            dict set nets [expr {[dict exists $rename $key] ? [dict get $rename $key] : $key}] $offset
+        }
+    }
+    return $nets
 }
 
 proc vga_pack_end {devices x0} {
