@@ -599,6 +599,10 @@ set vga_input_bypass {28.25 4}
 set vga_lines {vss 10.6 vdd 11.4 mirror 12.2 tx 13.0 en 13.8 vcg 14.6}
 set vga_column 24.0
 
+# Line of each direction's control down to the input keep-alive, ntx at the left and
+# nrx at the right, between the substrate ring and the shared lines
+set vga_keep_line 9.8
+
 # Bias and control devices as finger width, length and fingers
 set vga_devices {
     pass_n {5 0.13 12} bias_clamp {2 0.13 2} clamp {5 0.13 24} nand_n {1 0.13 1}
@@ -873,7 +877,7 @@ set vga_region_lines {bias -16.0 control 15.6 driver 16.3 txb 17.0}
 
 proc vga_region {names nets} {
     global vga_below vga_gates_down vga_gates_up vga_above vga_lines vga_column vga_bias_bypass \
-        vga_region_lines vga_region_top
+        vga_region_lines vga_region_top vga_keep_line vga_control_y
     lassign $names clamp gate_clamp bias_clamp pass_p pass_n resistor bypass up_a up_b down_a down_b \
         driver_p driver_n inverter_p inverter_n
     lassign $nets node cascode_gate bias control driver stack input bypass_return
@@ -896,6 +900,7 @@ proc vga_region {names nets} {
         if {$group eq "gates_down"} {set y [expr {$y + 0.0}]}
     }
     set region_top $y
+    set vga_control_y [dict get $gates_down $control]
 
     # Devices packed from the left, pull-downs then pull-ups
     set down {}
@@ -943,6 +948,10 @@ proc vga_region {names nets} {
             } elseif {[dict exists $own $net]} {
                 lappend xs [dict get $own $net]
                 lappend line_ys($net) $ty
+            }
+            if {$group eq "gates_down" && $net eq $control} {
+                lappend xs -$vga_keep_line
+                tvia3 -$vga_keep_line $ty
             }
             ttrack $ty $xs
         }
@@ -1073,7 +1082,7 @@ proc ttie {type x1 x2 y} {
 # Each runs from the lowest to the highest point it serves on its side; the right-hand
 # lines also go down past the mirror bypass to the mirror and the replicas.
 proc vga_lines {} {
-    global vga_lines vga_band
+    global vga_lines vga_band vga_keep_line vga_control_y
     set bottom [dict get $vga_band tracks]
     set extents [dict create \
         vss [list -56.4 56.4 [dict get $bottom vss] 56.4] \
@@ -1087,6 +1096,11 @@ proc vga_lines {} {
         vwire m4 -$x [expr {$left_low - 0.15}] [expr {$left_high + 0.15}] 0.3
         vwire m4 $x [expr {$right_low - 0.15}] [expr {$right_high + 0.15}] 0.3
     }
+
+    # Controls down to the input keep-alive
+    set gates_y $vga_control_y
+    vwire m4 -$vga_keep_line [expr {[dict get $vga_band ntx] - 0.15}] [expr {$gates_y + 0.15}] 0.3
+    vwire m4 $vga_keep_line [expr {[dict get $vga_band nrx] - 0.15}] [expr {-$gates_y + 0.15}] 0.3
 
     # vss into the bottom plates of the mirror and vcg bypasses
     foreach x [list -[dict get $vga_lines vss] [dict get $vga_lines vss]] {
@@ -1126,7 +1140,7 @@ proc vga_top {} {
 # middle of the column of seven. The replicas of the common-source and cascode devices
 # sit in two rows above them, the cascode replicas with their gates on vdd.
 proc vga_bottom {} {
-    global vga_lines vga_mirror_bypass vga_input_bypass vga_band
+    global vga_lines vga_mirror_bypass vga_input_bypass vga_band vga_keep_line
     lassign $vga_mirror_bypass side count
     set half7 [expr {($count * ($side + 1.0) - 1.0) / 2.0}]
     set y7 [expr {-54.4 - $half7 - 0.6}]
@@ -1241,6 +1255,30 @@ proc vga_bottom {} {
     rect m5 [expr {$ibias_x - 0.6}] [expr {$iy - 0.6}] [expr {$ibias_x + 0.6}] [expr {$iy + 0.6}]
     cuts via5 [expr {$ibias_x - 0.5}] [expr {$iy - 0.5}] [expr {$ibias_x + 0.5}] [expr {$iy + 0.5}]
     rect m6 [expr {$right9 - 2.6}] [expr {$iy - 0.85}] [expr {$ibias_x + 0.85}] [expr {$iy + 0.85}]
+
+    # Keep-alive of the input diode, M35 and M36 in series from ibias, below the mirror
+    set ky [expr {$iy - 4.0}]
+    set gates [dict create ntx [expr {$ky + 1.2}] nrx [expr {$ky + 1.8}]]
+    set strips [dict create ibias [expr {$ky - 1.0}] kal [expr {$ky - 1.6}] vss [expr {$ky - 2.2}]]
+    set devices [list [list M35 sg13_lv_nmos [expr {$ax + 4.5}] 0.5 1.5 1 ntx {ibias kal}] \
+                      [list M36 sg13_lv_nmos [expr {$ax + 7.5}] 0.5 1.5 1 nrx {kal vss}]]
+    lassign [device_row $ky above $devices $gates $strips] gate_points strip_points
+    tie_strip ptap [expr {$ax + 2.0}] [expr {$ax + 19.0}] [dict get $strips vss]
+    set keep [dict get $vga_lines vss]
+    dict for {net xs} $gate_points {
+        set x [expr {$net eq "ntx" ? -$vga_keep_line : $vga_keep_line}]
+        track [dict get $gates $net] [list {*}$xs $x]
+        via3 $x [dict get $gates $net]
+        dict set vga_band $net [dict get $gates $net]
+    }
+    track [dict get $strips ibias] [list {*}[dict get $strip_points ibias] $ibias_x]
+    track [dict get $strips kal] [dict get $strip_points kal]
+    track [dict get $strips vss] [list {*}[dict get $strip_points vss] $vss_x]
+    vwire m4 $ibias_x [dict get $strips ibias] [expr {$iy - 0.6}] 0.3
+    via3 $ibias_x [dict get $strips ibias]
+    line $vss_x [list [lindex $vss_ys end] [dict get $strips vss]]
+    tag kal m3 [expr {[lindex [dict get $strip_points kal] 0] - 0.1}] [expr {[dict get $strips kal] - 0.15}] \
+        [expr {[lindex [dict get $strip_points kal] 0] + 0.1}] [expr {[dict get $strips kal] + 0.15}]
 
     # Ports of the shared nets
     pin ibias m4 [expr {$ibias_x - 0.15}] [expr {$iy - 0.75}] [expr {$ibias_x + 0.15}] [expr {$iy - 0.15}]
