@@ -17,16 +17,14 @@ Xblock_b b b_core cap_cmim w=10e-6 l=10e-6 m=1
 Xgate_tx gtx dtx coil l=2n
 Xgate_rx grx drx coil l=2n
 
-* Estimated wire loads, removed once the core is extracted
-Cwire_a a_core vss 10f
-Cwire_b b_core vss 10f
-Cwire_ibias ibias vss 20f
-Cwire_tx tx vss 5f
-Cwire_en en vss 5f
+* Estimated loads of the wiring around the drawn core
+* The wiring inside the core is taken from its extracted layout.
+Cwire_a a_core vss 10f   ; wire from the core's a pin to its feed coil and DC block
+Cwire_b b_core vss 10f   ; wire from the core's b pin to its feed coil and DC block
 
 * Ground inductance of each return, as lossy coils
-Xground_stx sgnd_tx vss coil l=40p
-Xground_srx sgnd_rx vss coil l=40p
-Xground_btx bgnd_tx vss coil l=40p
-Xground_brx bgnd_rx vss coil l=40p
+Xground_stx sgnd_tx vss coil l=40p   ; TX source return from the core's pin to ground
+Xground_srx sgnd_rx vss coil l=40p   ; RX source return from the core's pin to ground
+Xground_btx bgnd_tx vss coil l=40p   ; TX bypass return from the core's pin to ground
+Xground_brx bgnd_rx vss coil l=40p   ; RX bypass return from the core's pin to ground
 .ends vga_stage
