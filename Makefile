@@ -54,7 +54,7 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole even where an earlier one fails
-signoff: setup netlists layout
+signoff: setup netlists layout build/merged/vga.spice
 	@status=0; \
 	$(SIGNOFF) run signoff/core.toml || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
@@ -166,3 +166,11 @@ layout-png: $(LAYOUT_CELLS:%=doc/layout_%.png)
 
 doc/layout_%.png: build/layout/%.gds layout/picture.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/picture.py $< $@
+
+# Extract vga with signoff, then merge its fingers back into the schematic's devices
+# Magic extracts each finger as its own device, and the RF model then counts one
+# device's fixed gate resistance per finger, so the merged netlist is the one simulated.
+build/merged/vga.spice: build/layout/vga.gds build/netlist/vga.spice layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/core.toml vga -D vga_netlist=
+	@mkdir -p $(@D)
+	$(PYTHON) layout/merge_fingers.py build/extracted/vga.spice build/netlist/vga.spice $@
