@@ -242,19 +242,20 @@ Search prediction 1.1 degrees from the simulated states (open)
    code. The table keeps the best of each entry and its one-code neighbours
    from whole-channel runs, so this gap does not enter the state figures.
 
-Ripple sidebands of -28 to -39 dBc (open)
-   The RX max-gain state (codes 4 and 13) reaches -28 to -30 dBc at every
-   corner and the TX max-gain state (code 15 alone) -34 dBc at ff_cold and
-   -39 dBc at tt. The cause is not isolated yet. The PIVA switch gate, which
-   sits at the supply through 10 kohm with no filter, was checked in a PIVA
-   alone between 50 ohm ports at tt: 1.7 dB/V and 1.1 deg/V with the switches
-   on, which would give about -54 dBc, so it is not the main path. The VGA's
-   PMOS bias copy was checked at full code in the VGA stage alone: its VSD is
-   0.31 V at tt, 0.13 V at ss_cold, 0.15 V at ss_hot and 0.48 V at ff_cold.
-   ff_cold is the worst TX corner although the copy has most headroom there,
-   so the copy alone does not explain the sidebands. In a two-branch state
-   the two codes move by different shares, which turns gain sensitivity into
-   phase sensitivity.
+Ripple sidebands of -28 to -39 dBc
+   The RX max-gain state (codes 4 and 13) reached -28 to -30 dBc at every
+   corner and the TX max-gain state -34 dBc at ff_cold. The PIVA switch
+   gates and the VGA's PMOS bias copy were checked first and were not the
+   main path. Case V1 of the design review rippled one supply group at a
+   time and found the VGA drain feeds as the source. The input-side core
+   node sits on vdd through its feed coil, and the input coupling capacitor
+   carried its ripple into the common-source gate, whose only bias path was
+   10 kohm into 0.5 pF. In a two-branch state the two codes move by
+   different shares, which turned the gain step into a phase step. The
+   gate-bias coil and the bias-node capacitors of the VGA (see VGA) fixed
+   it. On the extracted core the max-gain states give -45.1 and -45.2 dBc
+   at ff_cold and -42.4 and -43.0 dBc at ss_cold, TX and RX (``ripple``
+   bench).
 
 Drawn core (``layout/core.tcl``, ``signoff/core.toml``)
 --------------------------------------------------------
@@ -295,10 +296,22 @@ Source and drain shorted by Metal2 bars
 
 RF model on the extracted fingers
    Magic extracts each finger of a multi-finger device as its own device, and
-   signoff carries rfmode=1 over to each by its terminal nets. On one group of
-   M1 (eight devices of eight fingers) at tt, VGS 0.6 V and 28 GHz, the split
-   lowered the gate input resistance from 6.7 to 3.1 ohm and the input
-   capacitance from 137 to 122 fF (plain ngspice on a trial layout). The
-   channel is simulated on the split netlist as signoff extracts it. The
-   ``rfmode`` bench counts the RF fingers and fails a run where one lacks
-   rfmode=1.
+   signoff carries rfmode=1 over to each by its terminal nets. The kit's RF
+   model adds one fixed gate resistance to each instance, so the split lowered
+   the gate input resistance of one group of M1 (eight devices of eight
+   fingers) from 6.7 to 3.1 ohm and its input capacitance from 137 to 122 fF
+   at tt, VGS 0.6 V and 28 GHz (plain ngspice on a trial layout). The split
+   netlist also took more than 20 minutes for one ``states`` run at tt.
+   ``layout/merge_fingers.py`` now merges the fingers of each drawn device
+   back into the schematic's instance, with its parameters and rfmode=1, and
+   keeps the extracted terminal nets and wiring capacitance. ``make
+   build/merged/vga.spice`` writes it, both configurations simulate it, and
+   one ``states`` run at tt takes 44 to 56 s.
+
+Gain and match moved by the post-layout model mode
+   The extracted devices carry pre_layout=0, under which the kit's model
+   shortens the gate overlap by 9 nm and drops the fringe capacitance that
+   the pre-layout mode adds for the missing wiring. On the extracted core the
+   average gain rose by 3.4 dB to -5.5 dB at tt, and the antenna port match
+   moved to -7.73 dB against the -8 dB limit (``states`` bench, tt, with the
+   schematic's feed coils and DC blocks).

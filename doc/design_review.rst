@@ -5,7 +5,8 @@ The plan of the channel was reviewed before design work by reviewers who read
 only the requirements and the plan, and who tried to break it with concrete
 cases. A second reading of the plan and the specification added cases S1 to
 S4. The first channel was then reviewed as built, by simulation at one corner
-at a time with probes in copies of the project, which added cases V1 to V6.
+at a time with probes in copies of the project, which added cases V1 to V6,
+and the second cut of the VGA answers them.
 Each row names the failing case, its severity, the fix that was made, and the
 test or run that now covers it. Where that test is not built yet, the row says
 so and the item stands in ``signoff/pending``.
@@ -71,8 +72,8 @@ so and the item stands in ``signoff/pending``.
        ripple, about -35 dBc, and the mirror diode at a higher VDS than the
        common-source device loses current.
      - high
-     - Cascode gates through a 20 ns rppd and cap_cmim low-pass, mirror diode
-       with a replica cascode, supply sensitivity budgeted.
+     - Cascode-gate drivers on vcg, an rppd and cap_cmim filtered supply,
+       mirror diode with a replica cascode, supply sensitivity budgeted.
      - ``ripple`` bench: sideband rows and rows ``tx/rx_gain_supply_sensitivity``
        (5 dB/V) and ``tx/rx_phase_supply_sensitivity`` (30 deg/V).
        ``current`` bench prints ``mirror_ratio``.
@@ -130,10 +131,19 @@ so and the item stands in ``signoff/pending``.
      - The extracted core loses rfmode=1, since it has no layout shape, so
        the final rows would run without the RF gate resistance.
      - high
-     - When the core is drawn, rfmode=1 must be restored on every extracted
-       device that carries 28 GHz before simulation, and the run must fail
-       where such a device lacks it.
-     - Not built yet: the core is not drawn (pending, with this rule).
+     - signoff carries rfmode=1 over to each extracted finger by its
+       terminal nets. Since the kit's RF model adds one fixed gate resistance
+       to each instance, the single fingers that Magic extracts would carry
+       far too little of it, so ``layout/merge_fingers.py`` merges the
+       extracted fingers back into the schematic's devices (the schematic's
+       instance parameters, including rfmode=1, with the extracted terminal
+       nets and the extracted wiring capacitance kept), and the channel and
+       the core are simulated from that netlist.
+     - ``rfmode`` bench in both configurations: rows ``vga_rf_fingers``
+       (at least 320) and ``vga_rf_fingers_without_rfmode`` (at most 0) on
+       the netlist that is simulated. The planted fault
+       ``vga_device_without_rfmode`` strips rfmode=1 from M1 and is caught
+       by the second row. ``tests/test_merge_fingers.py`` covers the merge.
    * - S3
      - The P1dB sweep started at -12 dBm, where a channel with a true P1dB of
        -7 dBm is already 0.3 dB compressed, so it would read -5.9 dBm and
@@ -153,3 +163,72 @@ so and the item stands in ``signoff/pending``.
        sensitivities that include the bias filters' response at the ripple
        harmonics, and check the max-gain states against the ``ripple`` bench.
      - Not built yet: the model bench is pending, with this rule.
+   * - V1
+     - Supply ripple reached the common-source gates through the input
+       coupling capacitors, whose only bias path was 10 kohm into 0.5 pF, so
+       about 80% of each supply step landed on VGS. Sidebands were -39.1 dBc
+       TX and -29.2 dBc RX at tt, and -28.3 dBc RX at ss_cold.
+     - high
+     - Each common-source gate takes its bias through a 2 nH coil in
+       vga_stage, the bias node carries 38 pF, the PMOS copy a 19 pF
+       gate-source capacitor, and the PIVA gate inverters run from a 20 ns
+       RC-filtered supply (``doc/design_notes.rst``, VGA and passive blocks).
+     - ``ripple`` bench: rows ``tx/rx_ripple_sideband`` and the four
+       supply-sensitivity rows at every corner. ``make ripple-all-states``
+       runs every table state of both directions at ss_cold and ff_cold,
+       recorded in ``doc/records/ripple_all_states.txt`` with its misses.
+   * - V2
+     - At full code and 1.08 V, M1, its replica and the PMOS copy left
+       saturation at ss_hot and ss_cold, the copy lost 18% of its current,
+       and the average gain sat 0.4 dB from its limit.
+     - high
+     - Cascodes of 144 um for more VDS on M1, the copy feeding the replica
+       node with no switch in series, and a full-code branch current of
+       7.2 mA.
+     - ``saturation`` bench (node voltages by net name, VDSAT from a kit
+       device of the same size at the probed bias): six rows, each at least
+       0 V at every corner. Least margins on the extracted core are 25 mV
+       (M1) at ss_cold, 43 mV (replica) at ss_cold and 68 mV (copy) at
+       ss_hot.
+   * - V3
+     - The 10 fixed mismatch seeds reached 5.72 deg RX at ss_hot, set by a
+       1:32 replica at minimum size and by RF devices written with m=8,
+       which share one mismatch draw.
+     - high
+     - The replica is two 12 um stacks at 1:24, and each RF device is eight
+       separate instances, as drawn.
+     - ``states`` bench with 10 seeds: rows
+       ``tx/rx_rms_phase_error_mismatch`` at tt and
+       ``tx/rx_rms_phase_error_mismatch_ss_hot`` at ss_hot (at most 6 deg).
+   * - V4
+     - After a tx edge neither direction was biased for tens of
+       nanoseconds, the new direction settled in about 150 ns with a 23%
+       current overshoot, and the kick bench kicked an unbiased amplifier.
+     - high
+     - The replica cascodes are always on, the cascode-gate drivers run from
+       an RC-filtered supply with only 2 kohm before each cascode gate, and
+       both replicas and the bias node stay biased through a direction
+       change. The kick bench now kicks the biased channel.
+     - ``switch`` bench in CI (tx edge of 100 ps each way, carrier-free):
+       rows ``tx/rx_switch_settling`` at most 100 ns at every corner, 36 to
+       56 ns on the extracted core. ``make switch-carrier`` times gain and
+       phase settling with the carrier on at tt and ss_hot, recorded in
+       ``doc/records/switch_carrier.txt``. ``make kick`` at ff_cold,
+       recorded in ``doc/records/kick.txt``.
+   * - V5
+     - The p1db and ripple benches used the typical max-gain state at every
+       corner, but at ss_hot another state had the most gain.
+     - medium
+     - Each of these benches runs the 16 states at its own corner
+       (``benches/lib/max_gain_state.ngs``), names the max-gain state and
+       prints it.
+     - ``p1db`` and ``ripple`` benches print ``tx_max_state`` and
+       ``rx_max_state`` at every corner.
+   * - V6
+     - The current bench wrote the DAC full-code current as a constant, and
+       this review called the kick bench not built.
+     - low
+     - The current bench measures the DAC full-code current with a probe
+       DAC on its own supply. The kick bench is built (R4).
+     - ``current`` bench prints ``dac_full`` and ``mirror_ratio``;
+       ``tests/test_post.py`` checks the ratio.
