@@ -626,6 +626,14 @@ proc trect {layer x1 y1 x2 y2} {
     rect $layer [expr {$turn * $x1}] [expr {$turn * $y1}] [expr {$turn * $x2}] [expr {$turn * $y2}]
 }
 
+proc terase {layer x1 y1 x2 y2} {
+    global turn
+    set xs [list [expr {$turn * $x1}] [expr {$turn * $x2}]]
+    set ys [list [expr {$turn * $y1}] [expr {$turn * $y2}]]
+    box values [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+    erase $layer
+}
+
 proc tcuts {via x1 y1 x2 y2} {
     global turn
     cuts $via [expr {$turn * $x1}] [expr {$turn * $y1}] [expr {$turn * $x2}] [expr {$turn * $y2}]
@@ -744,40 +752,76 @@ proc vga_row {cs cascode y} {
     tmos $cs [expr {-$l1 / 2}] $y below $vga_nf_cs
     tmos $cascode [expr {$l2 / 2}] $y above $vga_nf_cas
 
+    # Move the strip contacts apart, the inner strips' to the lower half and the cascode
+    # node's to the upper half
+    # With the kit's contacts in the middle of every strip, the Metal1 of the cascode
+    # drains faced that of the cascode node over the whole row, and the drains coupled
+    # 2 fF a row to it. The devices are flattened so that their contacts can be redrawn.
+    foreach name [list $cs $cascode] {
+        select cell $name
+        flatten -doinplace
+        select clear
+    }
+    for {set k 0} {$k <= $vga_nf_cs + $vga_nf_cas} {incr k} {
+        set x [expr {-$l1 + $k * 0.51}]
+        terase ndc [expr {$x - 0.13}] [expr {$y - 0.27}] [expr {$x + 0.13}] [expr {$y + 0.27}]
+        terase m1 [expr {$x - 0.13}] [expr {$y - 0.27}] [expr {$x + 0.13}] [expr {$y + 0.27}]
+        trect ndiff [expr {$x - 0.13}] [expr {$y - 0.27}] [expr {$x + 0.13}] [expr {$y + 0.27}]
+        set y1 [expr {$k % 2 ? $y - 0.68 : $y + 0.14}]
+        trect ndc [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$y1 + 0.54}]
+    }
+
+    # Drop the terminal labels that flattening brought up from the kit cells
+    terase labels [expr {-$l1 - 1.0}] [expr {$y - 1.3}] [expr {$l2 + 1.0}] [expr {$y + 1.3}]
+
     # Inner strips, each cut up on its own pads through Metal4 and Metal5 stripes below
     # the middle of the row to TopMetal1
-    # Pads in place of a Metal3 track, and stripes clear of the cascode node's track above
-    # the middle, keep the drains' coupling to the cascode node low.
-    set yn [expr {$y - 0.425}]
-    foreach {x0 nf stripe_x1 stripe_x2 via_x1 via_x2} [list -$l1 $vga_nf_cs [expr {-$l1 - 0.25}] -0.26 \
-            [expr {-$l1 + 0.1}] -1.18 0 $vga_nf_cas 0.26 [expr {$l2 + 0.25}] 1.18 [expr {$l2 - 1.0}]] {
+    # The cascode drains rise on Metal2 below their contacts before they turn to Metal3,
+    # and their stripes keep about 0.6 um from the cascode node's track above.
+    foreach {x0 nf stripe_x1 stripe_x2 via_x1 via_x2 yv} [list -$l1 $vga_nf_cs [expr {-$l1 - 0.25}] -0.26 \
+            [expr {-$l1 + 0.1}] -1.18 -0.41 0 $vga_nf_cas 0.26 [expr {$l2 + 0.25}] 1.18 [expr {$l2 - 1.0}] -0.65] {
         set xa [expr {$x0 + 0.51}]
         set xb [expr {$x0 + ($nf - 1) * 0.51}]
+        set yn [expr {$y + $yv}]
+        set low [expr {$yv < -0.5 ? $y - 0.92 : $y - 0.8}]
         for {set k 1} {$k < $nf} {incr k 2} {
             set x [expr {$x0 + $k * 0.51}]
-            trect m2 [expr {$x - 0.12}] [expr {$y - 0.615}] [expr {$x + 0.12}] [expr {$y + 0.05}]
-            trect via1 [expr {$x - 0.1}] [expr {$y - 0.22}] [expr {$x + 0.1}] [expr {$y - 0.02}]
-            trect m3 [expr {$x - 0.25}] [expr {$yn - 0.19}] [expr {$x + 0.25}] [expr {$yn + 0.19}]
+            trect m2 [expr {$x - 0.16}] [expr {min($yn - 0.15, $y - 0.615)}] [expr {$x + 0.16}] [expr {$y - 0.135}]
+            trect m3 [expr {$x - 0.15}] [expr {$yn - 0.25}] [expr {$x + 0.15}] [expr {$yn + 0.25}]
             trect via2 [expr {$x - 0.1}] [expr {$yn - 0.1}] [expr {$x + 0.1}] [expr {$yn + 0.1}]
             trect via3 [expr {$x - 0.1}] [expr {$yn - 0.1}] [expr {$x + 0.1}] [expr {$yn + 0.1}]
         }
-        trect m4 $stripe_x1 [expr {$y - 0.8}] $stripe_x2 [expr {$y - 0.18}]
-        trect m5 $stripe_x1 [expr {$y - 0.8}] $stripe_x2 [expr {$y - 0.18}]
+        trect m4 $stripe_x1 [expr {$yn - 0.25}] $stripe_x2 [expr {$yn + 0.25}]
+        trect m5 $stripe_x1 $low $stripe_x2 [expr {$low + 0.62}]
         trect via4 [expr {$xa - 0.1}] [expr {$yn - 0.1}] [expr {$xb + 0.1}] [expr {$yn + 0.1}]
-        trect via5 $via_x1 [expr {$y - 0.8}] $via_x2 [expr {$y - 0.18}]
+        trect via5 $via_x1 $low $via_x2 [expr {$low + 0.62}]
     }
 
-    # Wide track of the cascode node, out to its line beyond the common-source device
+    # Wide track of the cascode node over the upper contacts, out to its line beyond the
+    # common-source device
     set yw [expr {$y + 0.36}]
     set line [expr {-$l1 - 1.12}]
     trect m3 [expr {$line - 0.25}] [expr {$yw - 0.225}] [expr {$l2 + 0.25}] [expr {$yw + 0.225}]
     for {set k 0} {$k <= $vga_nf_cs + $vga_nf_cas} {incr k 2} {
         set x [expr {-$l1 + $k * 0.51}]
-        trect m2 [expr {$x - 0.12}] [expr {$y - 0.05}] [expr {$x + 0.12}] [expr {$y + 0.615}]
-        trect via1 [expr {$x - 0.1}] [expr {$y + 0.02}] [expr {$x + 0.1}] [expr {$y + 0.22}]
+        trect m2 [expr {$x - 0.16}] [expr {$y + 0.135}] [expr {$x + 0.16}] [expr {$y + 0.615}]
+        trect via1 [expr {$x - 0.1}] [expr {$yw - 0.1}] [expr {$x + 0.1}] [expr {$yw + 0.1}]
         trect via2 [expr {$x - 0.1}] [expr {$yw - 0.1}] [expr {$x + 0.1}] [expr {$yw + 0.1}]
     }
     trect via3 [expr {$line - 0.1}] [expr {$yw - 0.1}] [expr {$line + 0.1}] [expr {$yw + 0.1}]
+
+    # Shield the cascode node's track from the drain stripes and strap above it with
+    # Metal4 on the source return, joined to the common-source stripe at its left end
+    trect m4 [expr {-$l1 - 0.25}] [expr {$yw - 0.275}] [expr {$l2 + 0.25}] [expr {$yw + 0.275}]
+    trect m4 [expr {-$l1 - 0.25}] [expr {$y - 0.66}] [expr {-$l1 + 0.25}] [expr {$yw + 0.275}]
+
+    # Cut the inner strips up to their pads last
+    # Magic wrote no Via1 to the GDS for these cuts when they were painted before the
+    # stripes above them.
+    for {set k 1} {$k < $vga_nf_cs + $vga_nf_cas} {incr k 2} {
+        set x [expr {-$l1 + $k * 0.51}]
+        trect via1 [expr {$x - 0.1}] [expr {$y - 0.51}] [expr {$x + 0.1}] [expr {$y - 0.31}]
+    }
 
     # The kit's Metal2 gate bars run on past each device and rise there to the gate bars
     # at the sides, so no Metal3 lies along the strips.

@@ -5,11 +5,13 @@ X1 a_core b_core ibias tx en vdd vss sgnd_tx sgnd_rx bgnd_tx bgnd_rx gtx dtx grx
 
 * Drain feeds and port matching
 * The core pins sit at vdd, so each port is DC-blocked by a series cap_cmim
-* (150 fF) that also completes the high-pass match with the 130 pH feed.
-Xfeed_a a_core vdd coil l=130p
-Xfeed_b b_core vdd coil l=130p
-Xblock_a a a_core cap_cmim w=10e-6 l=10e-6 m=1
-Xblock_b b b_core cap_cmim w=10e-6 l=10e-6 m=1
+* that also completes the high-pass match with its feed coil. Both are centred
+* for the extracted core, whose post-layout devices have less gate overlap
+* capacitance and more gain than the schematic's.
+Xfeed_a a_core vdd coil l=120p   ; best worst-case port match over tt, ss_hot, ss_cold and ff_cold
+Xfeed_b b_core vdd coil l=120p   ; same as Xfeed_a, the stage is symmetric
+Xblock_a a a_core cap_cmim w=8.3e-6 l=8.3e-6 m=1   ; 105 fF, centres the match with the 120 pH feed
+Xblock_b b b_core cap_cmim w=8.3e-6 l=8.3e-6 m=1   ; same as Xblock_a
 
 * Gate bias feeds
 * A coil in place of a resistor holds each common-source gate to its bias
