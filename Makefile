@@ -65,9 +65,15 @@ pending:
 	@cat signoff/pending
 
 # Run one block bench outside signoff: make block BENCH=benches/blocks/vga_stage.sp CORNER=tt
+# VIEW=extracted takes vga from its merged extraction
 CORNER ?= tt
-block: $(patsubst cells/%.sch,build/netlist/%.spice,$(wildcard cells/*.sch))
-	tools/block_bench.sh $(BENCH) $(CORNER)
+VIEW ?= schematic
+BLOCK_NEEDS := $(patsubst cells/%.sch,build/netlist/%.spice,$(wildcard cells/*.sch))
+ifeq ($(VIEW),extracted)
+BLOCK_NEEDS += build/merged/vga.spice
+endif
+block: $(BLOCK_NEEDS)
+	tools/block_bench.sh $(BENCH) $(CORNER) $(VIEW)
 
 # P1dB of all 16 TX states at the slow corners, recorded in doc/records
 p1db-all-states: setup netlists

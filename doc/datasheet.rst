@@ -3,16 +3,20 @@ jerboa-phasor datasheet
 
 jerboa-phasor is a 28 GHz, 4-bit bidirectional active vector-sum phase
 shifter for one element channel of a phased array, on IHP SG13G2 at 1.2 V.
-Every figure on this page is a schematic figure: no block is drawn or
-extracted yet. Each table names the run that made it.
+The VGAs and the DACs are drawn and extracted, and every channel figure on
+this page is simulated with them extracted. The hybrid, the PIVAs and the
+Wilkinson are schematics with estimated wire loads. Each table names the run
+that made it.
 
 Channel
 -------
 
-The channel figures come from ``signoff run signoff/phasor.toml`` at 28 GHz
-with the typical tables and no trim. The README's table lists every row; the
-plot below shows each state's phase error and gain at the four corners, made
-from the same run by ``tools/plot_states.py``.
+The channel figures come from ``signoff sim signoff/phasor.toml states
+--corner CORNER`` at each corner, on the channel with the extracted core, at
+28 GHz with the typical tables of this revision and no trim. The README's
+table lists every row. The plot below shows each state's phase error and
+gain at the four corners, made from the same runs by
+``tools/plot_states.py``.
 
 .. image:: states.png
 
@@ -26,7 +30,9 @@ Blocks
 
 The block figures come from the block benches, run on this revision with
 ``make block BENCH=benches/blocks/NAME.sp CORNER=CORNER``, in 50 ohm at
-28 GHz. The VGA stage was run at tt, ss_hot and ff_cold only.
+28 GHz. The passive blocks and the DACs are schematic figures. The VGA stage
+runs on the drawn vga, extracted and with its fingers merged back into the
+schematic's devices (``VIEW=extracted``).
 
 .. list-table:: Passive blocks
    :header-rows: 1
@@ -86,39 +92,51 @@ The block figures come from the block benches, run on this revision with
      - -30.8
      - -22 / -20
 
-.. list-table:: VGA stage, ``benches/blocks/vga_stage.sp`` (ibias from a bench current source)
+.. list-table:: VGA stage on the extracted vga, ``make block BENCH=benches/blocks/vga_stage.sp VIEW=extracted`` (ibias from a bench current source)
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_cold
      - ss_hot
      - ff_cold
      - Budget, typical / worst
    * - Full-code gain (dB)
-     - +0.88
-     - -2.47
-     - +1.90
+     - +4.13
+     - +3.75
+     - +2.12
+     - +5.00
      - +4 / +2
    * - Code-0 residual below full code (dB)
-     - 24.2
-     - 21.0
-     - 25.4
+     - 43.2
+     - 43.1
+     - 41.7
+     - 43.3
      - 40 / 35
    * - Phase spread, codes 1 to 15 (deg)
-     - 42.2
-     - 36.4
-     - 44.4
+     - 28.9
+     - 32.5
+     - 24.6
+     - 30.8
      - 15
    * - Worst match, every code, both ports (dB)
-     - -13.0
-     - -11.5
+     - -12.4
+     - -11.6
+     - -11.6
      - -11.8
      - -14 / -12
    * - Full-code current (mA)
-     - 9.65
-     - 8.40
-     - 9.99
+     - 8.98
+     - 8.14
+     - 8.55
+     - 9.38
      - 8 to 12
+   * - Least mu, 1 to 60 GHz
+     - 1.00006
+     - 1.00008
+     - 1.00008
+     - 1.00005
+     - above 1
 
 .. list-table:: DACs, ``benches/blocks/dacs.sp``
    :header-rows: 1
@@ -144,10 +162,35 @@ The block figures come from the block benches, run on this revision with
      - 599
      - 629
 
-The VGA misses its gain, residual, phase-spread and match budgets on its own,
-and the channel still meets its phase, gain and match rows because the table
-search works on the whole channel. The residual and the supply sensitivity
-are open in ``signoff/pending``.
+The VGA stage misses its phase-spread budget and, by up to 0.4 dB, its worst
+match budget. The channel still meets its phase, gain and match rows because
+the tables are searched on the whole channel. The least mu falls at 1 GHz,
+where the DC-blocked stage is nearly lossless and reflective.
+
+Drawn core
+----------
+
+vga and dacs are drawn by ``layout/core.tcl`` in Magic on the kit's device
+generators (``make layout``), and ``signoff run signoff/core.toml`` checks
+both in DRC and LVS and extracts them. The channel places vga twice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Contents
+   * - vga
+     - 166.1 x 497.1
+     - TX and RX cascode rows cross-placed, bias copy, direction logic and
+       about 76 pF of MIM bias decoupling
+   * - dacs
+     - 103.7 x 42.8
+     - I and Q unit sinks in one common-centroid array with dummies
+
+.. image:: layout_vga.png
+
+.. image:: layout_dacs.png
 
 Error budget by block
 ---------------------

@@ -129,7 +129,10 @@ Mismatch set by a minimum-size replica
    replica is now two 12 um stacks (M1/4), and each RF device is eight
    separate instances. Over the 10 fixed seeds of the ``states`` bench the
    RMS phase error is 1.97 to 2.41 deg TX and 2.25 to 2.90 deg RX at ss_hot,
-   and 0.74 to 1.32 deg TX and 1.76 to 1.95 deg RX at tt.
+   and 0.74 to 1.32 deg TX and 1.76 to 1.95 deg RX at tt. With the core
+   extracted and the tables searched again on it, the seeds give 0.88 to
+   1.31 deg TX and 1.99 to 2.31 deg RX at ss_hot, and 1.36 to 1.99 deg TX
+   and 1.27 to 1.91 deg RX at tt (``states`` bench).
 
 Code-0 residual 17 dB below full code at ss_hot
    Separate source and bypass returns for each cascode took the shared
@@ -315,3 +318,36 @@ Gain and match moved by the post-layout model mode
    average gain rose by 3.4 dB to -5.5 dB at tt, and the antenna port match
    moved to -7.73 dB against the -8 dB limit (``states`` bench, tt, with the
    schematic's feed coils and DC blocks).
+
+Residual leaking inside the cascode rows
+   On the first drawing the code-0 residual was -38.9 dB at tt on the
+   extracted core, against -43.1 dB on the schematic. The extraction gave
+   16.7 fF between each cascode drain (b for M2, a for M4) and its own
+   cascode node (xtx, xrx). One row drawn and extracted alone showed that
+   the Metal2 drain strap added almost nothing (1.92 against 1.87 fF per
+   row). The coupling sat inside the devices, where the generator puts every
+   strip contact mid-strip, so the drain and cascode-node metals faced each
+   other along every finger. The cascode devices are now flattened after
+   placement and their strip contacts redrawn, drain and source contacts in
+   the lower half of each strip and cascode-node contacts in the upper half.
+   The drains rise below their contacts, and a Metal4 strip on the branch's
+   source return covers the cascode-node track. The coupling fell to 5.1 fF
+   and the channel residual is -40.2 dB at tt and -38.3 dB at ss_hot
+   (``states`` bench on the extracted core). The rest is fringe from each
+   strip's metal onto the neighbouring diffusion, worth at most 1.6 dB of
+   stage residual at ss_hot.
+
+Stage match off centre on the extracted core
+   With the post-layout model mode the 130 pH feeds and 10 um DC blocks left
+   the antenna port match at -7.73 dB at tt. A sweep of the stage on the
+   merged extraction over 100 to 130 pH and 7 to 10 um blocks put the best
+   worst case at 120 pH and 8.3 um (about 105 fF), -11.6 dB over the four
+   corners. The channel's antenna port match is then -14.2 dB at tt and
+   -10.8 dB at ss_cold (``states`` bench on the extracted core).
+
+Flattened devices in Magic
+   Flattening a placed kit device brings its terminal labels into the cell,
+   so they are erased over the row. Erasing a contact leaves its Metal1,
+   which kept the facing coupling, so Metal1 is erased with it. Via1 cuts
+   painted before the stripes and upper vias were in Magic's database but
+   missing from the written GDS, which broke LVS. They are painted last.

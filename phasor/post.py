@@ -214,6 +214,11 @@ def kick(folder):
                 figure(f"{direction}_{label}_{node}_ringing_ratio", ratio)
             figure(f"{direction}_{label}_ringing_ratio", max(ratios.values()))
 
+            # Print the early ringing too, since a ratio of two tiny residues means nothing
+            for node in ("ant", "com", "vga_in", "vga_out"):
+                early = measure.ringing_rms(wave["time"], wave[node], moment + 0.1e-9, moment + 1.1e-9)
+                figure(f"{direction}_{label}_{node}_early_rms_uv", early * 1e6)
+
 
 BENCHES = {"states": states, "stability": stability, "p1db": p1db,
            "ripple": ripple, "noise": noise, "current": current, "kick": kick,

@@ -274,6 +274,17 @@ def test_kick_takes_the_worst_node_in_either_order(tmp_path, capsys):
     assert values["rx_supply_step_ringing_ratio"] == pytest.approx(slow, rel=0.1)
 
 
+def test_kick_early_rms_of_an_undamped_sine(tmp_path, capsys):
+    # A 1 V sine of 20 GHz about its own 200 ps average has an RMS of 1/sqrt(2) V
+    write_kick(tmp_path, {("tx", "com"): 1e3, ("rx", "ant"): 1e3})
+    post.kick(str(tmp_path))
+    values = figures(capsys)
+    assert values["tx_supply_step_com_early_rms_uv"] == pytest.approx(1e6 / np.sqrt(2), rel=0.02)
+    # Both kicks' sines go on and add in phase after the second
+    assert values["rx_sign_edge_ant_early_rms_uv"] == pytest.approx(2e6 / np.sqrt(2), rel=0.05)
+    assert values["tx_supply_step_ant_early_rms_uv"] < 0.5e6
+
+
 def test_kick_missing_direction_fails(tmp_path):
     write_kick(tmp_path, {})
     (tmp_path / "kick_rx.txt").unlink()

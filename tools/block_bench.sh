@@ -4,6 +4,7 @@ set -euo pipefail
 
 deck=$1
 corner=${2:-tt}
+view=${3:-schematic}
 root=$(cd "$(dirname "$0")/.." && pwd)
 name=$(basename "$deck" .sp)
 dir=$root/build/blocks/$name/$corner
@@ -24,6 +25,13 @@ case $corner in
 esac
 
 # Write the deck with its models, cells and coil model
+# The extracted view takes vga from its merged extraction (make build/merged/vga.spice)
+case $view in
+  schematic) ;;
+  extracted) test -s "$root/build/merged/vga.spice" || { echo "error: build/merged/vga.spice is missing" >&2; exit 2; }
+             dir=$root/build/blocks/$name/${corner}_extracted ;;
+  *) echo "error: unknown view $view" >&2; exit 2 ;;
+esac
 mkdir -p "$dir"
 {
   head -n 1 "$root/$deck"
@@ -33,12 +41,17 @@ mkdir -p "$dir"
   echo ".temp $temp"
   echo ".param vdd=$vdd"
   echo ".include $root/spice/coils.spice"
-  for netlist in "$root"/build/netlist/*.spice; do echo ".include $netlist"; done
+  for netlist in "$root"/build/netlist/*.spice; do
+    if [ "$view" = extracted ] && [ "$(basename "$netlist")" = vga.spice ]; then
+      netlist=$root/build/merged/vga.spice
+    fi
+    echo ".include $netlist"
+  done
   tail -n +2 "$root/$deck" | sed "s|\$ROOT|$root|g; s|^\.include \([^/]\)|.include $root/\1|"
 } > "$dir/run.sp"
 
 # Load the kit's device models and run on one thread
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/.spiceinit"
 echo "set num_threads=1" >> "$dir/.spiceinit"
-echo "running $deck at $corner in $dir"
+echo "running $deck at $corner on the $view in $dir"
 cd "$dir" && ngspice -b run.sp 2>&1 | tee run.log

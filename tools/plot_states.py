@@ -19,7 +19,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
 def main(argv):
     if len(argv) != 3:
-        print("usage: plot_states.py build/signoff/phasor/spec/states OUT.png", file=sys.stderr)
+        print("usage: plot_states.py build/signoff/phasor/spec/states OUT.png (one folder per corner)", file=sys.stderr)
         return 2
     figure, axes = plt.subplots(2, 2, figsize=(8, 5.5), sharex=True)
     for corner in CORNERS:
@@ -39,7 +39,7 @@ def main(argv):
         for row in range(2):
             axes[row, column].grid(True, alpha=0.3)
     axes[0, 0].legend(fontsize=7)
-    figure.suptitle("jerboa-phasor schematic, signoff run", fontsize=10)
+    figure.suptitle("jerboa-phasor, channel with the extracted core (vga, dacs)", fontsize=10)
     figure.tight_layout()
     figure.savefig(argv[2], dpi=80)
     print(f"wrote {argv[2]}")
