@@ -36,13 +36,16 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
 
 # Run the 16 states of each direction at typical and print the figures
-states: setup netlists
+# The drawn core's views that every channel simulation reads
+CORE_VIEWS = layout build/merged/vga.spice
+
+states: setup netlists $(CORE_VIEWS)
 	@echo "== phase tables (tables/phase_table.ngs)"
 	@grep -v '^\*' tables/phase_table.ngs
 	$(SIGNOFF) sim $(CONFIG) states --corner tt
 
 # Search the typical phase tables on the whole channel
-tables: setup netlists
+tables: setup netlists $(CORE_VIEWS)
 	-$(SIGNOFF) sim $(CONFIG) search --corner tt
 	cp $(SIM).search/spec/search/tt/phase_table.ngs tables/phase_table.ngs
 	@echo "tables/phase_table.ngs rewritten"
@@ -54,7 +57,7 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole even where an earlier one fails
-signoff: setup netlists layout build/merged/vga.spice
+signoff: setup netlists $(CORE_VIEWS)
 	@status=0; \
 	$(SIGNOFF) run signoff/core.toml || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
@@ -76,20 +79,21 @@ block: $(BLOCK_NEEDS)
 	tools/block_bench.sh $(BENCH) $(CORNER) $(VIEW)
 
 # P1dB of all 16 TX states at the slow corners, recorded in doc/records
-p1db-all-states: setup netlists
+p1db-all-states: setup netlists $(CORE_VIEWS)
 	@mkdir -p doc/records
 	for corner in ss_cold ss_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) p1db --corner $$corner --at p1db_state=$(ALL_STATES) \
 	    | tee build/p1db_all_states_$$corner.log; \
 	done
-	{ echo "P1dB of every TX state at the slow corners, from 'make p1db-all-states' on the schematic."; \
+	{ echo "P1dB of every TX state at the slow corners, from 'make p1db-all-states' on the channel"; \
+	  echo "as configured in signoff/phasor.toml, with the extracted core."; \
 	  echo "Where tx_p1db_compressed is 0 the state did not compress by 1 dB up to the top step,"; \
 	  echo "so tx_ip1db_dbm is that step's input power, a lower bound."; \
 	  grep -h "^p1db " build/p1db_all_states_ss_cold.log build/p1db_all_states_ss_hot.log; } \
 	  > doc/records/p1db_all_states.txt
 
 # Ripple sidebands of every table state of both directions at ss_cold and ff_cold
-ripple-all-states: setup netlists
+ripple-all-states: setup netlists $(CORE_VIEWS)
 	@mkdir -p doc/records build
 	for corner in ss_cold ff_cold; do \
 	  $(SIGNOFF) sim $(CONFIG) ripple --corner $$corner --at ripple_state=$(ALL_STATES) \
@@ -104,7 +108,7 @@ ripple-all-states: setup netlists
 	  echo "(end of list)"; } > doc/records/ripple_all_states.txt
 
 # Transient kick at ff_cold without RF, recorded in doc/records
-kick: setup netlists
+kick: setup netlists $(CORE_VIEWS)
 	@mkdir -p doc/records build
 	-$(SIGNOFF) sim $(CONFIG) kick --corner ff_cold | tee build/kick_ff_cold.log
 	{ echo "Ringing of the biased channel after a 30 mV supply step and a PIVA sign edge at ff_cold,"; \
@@ -113,14 +117,18 @@ kick: setup netlists
 	  grep -h "^kick " build/kick_ff_cold.log | tr "," "\n"; } > doc/records/kick.txt
 
 # Direction change with the carrier on, at tt and ss_hot, recorded in doc/records
-switch-carrier: setup netlists
+# Each corner runs its two directions side by side, since one takes about 45 minutes.
+switch-carrier: setup netlists $(CORE_VIEWS)
 	@mkdir -p doc/records build
 	for corner in tt ss_hot; do \
-	  $(SIGNOFF) sim $(CONFIG) switch_carrier --corner $$corner | tee build/switch_carrier_$$corner.log; \
-	done
+	  $(SIGNOFF) sim $(CONFIG) switch_carrier --corner $$corner --at switch_transmit=1,0 -j 2 \
+	    --out build/signoff/switch_carrier_$$corner > build/switch_carrier_$$corner.log 2>&1 & \
+	done; wait
+	cat build/switch_carrier_tt.log build/switch_carrier_ss_hot.log
 	{ echo "Gain and phase settling after a direction change with the carrier at the new input, from"; \
-	  echo "'make switch-carrier' on the channel as configured in signoff/phasor.toml. Every control pin"; \
-	  echo "steps from the old direction's max-gain entry to the new one's; settled is within 0.2 dB and 2 deg."; \
+	  echo "'make switch-carrier' on the channel as configured in signoff/phasor.toml, with the extracted"; \
+	  echo "core. Every control pin steps from the old direction's max-gain entry to the new one's;"; \
+	  echo "settled is within 0.2 dB and 2 deg. switch_transmit=1 turns to TX and 0 to RX."; \
 	  grep -h "^switch_carrier " build/switch_carrier_tt.log build/switch_carrier_ss_hot.log | tr "," "\n"; } \
 	  > doc/records/switch_carrier.txt
 

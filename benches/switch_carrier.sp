@@ -5,6 +5,10 @@ jerboa-phasor direction change with the carrier on
 .include benches/lib/controls.spice
 .options method=gear
 
+* New direction: 1 turns to TX, 0 to RX, -1 runs both in turn
+.param switch_transmit = -1
+.csparam switch_transmit = {switch_transmit}
+
 Vdd vdd 0 dc {vdd}
 
 * -20 dBm carrier at either port through 50 ohm
@@ -24,10 +28,25 @@ set wr_vecnames
 set wr_singlescale
 echo "edge_s 5e-9" > switch_carrier.dat
 echo "stop_s 200e-9" >> switch_carrier.dat
+if switch_transmit lt 0
+  set turns = ( 0 1 )
+  echo "turn_rx 1" >> switch_carrier.dat
+  echo "turn_tx 1" >> switch_carrier.dat
+else
+  if switch_transmit gt 0
+    set turns = ( 1 )
+    echo "turn_rx 0" >> switch_carrier.dat
+    echo "turn_tx 1" >> switch_carrier.dat
+  else
+    set turns = ( 0 )
+    echo "turn_rx 1" >> switch_carrier.dat
+    echo "turn_tx 0" >> switch_carrier.dat
+  end
+end
 
 * every control pin steps at 5 ns from the old direction's max-gain entry to
 * the new one's, 100 ps edges, with the carrier at the new direction's input
-foreach transmit 0 1
+foreach transmit $turns
   let state_tx = 1 - $transmit
   if state_tx gt 0
     let state_k = tx_max_state

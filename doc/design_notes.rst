@@ -260,6 +260,25 @@ Ripple sidebands of -28 to -39 dBc
    at ff_cold and -42.4 and -43.0 dBc at ss_cold, TX and RX (``ripple``
    bench).
 
+Block budgets missed at the crossings (open)
+   ``make crossings`` ran each block bench on the final schematic, before
+   the core was drawn, at four crossings that the specification's ranges
+   allow (``doc/records/crossings.txt``). Every block kept working, and
+   these block budgets are missed there:
+
+   - PIVA sign step magnitude 0.53, 0.56 and 0.58 dB at ss_cold_high, ff_wcs
+     and ss_bcs, against 0.4 dB (0.33 dB at the sign-off corners). The switch
+     on-resistance and the capacitors move apart, and neither a wider switch
+     nor a larger coil keeps the 180 degree step.
+   - VGA stage worst match -10.4 and -10.2 dB at ss_cold_high and ff_wcs,
+     against -12 dB.
+   - VGA full-code gain +1.5, -1.0, +1.3 and -1.4 dB at the four crossings,
+     against +2 dB worst, and its phase spread of 31 to 47 degrees, against
+     15 degrees, as at the sign-off corners.
+
+   The channel rows are judged at the four sign-off corners only, and no
+   channel run was made at the crossings.
+
 Drawn core (``layout/core.tcl``, ``signoff/core.toml``)
 --------------------------------------------------------
 

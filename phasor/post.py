@@ -186,8 +186,11 @@ def switch(folder):
 
 
 def switch_carrier(folder):
-    times = read_vectors(os.path.join(folder, "switch_carrier.dat"), ["edge_s", "stop_s"])
-    for direction in ("tx", "rx"):
+    times = read_vectors(os.path.join(folder, "switch_carrier.dat"), ["edge_s", "stop_s", "turn_tx", "turn_rx"])
+    turned = [direction for direction in ("tx", "rx") if times[f"turn_{direction}"][0] == 1]
+    if not turned:
+        raise MeasureError("switch_carrier.dat turns to neither direction")
+    for direction in turned:
         wave = read_table(os.path.join(folder, f"switch_carrier_{direction}.txt"))
         gain, phase = measure.tone_settling(wave["time"], wave["out"], CARRIER,
                                             times["edge_s"][0], times["stop_s"][0])

@@ -293,7 +293,7 @@ def test_kick_missing_direction_fails(tmp_path):
 
 
 def test_switch_carrier_figures_and_missing(tmp_path, capsys):
-    (tmp_path / "switch_carrier.dat").write_text("edge_s 5e-9\nstop_s 60e-9\n")
+    (tmp_path / "switch_carrier.dat").write_text("edge_s 5e-9\nstop_s 60e-9\nturn_tx 1\nturn_rx 1\n")
     time = np.arange(0, 60.001e-9, 0.5e-12)
     for direction, tau in (("tx", 4e-9), ("rx", 8e-9)):
         signal = (1 - np.exp(-np.maximum(time - 5e-9, 0) / tau)) * np.sin(2 * np.pi * 28e9 * time)
@@ -305,5 +305,18 @@ def test_switch_carrier_figures_and_missing(tmp_path, capsys):
     assert values["tx_gain_settle_ns"] == pytest.approx(4 * np.log(1 / 0.0228), abs=1.0)
     assert values["rx_settle_ns"] == pytest.approx(8 * np.log(1 / 0.0228), abs=1.0)
     (tmp_path / "switch_carrier_rx.txt").write_text("time out\n0 x\n")
+    with pytest.raises(MeasureError):
+        post.switch_carrier(str(tmp_path))
+
+    # A run that turns to TX alone reads only the TX waveform
+    (tmp_path / "switch_carrier.dat").write_text("edge_s 5e-9\nstop_s 60e-9\nturn_tx 1\nturn_rx 0\n")
+    post.switch_carrier(str(tmp_path))
+    values = figures(capsys)
+    assert "rx_settle_ns" not in values
+    assert values["tx_gain_settle_ns"] == pytest.approx(4 * np.log(1 / 0.0228), abs=1.0)
+    (tmp_path / "switch_carrier_tx.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.switch_carrier(str(tmp_path))
+    (tmp_path / "switch_carrier.dat").write_text("edge_s 5e-9\nstop_s 60e-9\nturn_tx 0\nturn_rx 0\n")
     with pytest.raises(MeasureError):
         post.switch_carrier(str(tmp_path))
