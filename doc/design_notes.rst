@@ -256,9 +256,18 @@ Ripple sidebands of -28 to -39 dBc
    10 kohm into 0.5 pF. In a two-branch state the two codes move by
    different shares, which turned the gain step into a phase step. The
    gate-bias coil and the bias-node capacitors of the VGA (see VGA) fixed
-   it. On the extracted core the max-gain states give -45.1 and -45.2 dBc
-   at ff_cold and -42.4 and -43.0 dBc at ss_cold, TX and RX (``ripple``
-   bench).
+   it. On the extracted core the max-gain states give -41.9 dBc TX and
+   -42.7 dBc RX at ss_cold, the worst corner (``ripple`` bench in the
+   ``make test`` run of commit 579b160).
+
+Kick ratio near 1 after the TX sign edge
+   ``make kick`` at ff_cold on the extracted core gives ratios of 0.05 or
+   less everywhere except the VGA input after the TX sign edge, 0.80
+   (``doc/records/kick.txt``). Its early ringing is 40 uV RMS against 187 uV
+   after the supply step, and the late window has no spectral peak above
+   1 GHz, the lowest bin of a 1 ns window. It is the slow swing of the PIVA
+   switch gate that the 200 ps moving average leaves behind, not ringing.
+   The kick bench now prints each node's early ringing beside its ratio.
 
 Block budgets missed at the crossings (open)
    ``make crossings`` ran each block bench on the final schematic, before

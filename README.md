@@ -27,35 +27,50 @@ typical corner, maps the phase state to the two signs and the two codes.
 
 ## Results
 
-Schematic figures from `signoff run signoff/phasor.toml` on this revision, at
-28 GHz with the typical tables and no trim. Corners are tt (1.2 V, 27 C),
-ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C).
-The mismatch run is 10 fixed seeds at tt. Nothing is drawn or extracted yet.
+Figures from `make test` (`signoff run signoff/phasor.toml`) on a clean clone
+of commit 579b160, at 28 GHz with the typical tables and no trim. The VGAs and
+the DACs are drawn, and every channel row runs with them extracted (vga with
+its fingers merged back into the schematic's devices). The hybrid, the PIVAs
+and the Wilkinson are schematics with estimated wire loads. Corners are tt
+(1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold
+(1.32 V, -40 C). The mismatch runs are 10 fixed seeds at tt and at ss_hot.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | States steered, TX / RX | 16 | 16 / 16 | 16 / 16 at every corner | met |
-| RMS phase error, TX / RX | at most 6 deg | 1.83 / 1.25 deg | 4.09 / 4.45 deg (ss_hot) | met |
-| RMS phase error over mismatch, TX / RX | at most 6 deg | 4.03 / 2.42 deg (worst seed) | | met |
-| RMS gain error, TX / RX | at most 1.0 dB | 0.13 / 0.17 dB | 0.78 / 0.76 dB (ss_hot) | met |
-| Average gain, TX / RX | at least -12 dB | -8.9 / -8.9 dB | -11.6 / -11.5 dB (ss_hot) | met |
-| Common port reflection, every state | at most -10 dB | -16.1 dB | -15.9 dB (ff_cold) | met |
-| Antenna port reflection, every state | at most -8 dB | -16.4 dB | -12.7 dB (ss_hot) | met |
+| RMS phase error, TX / RX | at most 6 deg | 1.51 / 1.30 deg | 2.33 / 2.47 deg (ff_cold) | met |
+| RMS phase error over mismatch, TX / RX (worst seed) | at most 6 deg | 1.99 / 1.91 deg | 1.31 / 2.31 deg (ss_hot) | met |
+| RMS gain error, TX / RX | at most 1.0 dB | 0.11 / 0.14 dB | 0.29 / 0.29 dB (ss_hot) | met |
+| Average gain, TX / RX | at least -12 dB | -5.4 / -5.3 dB | -7.6 / -7.5 dB (ss_hot) | met |
+| Common port reflection, every state | at most -10 dB | -15.9 dB | -15.0 dB (ff_cold) | met |
+| Antenna port reflection, every state | at most -8 dB | -14.2 dB | -10.8 dB (ss_cold) | met |
 | TX input P1dB, max-gain state | at least -6 dBm | above -0.01 dBm | above -0.01 dBm | met (no 1 dB compression up to the top step of the sweep) |
-| Ripple sideband, TX max-gain state | at most -40 dBc | -39.1 dBc | -34.0 dBc (ff_cold) | not met |
-| Ripple sideband, RX max-gain state | at most -40 dBc | -29.2 dBc | -28.3 dBc (ss_cold) | not met |
-| Supply current, worst state | at most 26 mA | 12.0 mA | (typical only) | met |
-| mu, channel, 1 to 60 GHz | above 1 | 1.002 | 1.002 (ff_cold) | met |
-| mu, each VGA stage alone | above 1 | 1.0002 | 1.0001 (ff_cold) | met |
-| RX noise figure (stretch, estimate from .noise) | at most 12 dB | 13.7 dB | 17.2 dB (ss_hot) | not met |
+| Ripple sideband, TX max-gain state | at most -40 dBc | -46.2 dBc | -41.9 dBc (ss_cold) | met |
+| Ripple sideband, RX max-gain state | at most -40 dBc | -43.5 dBc | -42.7 dBc (ss_cold) | met |
+| Gain supply sensitivity, TX / RX | at most 5 dB/V | 2.6 / 2.7 dB/V | 3.7 (ss_cold) / 3.3 dB/V (ff_cold) | met |
+| Phase supply sensitivity, TX / RX | at most 30 deg/V | 18.9 / 16.6 deg/V | 20.7 / 19.5 deg/V (ff_cold) | met |
+| Code-0 residual, TX / RX | at most -35 dB | -40.2 / -40.2 dB | -38.4 / -38.3 dB (ss_hot) | met |
+| Supply current, worst state | at most 26 mA | 12.4 mA | (typical only) | met |
+| mu, channel, 1 to 60 GHz | above 1 | 1.0013 | 1.0011 (ff_cold) | met |
+| mu, each VGA stage alone | above 1 | 1.00006 | 1.00005 (ff_cold) | met |
+| Full-code VDS less VDSAT, M1 / replica / PMOS copy | at least 0 V | 170 / 176 / 259 mV | 25 / 43 mV (ss_cold), 68 mV (ss_hot) | met |
+| Direction change settling, TX / RX, no carrier | at most 100 ns | 44 / 45 ns | 56 / 56 ns (ss_hot) | met |
+| RX noise figure (stretch, estimate from .noise) | at most 12 dB | 12.3 dB | 14.5 dB (ss_hot) | not met |
 
-No TX state compresses by 1 dB up to the 0 dBm top step of the sweep at
-ss_cold or ss_hot (`make p1db-all-states`, recorded in
-`doc/records/p1db_all_states.txt`). The least mu of the VGA stage falls at 1 GHz, where the DC-blocked stage is
-nearly lossless and reflective. The model, the control logic and its flow, and
-the drawn core are not built yet. `signoff/pending` lists every open row with
-its figure and reason, and `doc/design_review.rst` lists how each review case
-is covered.
+The table search's prediction rows (1.37 deg and 0.17 dB against 0.5 deg and
+0.1 dB) are open. The drawn core passes `signoff run signoff/core.toml` in the
+same run: DRC and LVS on vga and dacs, least mu of the drawn stage 1.00005
+(ff_cold), supply current 12.39 mA at tt, and every one of the 320 RF fingers
+simulated with rfmode=1.
+
+Every TX state stays below 1 dB of compression up to the 0 dBm top step at
+ss_cold and ss_hot (`doc/records/p1db_all_states.txt`), and every table state
+of both directions stays below -41.4 dBc of ripple sideband at ss_cold and
+ff_cold (`doc/records/ripple_all_states.txt`). The least mu falls at 1 GHz,
+where the DC-blocked stage is nearly lossless and reflective. The model and
+the control logic with its flow are not built yet. `signoff/pending` lists
+every open row with its figure and reason, and `doc/design_review.rst` lists
+how each review case is covered.
 
 ## Getting started
 
