@@ -34,6 +34,9 @@ its fingers merged back into the schematic's devices). The hybrid, the PIVAs
 and the Wilkinson are schematics with estimated wire loads. Corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold
 (1.32 V, -40 C). The mismatch runs are 10 fixed seeds at tt and at ss_hot.
+signoff prints these rows as met "on the schematic", since the channel's top
+level and its passive blocks are schematics, while the netlist it simulates
+holds the extracted vga and dacs.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
