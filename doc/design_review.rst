@@ -212,8 +212,8 @@ so and the item stands in ``signoff/pending``.
      - ``switch`` bench in CI (tx edge of 100 ps each way, carrier-free):
        rows ``tx/rx_switch_settling`` at most 100 ns at every corner, 36 to
        56 ns on the extracted core. ``make switch-carrier`` times gain and
-       phase settling with the carrier on at tt and ss_hot, recorded in
-       ``doc/records/switch_carrier.txt``. ``make kick`` at ff_cold,
+       phase settling with the carrier on at tt and ss_hot, 54 to 72 ns on the
+       extracted core, recorded in ``doc/records/switch_carrier.txt``. ``make kick`` at ff_cold,
        recorded in ``doc/records/kick.txt``.
    * - V5
      - The p1db and ripple benches used the typical max-gain state at every

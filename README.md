@@ -69,7 +69,9 @@ simulated with rfmode=1.
 Every TX state stays below 1 dB of compression up to the 0 dBm top step at
 ss_cold and ss_hot (`doc/records/p1db_all_states.txt`), and every table state
 of both directions stays below -41.4 dBc of ripple sideband at ss_cold and
-ff_cold (`doc/records/ripple_all_states.txt`). The least mu falls at 1 GHz,
+ff_cold (`doc/records/ripple_all_states.txt`). With the carrier on, gain and
+phase settle within 0.2 dB and 2 degrees 54 to 72 ns after a direction change
+at tt and ss_hot (`doc/records/switch_carrier.txt`). The least mu falls at 1 GHz,
 where the DC-blocked stage is nearly lossless and reflective. The model and
 the control logic with its flow are not built yet. `signoff/pending` lists
 every open row with its figure and reason, and `doc/design_review.rst` lists
