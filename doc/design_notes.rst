@@ -158,7 +158,9 @@ Phase spread of 34 to 46 degrees over codes 1 to 15 (open)
 
 Drain-side supply sensitivity (open)
    The ripple rows are met, but the channel sidebands stay between -43.1 and
-   -45.4 dBc, short of the -46 dBc aim. About 14 deg/V and 1.3 dB/V come from
+   -45.4 dBc on the schematic, and between -41.9 and -46.2 dBc on the
+   extracted core (``make test`` run of commit 579b160), short of the
+   -46 dBc aim at every corner but TX at tt. About 14 deg/V and 1.3 dB/V come from
    the drain side alone, which no bias filter reaches. The ports sit on vdd
    through the feeds, so the drain junctions of the cascodes and the bodies
    of the rppd port loads follow the supply (the stage with its feeds alone
