@@ -2,10 +2,11 @@ Design notes
 ============
 
 Each note records a design failure met while the blocks were built, with its
-cause and the fix. Figures are schematic figures from the block bench named.
-Figures of the present design were run again on this revision; figures of
-earlier versions, and of copies with one element changed, come from the runs
-made while the block was designed.
+cause and the fix. Figures are schematic figures from the block bench named,
+from the runs made while the block was designed. The VGA's schematic figures
+were made with its earlier 130 pH feeds and 10 um DC blocks, before the stage
+was centred on the extracted core, and were not run again since. A figure on
+the extracted core says so and names its run.
 
 VGA (``benches/blocks/vga_stage.sp``, ``vga_switch.sp``, ``vga_ripple.sp``)
 ---------------------------------------------------------------------------

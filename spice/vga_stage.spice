@@ -23,6 +23,9 @@ Xgate_rx grx drx coil l=2n
 * The wiring inside the core is taken from its extracted layout.
 Cwire_a a_core vss 10f   ; wire from the core's a pin to its feed coil and DC block
 Cwire_b b_core vss 10f   ; wire from the core's b pin to its feed coil and DC block
+Cwire_ibias ibias vss 20f   ; wire from the DAC output in dacs to the vga
+Cwire_tx tx vss 5f          ; direction line from the channel's pin to the vga
+Cwire_en en vss 5f          ; enable line from dacs to the vga
 
 * Ground inductance of each return, as lossy coils
 Xground_stx sgnd_tx vss coil l=40p   ; TX source return from the core's pin to ground
