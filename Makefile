@@ -35,10 +35,10 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@sed -i '/^\.end$$/d' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
 
-# Run the 16 states of each direction at typical and print the figures
 # The drawn core's views that every channel simulation reads
 CORE_VIEWS = layout build/merged/vga.spice
 
+# Run the 16 states of each direction at typical and print the figures
 states: setup netlists $(CORE_VIEWS)
 	@echo "== phase tables (tables/phase_table.ngs)"
 	@grep -v '^\*' tables/phase_table.ngs

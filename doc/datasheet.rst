@@ -114,7 +114,7 @@ schematic's devices (``VIEW=extracted``).
      - 43.3
      - 40 / 35
    * - Phase spread, codes 1 to 15 (deg)
-     - 28.9
+     - 29.0
      - 32.5
      - 24.6
      - 30.8

@@ -160,7 +160,7 @@ Phase spread of 34 to 46 degrees over codes 1 to 15 (open)
 Drain-side supply sensitivity (open)
    The ripple rows are met, but the channel sidebands stay between -43.1 and
    -45.4 dBc on the schematic, and between -41.9 and -46.2 dBc on the
-   extracted core (``make test`` run of commit 579b160), short of the
+   extracted core (``make test`` run of commit 362eaef), short of the
    -46 dBc aim at every corner but TX at tt. About 14 deg/V and 1.3 dB/V come from
    the drain side alone, which no bias filter reaches. The ports sit on vdd
    through the feeds, so the drain junctions of the cascodes and the bodies
@@ -261,7 +261,7 @@ Ripple sidebands of -28 to -39 dBc
    gate-bias coil and the bias-node capacitors of the VGA (see VGA) fixed
    it. On the extracted core the max-gain states give -41.9 dBc TX and
    -42.7 dBc RX at ss_cold, the worst corner (``ripple`` bench in the
-   ``make test`` run of commit 579b160).
+   ``make test`` run of commit 362eaef).
 
 Kick ratio near 1 after the TX sign edge
    ``make kick`` at ff_cold on the extracted core gives ratios of 0.05 or

@@ -28,7 +28,7 @@ typical corner, maps the phase state to the two signs and the two codes.
 ## Results
 
 Figures from `make test` (`signoff run signoff/phasor.toml`) on a clean clone
-of commit 579b160, at 28 GHz with the typical tables and no trim. The VGAs and
+of commit 362eaef, at 28 GHz with the typical tables and no trim. The VGAs and
 the DACs are drawn, and every channel row runs with them extracted (vga with
 its fingers merged back into the schematic's devices). The hybrid, the PIVAs
 and the Wilkinson are schematics with estimated wire loads. Corners are tt
@@ -51,7 +51,7 @@ holds the extracted vga and dacs.
 | Ripple sideband, TX max-gain state | at most -40 dBc | -46.2 dBc | -41.9 dBc (ss_cold) | met |
 | Ripple sideband, RX max-gain state | at most -40 dBc | -43.5 dBc | -42.7 dBc (ss_cold) | met |
 | Gain supply sensitivity, TX / RX | at most 5 dB/V | 2.6 / 2.7 dB/V | 3.7 (ss_cold) / 3.3 dB/V (ff_cold) | met |
-| Phase supply sensitivity, TX / RX | at most 30 deg/V | 18.9 / 16.6 deg/V | 20.7 / 19.5 deg/V (ff_cold) | met |
+| Phase supply sensitivity, TX / RX | at most 30 deg/V | 18.9 / 16.6 deg/V | 20.8 / 19.6 deg/V (ff_cold) | met |
 | Code-0 residual, TX / RX | at most -35 dB | -40.2 / -40.2 dB | -38.4 / -38.3 dB (ss_hot) | met |
 | Supply current, worst state | at most 26 mA | 12.4 mA | (typical only) | met |
 | mu, channel, 1 to 60 GHz | above 1 | 1.0013 | 1.0011 (ff_cold) | met |
@@ -66,6 +66,9 @@ same run: DRC and LVS on vga and dacs, least mu of the drawn stage 1.00005
 (ff_cold), supply current 12.39 mA at tt, and every one of the 320 RF fingers
 simulated with rfmode=1.
 
+The records in `doc/records` below were made on commit 579b160, which differs
+from this design only by the 30 fF of estimated load on the undrawn ibias, tx
+and en wires that 362eaef restored.
 Every TX state stays below 1 dB of compression up to the 0 dBm top step at
 ss_cold and ss_hot (`doc/records/p1db_all_states.txt`), and every table state
 of both directions stays below -41.4 dBc of ripple sideband at ss_cold and
