@@ -49,6 +49,7 @@ tables: setup netlists $(CORE_VIEWS)
 	-$(SIGNOFF) sim $(CONFIG) search --corner tt
 	cp $(SIM).search/spec/search/tt/phase_table.ngs tables/phase_table.ngs
 	@echo "tables/phase_table.ngs rewritten"
+	$(PYTHON) -m phasor.tables tables/phase_table.ngs rtl/phase_table.svh
 
 # Unit tests, then the whole sign-off of the drawn core and of the channel, then the open items
 test: pytest signoff pending
