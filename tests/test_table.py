@@ -21,9 +21,6 @@ op
 .end
 """
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
-
 def load(tmp_path, table):
     project = tmp_path / "project"
     (project / "tables").mkdir(parents=True)
