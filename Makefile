@@ -189,3 +189,12 @@ build/merged/vga.spice: build/layout/vga.gds build/netlist/vga.spice layout/merg
 	$(SIGNOFF) extract signoff/core.toml vga -D vga_netlist=
 	@mkdir -p $(@D)
 	$(PYTHON) layout/merge_fingers.py build/extracted/vga.spice build/netlist/vga.spice $@
+
+# Control logic: phase_ctrl's Icarus bench, and the stock OpenROAD flow into build/flow
+.PHONY: logic flow
+
+logic:
+	$(PYTHON) -m phasor.logic --work build/logic
+
+flow:
+	$(PYTHON) flow/run.py --work build/flow
