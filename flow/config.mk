@@ -25,7 +25,8 @@ export PLACE_DENSITY = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Put the tracks on the cells' grid, and route with less derating of the layers
+# Put the tracks on the cells' grid and keep 30% of each layer spare in global routing,
+# which shortens routing
 export MAKE_TRACKS = $(PHASE_CTRL_FLOW)/tracks.tcl
 export FASTROUTE_TCL = $(PHASE_CTRL_FLOW)/fastroute.tcl
 

@@ -40,7 +40,7 @@ module phase_ctrl_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // reference model from the table vectors
+  // model the outputs from the table vectors
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       expected_tx <= 1'b0;
@@ -88,7 +88,7 @@ module phase_ctrl_tb;
       fail($sformatf("%s: %s, expected %s", where, outputs_text(), expected_text()));
   endtask
 
-  // outputs may move only on a strobed edge or while reset is asserted
+  // flag any output change away from a strobed edge or an asserted reset
   always @(tx, inv_i, inv_q, code_i, code_q) begin
     if (reset_seen && rst_n !== 1'b0 && !(edge_strobed && $time == edge_time))
       fail($sformatf("outputs changed off the strobe to %s", outputs_text()));
@@ -155,7 +155,7 @@ module phase_ctrl_tb;
     cycle(4'd12, 1'b0, 1'b1);
     cycle(4'd12, 1'b0, 1'b0);
 
-    // every state of each direction: change, hold, strobe, change again
+    // strobe every state of each direction once, changing the inputs around it
     begin_section("every state, one strobe each");
     for (int direction = 0; direction < 2; direction++)
       for (int state = 0; state < 16; state++) begin
@@ -165,24 +165,24 @@ module phase_ctrl_tb;
         cycle(4'(15 - state), 1'(!direction), 1'b0);
       end
 
-    // update held high while the state and direction move every cycle
+    // hold update high while the state and direction move every cycle
     begin_section("back-to-back updates");
     for (int step = 0; step < 64; step++) cycle(4'(step * 7), 1'(step), 1'b1);
     for (int step = 0; step < 32; step++) cycle(4'(step), 1'(step / 16), 1'b1);
     cycle(4'd0, 1'b0, 1'b0);
 
-    // inputs move with update low
+    // move the inputs with update low
     begin_section("no strobe");
     for (int step = 0; step < 32; step++) cycle(4'(step * 5 + 1), 1'(step / 3), 1'b0);
 
-    // unknown state and direction while update is low must not reach the outputs
+    // drive an unknown state and direction with update low, which must not reach the outputs
     begin_section("unknown inputs without strobe");
     cycle(4'd2, 1'b1, 1'b1);
     cycle(4'bxxxx, 1'bx, 1'b0);
     cycle(4'bxxxx, 1'bx, 1'b0);
     cycle(4'd11, 1'b0, 1'b0);
 
-    // reset in mid-run with update high, and the strobe back after release
+    // reset in mid-run with update high, then strobe again after release
     begin_section("update during reset");
     cycle(4'd7, 1'b1, 1'b1);
     cycle(4'd8, 1'b0, 1'b1);
@@ -193,7 +193,7 @@ module phase_ctrl_tb;
     cycle(4'd14, 1'b0, 1'b1);
     cycle(4'd1, 1'b1, 1'b0);
 
-    // random strobe orders with a fixed seed and rare resets
+    // run random strobe orders with a fixed seed and rare resets
     begin_section("random orders");
     for (int step = 0; step < RANDOM_CYCLES; step++) begin
       if ($random(seed) % 200 == 0) begin
