@@ -75,8 +75,8 @@ of both directions stays below -41.4 dBc of ripple sideband at ss_cold and
 ff_cold (`doc/records/ripple_all_states.txt`). With the carrier on, gain and
 phase settle within 0.2 dB and 2 degrees 54 to 72 ns after a direction change
 at tt and ss_hot (`doc/records/switch_carrier.txt`). The least mu falls at 1 GHz,
-where the DC-blocked stage is nearly lossless and reflective. The model and
-the control logic with its flow are not built yet. `signoff/pending` lists
+where the DC-blocked stage is nearly lossless and reflective. The model is
+not built yet. `signoff/pending` lists
 every open row with its figure and reason, and `doc/design_review.rst` lists
 how each review case is covered.
 
@@ -121,6 +121,50 @@ All control inputs are static CMOS levels. The benches drive them through
 1 kohm and hold them from the bias point. The switch bench switches tx with a
 100 ps edge, and the kick bench steps the supply and a PIVA sign.
 
+## Control logic
+
+`rtl/phase_ctrl.sv` drives the control pins from the system's 100 MHz
+interface. On a rising clk edge with update high, it registers tx_mode as tx
+and the table entry of phase in that direction as inv_i, inv_q, code_i and
+code_q, so the outputs change only on the strobe. Reset sets every output to
+0, which is receive with both VGAs off. The entries are in
+`rtl/phase_table.svh`, which `make tables` generates from
+`tables/phase_table.ngs`.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | 100 MHz clock |
+| rst_n | in | Asynchronous reset, active low |
+| phase[3:0] | in | Phase state, in steps of 22.5 degrees |
+| tx_mode | in | Direction of the state, 1 for TX |
+| update | in | Strobe, sampled on the rising clk edge |
+| tx, inv_i, inv_q, code_i[3:0], code_q[3:0] | out | Channel controls, from registers |
+
+The logic bench (`make logic`) runs `benches/logic/phase_ctrl_tb.sv` in
+Icarus against the entries that it reads from `tables/phase_table.ngs` at run
+time. It covers every state of both directions, strobes alone and back to
+back, inputs that change without a strobe, and updates during reset and just
+after its release, then 4000 cycles of random inputs and rare resets from a
+fixed seed. It counts every output that is unknown after the first reset.
+The flow bench
+(`make flow`) takes phase_ctrl through the stock OpenROAD flow on ihp-sg13g2
+with repair at the slow and fast corners, then times the routed design at
+each corner alone with a 5% derate and the parasitics that the flow extracts.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Logic bench failures | 0 | 0 in 8635 checks | met |
+| Unknown outputs after reset | 0 | 0 | met |
+| Setup slack, worst of slow and fast | at least 0 ns | 6.96 ns (slow) | met |
+| Hold slack, worst of slow and fast | at least 0 ns | 0.18 ns (fast) | met |
+| Detailed routing violations | 0 | 0 | met |
+
+These figures come from `signoff sim signoff/phasor.toml logic --corner tt`
+and `signoff sim signoff/phasor.toml flow --corner tt` on commit 3f23897. The
+slacks are from the routed layout with its extracted parasitics. In that
+run the OpenROAD flow took 72 s on two cores, and the whole flow bench 75 s.
+No DRC or LVS of the routed phase_ctrl has been run.
+
 ## Layout of the project
 
 | Path | Contents |
@@ -134,6 +178,8 @@ All control inputs are static CMOS levels. The benches drive them through
 | `signoff/` | The sign-off configurations, the locked limits and the open items |
 | `doc/` | Datasheet, design review, design notes, layout pictures and recorded long runs |
 | `tools/` | Block bench runner, bench times and the states plot |
+| `rtl/` | The control logic phase_ctrl in SystemVerilog, with its generated tables |
+| `flow/` | The OpenROAD flow's configuration, constraints and run script for phase_ctrl |
 | `tests/` | Unit tests, test inputs and planted faults |
 
 ## Other targets
@@ -150,3 +196,5 @@ All control inputs are static CMOS levels. The benches drive them through
 | `make ripple-all-states` | Ripple sidebands of every table state of both directions at ss_cold and ff_cold, recorded in `doc/records/ripple_all_states.txt` |
 | `make kick` | Supply step and PIVA sign edge on the biased channel at ff_cold, recorded in `doc/records/kick.txt` |
 | `make switch-carrier` | Gain and phase settling after a direction change with the carrier on, at tt and ss_hot, recorded in `doc/records/switch_carrier.txt` |
+| `make logic` | Runs the logic bench of phase_ctrl into `build/logic` |
+| `make flow` | Takes phase_ctrl through the OpenROAD flow into `build/flow` and prints its slacks and routing violations |
