@@ -186,6 +186,10 @@ def main(argv=None):
         variables = flow_variables(make, names)
         corners = variables["CORNERS"].split()
         variables.update(flow_variables(make, [f"{corner.upper()}_LIB_FILES" for corner in corners]))
+        for corner in corners:
+            for library in variables[f"{corner.upper()}_LIB_FILES"].split():
+                if not os.path.isfile(library):
+                    raise FlowError(f"no Liberty file {library} for the {corner} corner")
         start = time.monotonic()
         run_flow(make, os.path.join(work, "flow.log"))
         print(f"flow: routed and finished in {time.monotonic() - start:.0f} s", flush=True)

@@ -38,17 +38,20 @@ def summary(output):
 
 
 def run(command, what):
-    """Run a tool, echo what it printed, and fail on a non-zero status."""
+    """Run a tool, echo each line as it prints it, and fail on a non-zero status."""
     print(f"logic: {what}: {' '.join(command)}", flush=True)
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except OSError as error:
         raise MeasureError(f"cannot run {command[0]}: {error.strerror}") from error
-    for line in (result.stdout + result.stderr).splitlines():
-        print(f"  {line}")
-    if result.returncode != 0:
-        raise MeasureError(f"{what} failed with status {result.returncode}")
-    return result.stdout
+    lines = []
+    for line in process.stdout:
+        print(f"  {line.rstrip()}", flush=True)
+        lines.append(line)
+    status = process.wait()
+    if status != 0:
+        raise MeasureError(f"{what} failed with status {status}")
+    return "".join(lines)
 
 
 def main(argv=None):
