@@ -37,11 +37,11 @@ def summary(output):
     return checks, failures, unknown
 
 
-def run(command, what):
+def run(command, what, work):
     """Run a tool, echo each line as it prints it, and fail on a non-zero status."""
     print(f"logic: {what}: {' '.join(command)}", flush=True)
     try:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        process = subprocess.Popen(command, cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except OSError as error:
         raise MeasureError(f"cannot run {command[0]}: {error.strerror}") from error
     lines = []
@@ -74,8 +74,10 @@ def main(argv=None):
 
         # compile and run the bench
         program = os.path.join(work, f"{TOP}.vvp")
-        run(["iverilog", "-g2012", "-Wall", "-I", "rtl", "-s", TOP, "-o", program] + SOURCES, "compiling")
-        output = run(["vvp", "-n", program, f"+vectors={vector_file}"], "simulating")
+        sources = [os.path.join(ROOT, source) for source in SOURCES]
+        include = os.path.join(ROOT, "rtl")
+        run(["iverilog", "-g2012", "-Wall", "-I", include, "-s", TOP, "-o", program] + sources, "compiling", work)
+        output = run(["vvp", "-n", program, f"+vectors={vector_file}"], "simulating", work)
 
         checks, failures, unknown = summary(output)
         print(f"logic: {checks} checks")
