@@ -160,9 +160,9 @@ each corner alone with a 5% derate and the parasitics that the flow extracts.
 | Detailed routing violations | 0 | 0 | met |
 
 These figures come from `signoff sim signoff/phasor.toml logic --corner tt`
-and `signoff sim signoff/phasor.toml flow --corner tt` on commit 3f23897. The
+and `signoff sim signoff/phasor.toml flow --corner tt` on commit 9341775. The
 slacks are from the routed layout with its extracted parasitics. In that
-run the OpenROAD flow took 72 s on two cores, and the whole flow bench 75 s.
+run the OpenROAD flow took 73 s on two cores, and the whole flow bench 76 s.
 No DRC or LVS of the routed phase_ctrl has been run.
 
 ## Layout of the project
