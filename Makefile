@@ -38,6 +38,14 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 # The drawn core's views that every channel simulation reads
 CORE_VIEWS = layout build/merged/vga.spice
 
+# Compile phase_ctrl in its co-simulation wrapper for the stepping bench
+IVERILOG ?= iverilog
+STEPPING_VVP := build/stepping/phase_ctrl_cosim.vvp
+$(STEPPING_VVP): benches/phase_ctrl_cosim.sv rtl/phase_ctrl.sv rtl/phase_table.svh
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -I rtl -s phase_ctrl_cosim -o $@ benches/phase_ctrl_cosim.sv rtl/phase_ctrl.sv
+signoff states: $(STEPPING_VVP)
+
 # Run the 16 states of each direction at typical and print the figures
 states: setup netlists $(CORE_VIEWS)
 	@echo "== phase tables (tables/phase_table.ngs)"

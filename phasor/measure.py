@@ -301,10 +301,7 @@ def settling_time(time, signal, start, stop, tolerance=0.02, final_share=0.1):
     if time[0] > start or time[-1] < stop:
         raise MeasureError("waveform does not cover the settling window")
     inside = (time >= start) & (time < stop)
-    tail = inside & (time >= stop - final_share * (stop - start))
-    if np.count_nonzero(tail) < 2:
-        raise MeasureError("too few samples at the end of the settling window")
-    final = float(np.mean(signal[tail]))
+    final = final_value(time, signal, start, stop, final_share)
     band = tolerance * abs(final)
     if band == 0:
         raise MeasureError("final value is zero, so the band is empty")
@@ -347,3 +344,60 @@ def tone_settling(time, signal, carrier, start, stop, window=1e-9, gain_db=0.2, 
         return 0.0 if not np.any(off) else float(ends[np.flatnonzero(off)[-1]] - start)
 
     return last_exit(gain_off), last_exit(phase_off)
+
+
+def window_mean(time, signal, start, stop):
+    """Mean of the samples of a signal in [start, stop)."""
+    time, signal = _paired(time, signal, 2, "waveform samples")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("waveform is not in time order")
+    if stop <= start or time[0] > start or time[-1] < stop:
+        raise MeasureError("waveform does not cover the window")
+    inside = (time >= start) & (time < stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("too few samples in the window")
+    return float(np.mean(signal[inside]))
+
+
+def final_value(time, signal, start, stop, final_share=0.1):
+    """Mean of a signal over the last final_share of [start, stop)."""
+    if not 0 < final_share < 1 or stop <= start:
+        raise MeasureError("settling window is empty")
+    try:
+        return window_mean(time, signal, stop - final_share * (stop - start), stop)
+    except MeasureError as error:
+        raise MeasureError(f"end of the window: {error}") from error
+
+
+PIN_ORDER = ("tx", "inv_i", "inv_q", "ci3", "ci2", "ci1", "ci0", "cq3", "cq2", "cq1", "cq0")
+
+
+def entry_bits(tx, inv_i, inv_q, code_i, code_q):
+    """Levels (0 or 1) of the 11 control pins for a table entry, in PIN_ORDER."""
+    values = np.array([tx, inv_i, inv_q, code_i, code_q], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values != np.round(values)):
+        raise MeasureError("an entry must hold whole numbers")
+    tx, inv_i, inv_q, code_i, code_q = (int(v) for v in values)
+    if any(flag not in (0, 1) for flag in (tx, inv_i, inv_q)):
+        raise MeasureError("tx and the signs of an entry must be 0 or 1")
+    if not (0 <= code_i <= 15 and 0 <= code_q <= 15):
+        raise MeasureError("codes of an entry must lie in 0 to 15")
+    codes = [(code >> bit) & 1 for code in (code_i, code_q) for bit in (3, 2, 1, 0)]
+    return np.array([tx, inv_i, inv_q] + codes)
+
+
+def level_misses(levels, bits, rail, share=0.1):
+    """Pins whose level lies more than share x rail from its bit's rail."""
+    levels, bits = _paired(levels, bits, 1, "pin levels and bits")
+    if rail <= 0:
+        raise MeasureError("the rail must be positive")
+    if np.any((bits != 0) & (bits != 1)):
+        raise MeasureError("expected pin bits must be 0 or 1")
+    return int(np.count_nonzero(np.abs(levels - bits * rail) > share * rail))
+
+
+def relative_error(value, reference):
+    """value / reference - 1, for a reference that is finite and not zero."""
+    if not (np.isfinite(value) and np.isfinite(reference)) or reference == 0:
+        raise MeasureError("a relative error needs a finite value and reference, not zero")
+    return float(value / reference - 1)

@@ -185,6 +185,64 @@ def switch(folder):
         figure(f"{direction}_settle_ns", worst[direction] * 1e9)
 
 
+STEPPING_STEPS = ("start", "rx_step", "tx_step", "hold", "reset")
+STEPPING_SETTLED = ("rx_step", "tx_step", "reset")
+# Well below one code step of either branch in the bench's states (5% or more of
+# the entry's current), and above the slow tail the channel keeps for hundreds of
+# nanoseconds after a step
+STEPPING_CURRENT_TOLERANCE = 0.03
+
+
+def stepping(folder):
+    names = ["supply_v"] + [f"{step}_{part}" for step in STEPPING_STEPS
+                            for part in ("window_s", "entry", "reference_s")]
+    plan = read_vectors(os.path.join(folder, "stepping.dat"), names)
+    rail = plan["supply_v"][0]
+    wave = read_table(os.path.join(folder, "stepping.txt"))
+    columns = ["time", "supply"] + [f"pin_{pin}" for pin in measure.PIN_ORDER]
+    columns += [f"{direction}_{signal}_{branch}" for direction in ("tx", "rx")
+                for signal in ("bias", "cascode") for branch in ("i", "q")]
+    missing = [name for name in columns if name not in wave]
+    if missing:
+        raise MeasureError(f"stepping.txt has no column {', '.join(missing)}")
+    time = wave["time"]
+
+    failures = 0
+    for step in STEPPING_STEPS:
+        start, stop = _probe(plan, f"{step}_window_s", 2)
+        entry = _probe(plan, f"{step}_entry", 5)
+        reference_start, reference_stop = _probe(plan, f"{step}_reference_s", 2)
+        bits = measure.entry_bits(*entry)
+
+        # check the pins and the supply at the end of the step
+        levels = [measure.final_value(time, wave[f"pin_{pin}"], start, stop) for pin in measure.PIN_ORDER]
+        misses = measure.level_misses(levels, bits, rail)
+        supply = measure.final_value(time, wave["supply"], start, stop)
+        reference = measure.window_mean(time, wave["supply"], reference_start, reference_stop)
+        error = measure.relative_error(supply, reference)
+        figure(f"{step}_level_misses", misses)
+        figure(f"{step}_supply_ma", supply * 1e3)
+        figure(f"{step}_static_ma", reference * 1e3)
+        figure(f"{step}_current_error_pct", error * 100)
+        failures += misses + int(abs(error) > STEPPING_CURRENT_TOLERANCE)
+
+        # settle the supply and the bias of each branch that the entry turns on
+        if step not in STEPPING_SETTLED:
+            continue
+        direction = "tx" if entry[0] > 0.5 else "rx"
+        signals = ["supply"]
+        for branch, code in (("i", entry[3]), ("q", entry[4])):
+            if code > 0:
+                signals += [f"{direction}_bias_{branch}", f"{direction}_cascode_{branch}"]
+        worst = 0.0
+        for name in signals:
+            settle = measure.settling_time(time, wave[name], start, stop)
+            figure(f"{step}_{name}_settle_ns", settle * 1e9)
+            worst = max(worst, settle)
+        figure(f"{step}_settle_ns", worst * 1e9)
+    figure("failures", failures)
+
+
 def switch_carrier(folder):
     times = read_vectors(os.path.join(folder, "switch_carrier.dat"), ["edge_s", "stop_s", "turn_tx", "turn_rx"])
     turned = [direction for direction in ("tx", "rx") if times[f"turn_{direction}"][0] == 1]
@@ -226,7 +284,8 @@ def kick(folder):
 BENCHES = {"states": states, "stability": stability, "p1db": p1db,
            "ripple": ripple, "noise": noise, "current": current, "kick": kick,
            "saturation": saturation, "switch": switch,
-           "switch_carrier": switch_carrier, "core_stability": core_stability}
+           "switch_carrier": switch_carrier, "core_stability": core_stability,
+           "stepping": stepping}
 
 
 def main(argv=None):

@@ -289,3 +289,43 @@ def test_tone_settling_steady_tone_and_garbled():
         measure.tone_settling(time, signal, 28e9, 0, 40e-9)
     with pytest.raises(MeasureError):
         measure.tone_settling(time, np.zeros_like(time), 28e9, 0, 20e-9)
+
+
+def test_window_and_final_means():
+    time = np.arange(0, 100.05e-9, 0.1e-9)
+    signal = np.where(time < 90e-9, 0.0, 2.0)
+    assert measure.window_mean(time, signal, 90e-9, 100e-9) == pytest.approx(2.0)
+    assert measure.final_value(time, signal, 0, 100e-9) == pytest.approx(2.0)
+    assert measure.final_value(time, signal, 0, 100e-9, final_share=0.2) == pytest.approx(1.0, abs=0.01)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, signal, 90e-9, 120e-9)
+    with pytest.raises(MeasureError):
+        measure.final_value(time, signal, 50e-9, 50e-9)
+
+
+def test_entry_bits_known_and_garbled():
+    assert list(measure.entry_bits(1, 1, 0, 0, 14)) == [1, 1, 0, 0, 0, 0, 0, 1, 1, 1, 0]
+    assert list(measure.entry_bits(0, 1, 1, 5, 15)) == [0, 1, 1, 0, 1, 0, 1, 1, 1, 1, 1]
+    for entry in ((0, 0, 0, 16, 0), (2, 0, 0, 1, 1), (0, 0, 0, 1.5, 0), (0, 0, 0, np.nan, 0)):
+        with pytest.raises(MeasureError):
+            measure.entry_bits(*entry)
+
+
+def test_level_misses_at_the_band_edge_either_side():
+    bits = np.array([0, 1, 0, 1])
+    assert measure.level_misses([0.11, 1.09, 0.0, 1.2], bits, 1.2) == 0
+    assert measure.level_misses([0.13, 1.2, 0.0, 1.07], bits, 1.2) == 2
+    assert measure.level_misses([1.07, 0.0, 1.2, 0.13], bits[::-1], 1.2) == 2
+    with pytest.raises(MeasureError):
+        measure.level_misses([0.0, 1.2], [0, 2], 1.2)
+    with pytest.raises(MeasureError):
+        measure.level_misses([0.0], [0, 1], 1.2)
+
+
+def test_relative_error():
+    assert measure.relative_error(10.3, 10.0) == pytest.approx(0.03)
+    assert measure.relative_error(9.7, 10.0) == pytest.approx(-0.03)
+    with pytest.raises(MeasureError):
+        measure.relative_error(1.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.relative_error(np.nan, 1.0)

@@ -320,3 +320,120 @@ def test_switch_carrier_figures_and_missing(tmp_path, capsys):
     (tmp_path / "switch_carrier.dat").write_text("edge_s 5e-9\nstop_s 60e-9\nturn_tx 0\nturn_rx 0\n")
     with pytest.raises(MeasureError):
         post.switch_carrier(str(tmp_path))
+
+
+STEPPING_RX = (0, 1, 1, 5, 15)
+STEPPING_TX = (1, 1, 0, 0, 14)
+STEPPING_PLAN = {
+    "start": ((20e-9, 100e-9), (0, 0, 0, 0, 0), (10e-9, 20e-9)),
+    "rx_step": ((105e-9, 305e-9), STEPPING_RX, (980e-9, 1000e-9)),
+    "tx_step": ((305e-9, 505e-9), STEPPING_TX, (1180e-9, 1200e-9)),
+    "hold": ((500e-9, 600e-9), STEPPING_TX, (1180e-9, 1200e-9)),
+    "reset": ((600e-9, 800e-9), (0, 0, 0, 0, 0), (10e-9, 20e-9)),
+}
+
+
+def write_stepping(folder, taus=None, supply_scale=None, pin_faults=None):
+    """The bench's sequence with first-order steps: one time constant per step and signal."""
+    taus, supply_scale, pin_faults = taus or {}, supply_scale or {}, pin_faults or {}
+    lines = ["supply_v 1.2"]
+    for step, (window, entry, reference) in STEPPING_PLAN.items():
+        lines += [f"{step}_window_s {window[0]:g} {window[1]:g}", f"{step}_entry " + " ".join(map(str, entry)),
+                  f"{step}_reference_s {reference[0]:g} {reference[1]:g}"]
+    (folder / "stepping.dat").write_text("\n".join(lines) + "\n")
+
+    # each segment: its start, entry, supply in mA and the step it belongs to
+    segments = [(0, (0, 0, 0, 0, 0), 0.35, "start"), (105e-9, STEPPING_RX, 12.5, "rx_step"),
+                (305e-9, STEPPING_TX, 8.7, "tx_step"), (600e-9, (0, 0, 0, 0, 0), 0.35, "reset"),
+                (800e-9, STEPPING_RX, 12.5, "rx_held"), (1000e-9, STEPPING_TX, 8.7, "tx_held")]
+    time = np.arange(0, 1200.05e-9, 0.5e-9)
+    columns = {"supply": np.zeros_like(time)}
+    for pin in measure_pins():
+        columns[f"pin_{pin}"] = np.zeros_like(time)
+    for direction in ("tx", "rx"):
+        for signal in ("bias", "cascode"):
+            for branch in ("i", "q"):
+                columns[f"{direction}_{signal}_{branch}"] = np.zeros_like(time)
+    previous = {name: 0.0 for name in columns}
+    previous["supply"] = 0.35e-3
+    for number, (begin, entry, supply, step) in enumerate(segments):
+        end = segments[number + 1][0] if number + 1 < len(segments) else np.inf
+        span = (time >= begin) & (time < end)
+        elapsed = time[span] - begin
+        targets = {"supply": supply * 1e-3 * supply_scale.get(step, 1.0)}
+        for pin, bit in zip(measure_pins(), post.measure.entry_bits(*entry)):
+            targets[f"pin_{pin}"] = 1.2 * bit
+        direction = "tx" if entry[0] else "rx"
+        for branch, code in (("i", entry[3]), ("q", entry[4])):
+            for signal, level in (("bias", 0.7), ("cascode", 1.2)):
+                targets[f"{direction}_{signal}_{branch}"] = level if code else 0.0
+        for name in columns:
+            target = targets.get(name, 0.0)
+            tau = taus.get((step, name), 1e-9 if name.startswith("pin_") else 5e-9)
+            columns[name][span] = target + (previous[name] - target) * np.exp(-elapsed / tau)
+            previous[name] = columns[name][span][-1] if np.any(span) else previous[name]
+    # a faulty pin moves at the first clock edge of its step
+    for (step, pin), level in pin_faults.items():
+        window = STEPPING_PLAN[step][0]
+        span = (time >= window[0] + 5e-9) & (time < window[1])
+        columns[f"pin_{pin}"][span] = level
+    rows = np.column_stack([time] + list(columns.values()))
+    np.savetxt(folder / "stepping.txt", rows, header="time " + " ".join(columns), comments="")
+
+
+def measure_pins():
+    return post.measure.PIN_ORDER
+
+
+def test_stepping_takes_the_slowest_signal_in_either_order(tmp_path, capsys):
+    def band_time(tau, start, final):
+        return tau * np.log(abs(final - start) / (0.02 * abs(final))) * 1e9
+
+    write_stepping(tmp_path, {("rx_step", "supply"): 20e-9, ("tx_step", "tx_bias_q"): 15e-9})
+    post.stepping(str(tmp_path))
+    values = figures(capsys)
+    assert values["failures"] == 0
+    assert values["rx_step_settle_ns"] == pytest.approx(band_time(20e-9, 0.35, 12.5), abs=0.6)
+    assert values["tx_step_settle_ns"] == pytest.approx(band_time(15e-9, 0.0, 0.7), abs=0.6)
+    assert values["reset_settle_ns"] == pytest.approx(band_time(5e-9, 8.7, 0.35), abs=0.6)
+    write_stepping(tmp_path, {("rx_step", "rx_cascode_q"): 20e-9, ("tx_step", "supply"): 15e-9})
+    post.stepping(str(tmp_path))
+    values = figures(capsys)
+    assert values["rx_step_settle_ns"] == pytest.approx(band_time(20e-9, 0.0, 1.2), abs=0.6)
+    assert values["tx_step_settle_ns"] == pytest.approx(band_time(15e-9, 12.5, 8.7), abs=0.6)
+
+
+def test_stepping_counts_each_pin_and_current_that_misses(tmp_path, capsys):
+    write_stepping(tmp_path)
+    post.stepping(str(tmp_path))
+    assert figures(capsys)["failures"] == 0
+
+    # the change without strobe raises a code bit, and the reset current stays 5% high
+    write_stepping(tmp_path, pin_faults={("hold", "cq0"): 1.2, ("reset", "tx"): 0.6},
+                   supply_scale={"reset": 1.05})
+    post.stepping(str(tmp_path))
+    values = figures(capsys)
+    assert values["hold_level_misses"] == 1
+    assert values["reset_level_misses"] == 1
+    assert values["reset_current_error_pct"] == pytest.approx(5.0, abs=0.01)
+    assert values["failures"] == 3
+
+
+def test_stepping_garbled_and_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        post.stepping(str(tmp_path))
+    write_stepping(tmp_path)
+    text = (tmp_path / "stepping.txt").read_text().replace("rx_bias_q", "rx_bias_z")
+    (tmp_path / "stepping.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        post.stepping(str(tmp_path))
+    write_stepping(tmp_path)
+    plan = (tmp_path / "stepping.dat").read_text().replace("tx_step_entry 1 1 0 0 14", "tx_step_entry 1 1 0 0 16")
+    (tmp_path / "stepping.dat").write_text(plan)
+    with pytest.raises(MeasureError):
+        post.stepping(str(tmp_path))
+    write_stepping(tmp_path)
+    plan = (tmp_path / "stepping.dat").read_text().replace("hold_window_s", "hold_span_s")
+    (tmp_path / "stepping.dat").write_text(plan)
+    with pytest.raises(MeasureError):
+        post.stepping(str(tmp_path))
