@@ -61,6 +61,8 @@ set wr_singlescale
 * Steps: reset until 20 ns, RX strobe at 105 ns, TX strobe at 305 ns, phase and
 * direction changed without strobe at 500 ns, reset from 600 to 620 ns, RX entry
 * held from 800 ns, TX entry held from 1000 to 1200 ns.
+* TX state 4 has the I branch off, so its supply current lies well apart from the
+* RX max-gain state's; RX state 12 is requested without strobe
 let rx_state = rx_max_state
 let tx_state = 4
 let hold_state = 12
@@ -184,7 +186,8 @@ let tx_level = tx_levels[10]
 alter @vheld_cq0[pwl] = [ 0 0 800n 0 800.1n $&rx_level 1000n $&rx_level 1000.1n $&tx_level 1200n $&tx_level ]
 
 * each step: its window, the entry it must give and the window of its static
-* reference, which ends as long after the held step as the window after the strobe
+* reference, which ends as long after the held step as the window after the strobe;
+* the held entries' pins are checked too, since the logic must stay at 0 V under them
 echo "supply_v $&vdd_level" > stepping.dat
 echo "start_window_s 20e-9 100e-9" >> stepping.dat
 echo "start_entry 0 0 0 0 0" >> stepping.dat
@@ -201,6 +204,10 @@ echo "hold_reference_s 1180e-9 1200e-9" >> stepping.dat
 echo "reset_window_s 600e-9 800e-9" >> stepping.dat
 echo "reset_entry 0 0 0 0 0" >> stepping.dat
 echo "reset_reference_s 10e-9 20e-9" >> stepping.dat
+echo "rx_held_window_s 800e-9 1000e-9" >> stepping.dat
+echo "rx_held_entry $&rx_entry" >> stepping.dat
+echo "tx_held_window_s 1000e-9 1200e-9" >> stepping.dat
+echo "tx_held_entry $&tx_entry" >> stepping.dat
 
 save i(vdd) tx inv_i inv_q ci3 ci2 ci1 ci0 cq3 cq2 cq1 cq0
 save v(xdut.xvga_i.dtx) v(xdut.xvga_q.dtx) v(xdut.xvga_i.drx) v(xdut.xvga_q.drx)

@@ -187,15 +187,17 @@ def switch(folder):
 
 STEPPING_STEPS = ("start", "rx_step", "tx_step", "hold", "reset")
 STEPPING_SETTLED = ("rx_step", "tx_step", "reset")
-# Well below one code step of either branch in the bench's states (5% or more of
-# the entry's current), and above the slow tail the channel keeps for hundreds of
-# nanoseconds after a step
+STEPPING_HELD = ("rx_held", "tx_held")
+# Below one code step of either branch in the bench's states (about 5% of the RX
+# max-gain state's current, 7% of TX state 4's), and above the slow tail that the
+# channel keeps for hundreds of nanoseconds after a step
 STEPPING_CURRENT_TOLERANCE = 0.03
 
 
 def stepping(folder):
     names = ["supply_v"] + [f"{step}_{part}" for step in STEPPING_STEPS
                             for part in ("window_s", "entry", "reference_s")]
+    names += [f"{held}_{part}" for held in STEPPING_HELD for part in ("window_s", "entry")]
     plan = read_vectors(os.path.join(folder, "stepping.dat"), names)
     rail = plan["supply_v"][0]
     wave = read_table(os.path.join(folder, "stepping.txt"))
@@ -207,20 +209,27 @@ def stepping(folder):
         raise MeasureError(f"stepping.txt has no column {', '.join(missing)}")
     time = wave["time"]
 
-    failures = 0
+    def pin_misses(step):
+        start, stop = _probe(plan, f"{step}_window_s", 2)
+        bits = measure.entry_bits(*_probe(plan, f"{step}_entry", 5))
+        levels = [measure.final_value(time, wave[f"pin_{pin}"], start, stop) for pin in measure.PIN_ORDER]
+        misses = measure.level_misses(levels, bits, rail)
+        figure(f"{step}_level_misses", misses)
+        return misses
+
+    # the held references stand only where the logic's pins stay at 0 V under them
+    failures = sum(pin_misses(held) for held in STEPPING_HELD)
+
     for step in STEPPING_STEPS:
         start, stop = _probe(plan, f"{step}_window_s", 2)
         entry = _probe(plan, f"{step}_entry", 5)
         reference_start, reference_stop = _probe(plan, f"{step}_reference_s", 2)
-        bits = measure.entry_bits(*entry)
 
         # check the pins and the supply at the end of the step
-        levels = [measure.final_value(time, wave[f"pin_{pin}"], start, stop) for pin in measure.PIN_ORDER]
-        misses = measure.level_misses(levels, bits, rail)
+        misses = pin_misses(step)
         supply = measure.final_value(time, wave["supply"], start, stop)
         reference = measure.window_mean(time, wave["supply"], reference_start, reference_stop)
         error = measure.relative_error(supply, reference)
-        figure(f"{step}_level_misses", misses)
         figure(f"{step}_supply_ma", supply * 1e3)
         figure(f"{step}_static_ma", reference * 1e3)
         figure(f"{step}_current_error_pct", error * 100)

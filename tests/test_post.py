@@ -332,6 +332,8 @@ STEPPING_PLAN = {
     "reset": ((600e-9, 800e-9), (0, 0, 0, 0, 0), (10e-9, 20e-9)),
 }
 
+STEPPING_HELD = {"rx_held": (800e-9, 1000e-9), "tx_held": (1000e-9, 1200e-9)}
+
 
 def write_stepping(folder, taus=None, supply_scale=None, pin_faults=None):
     """The bench's sequence with first-order steps: one time constant per step and signal."""
@@ -340,6 +342,8 @@ def write_stepping(folder, taus=None, supply_scale=None, pin_faults=None):
     for step, (window, entry, reference) in STEPPING_PLAN.items():
         lines += [f"{step}_window_s {window[0]:g} {window[1]:g}", f"{step}_entry " + " ".join(map(str, entry)),
                   f"{step}_reference_s {reference[0]:g} {reference[1]:g}"]
+    lines += ["rx_held_window_s 800e-9 1000e-9", "rx_held_entry " + " ".join(map(str, STEPPING_RX)),
+              "tx_held_window_s 1000e-9 1200e-9", "tx_held_entry " + " ".join(map(str, STEPPING_TX))]
     (folder / "stepping.dat").write_text("\n".join(lines) + "\n")
 
     # each segment: its start, entry, supply in mA and the step it belongs to
@@ -374,7 +378,7 @@ def write_stepping(folder, taus=None, supply_scale=None, pin_faults=None):
             previous[name] = columns[name][span][-1] if np.any(span) else previous[name]
     # a faulty pin moves at the first clock edge of its step
     for (step, pin), level in pin_faults.items():
-        window = STEPPING_PLAN[step][0]
+        window = STEPPING_HELD[step] if step in STEPPING_HELD else STEPPING_PLAN[step][0]
         span = (time >= window[0] + 5e-9) & (time < window[1])
         columns[f"pin_{pin}"][span] = level
     rows = np.column_stack([time] + list(columns.values()))
@@ -408,15 +412,17 @@ def test_stepping_counts_each_pin_and_current_that_misses(tmp_path, capsys):
     post.stepping(str(tmp_path))
     assert figures(capsys)["failures"] == 0
 
-    # the change without strobe raises a code bit, and the reset current stays 5% high
-    write_stepping(tmp_path, pin_faults={("hold", "cq0"): 1.2, ("reset", "tx"): 0.6},
+    # the change without strobe raises a code bit, reset leaves tx half way, the
+    # logic lifts a pin under the held RX entry, and the reset current stays 5% high
+    write_stepping(tmp_path, pin_faults={("hold", "cq0"): 1.2, ("reset", "tx"): 0.6, ("rx_held", "ci2"): 0.0},
                    supply_scale={"reset": 1.05})
     post.stepping(str(tmp_path))
     values = figures(capsys)
     assert values["hold_level_misses"] == 1
     assert values["reset_level_misses"] == 1
+    assert values["rx_held_level_misses"] == 1
     assert values["reset_current_error_pct"] == pytest.approx(5.0, abs=0.01)
-    assert values["failures"] == 3
+    assert values["failures"] == 4
 
 
 def test_stepping_garbled_and_missing(tmp_path):
