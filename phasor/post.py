@@ -189,8 +189,9 @@ STEPPING_STEPS = ("start", "rx_step", "tx_step", "hold", "reset")
 STEPPING_SETTLED = ("rx_step", "tx_step", "reset")
 STEPPING_HELD = ("rx_held", "tx_held")
 # Below one code step of either branch in the bench's states (about 5% of the RX
-# max-gain state's current, 7% of TX state 4's), and above the slow tail that the
-# channel keeps for hundreds of nanoseconds after a step
+# max-gain state's current, 7% of TX state 4's). Each reference is read as long after
+# its held step as its step after the strobe, but for the no-strobe step's, read 95 ns
+# later, over which the TX current drifts by less than 0.5%.
 STEPPING_CURRENT_TOLERANCE = 0.03
 
 
