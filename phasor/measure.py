@@ -293,6 +293,37 @@ def settling_time(time, signal, start, stop, tolerance=0.02, final_share=0.1):
     whole window where it is still outside the band in the final stretch, a
     lower bound that no settling limit shorter than the window can pass.
     """
+    time, signal = _settling_input(time, signal, start, stop, final_share)
+    final = final_value(time, signal, start, stop, final_share)
+    band = tolerance * abs(final)
+    if band == 0:
+        raise MeasureError("final value is zero, so the band is empty")
+    return _last_exit(time, signal, start, stop, final, band, final_share)
+
+
+def step_settling_time(time, signal, start, stop, tolerance=0.02, final_share=0.1, lead=1e-9):
+    """Time after start at which a signal last lies outside 2% of its step from its final value.
+
+    The step runs from the initial value, the mean over the lead before start,
+    to the final value, the mean over the last final_share of [start, stop).
+    Returns 0 and the whole window as settling_time does.
+    """
+    time, signal = _settling_input(time, signal, start, stop, final_share)
+    if lead <= 0 or time[0] > start - lead:
+        raise MeasureError("waveform does not cover the lead before the step")
+    try:
+        initial = window_mean(time, signal, start - lead, start)
+    except MeasureError as error:
+        raise MeasureError(f"lead before the step: {error}") from error
+    final = final_value(time, signal, start, stop, final_share)
+    # Rounding in the two means must not pass for a step.
+    if not abs(final - initial) > 1e-6 * max(abs(initial), abs(final)):
+        raise MeasureError("the signal does not step, so the band is empty")
+    band = tolerance * abs(final - initial)
+    return _last_exit(time, signal, start, stop, final, band, final_share)
+
+
+def _settling_input(time, signal, start, stop, final_share):
     time, signal = _paired(time, signal, 16, "waveform samples")
     if np.any(np.diff(time) < 0):
         raise MeasureError("waveform is not in time order")
@@ -300,11 +331,11 @@ def settling_time(time, signal, start, stop, tolerance=0.02, final_share=0.1):
         raise MeasureError("settling window is empty")
     if time[0] > start or time[-1] < stop:
         raise MeasureError("waveform does not cover the settling window")
+    return time, signal
+
+
+def _last_exit(time, signal, start, stop, final, band, final_share):
     inside = (time >= start) & (time < stop)
-    final = final_value(time, signal, start, stop, final_share)
-    band = tolerance * abs(final)
-    if band == 0:
-        raise MeasureError("final value is zero, so the band is empty")
     outside = inside & (np.abs(signal - final) > band)
     if not np.any(outside):
         return 0.0

@@ -246,7 +246,7 @@ def stepping(folder):
                 signals += [f"{direction}_bias_{branch}", f"{direction}_cascode_{branch}"]
         worst = 0.0
         for name in signals:
-            settle = measure.settling_time(time, wave[name], start, stop)
+            settle = measure.step_settling_time(time, wave[name], start, stop)
             figure(f"{step}_{name}_settle_ns", settle * 1e9)
             worst = max(worst, settle)
         figure(f"{step}_settle_ns", worst * 1e9)

@@ -270,6 +270,52 @@ def test_settling_time_unsettled_and_garbled():
         measure.settling_time(time[:5], signal[:5], 0, 0.4e-9)
 
 
+def step_between(initial, final, tau, edge=10e-9, stop=310e-9, step=0.1e-9):
+    time = np.arange(0, stop + step / 2, step)
+    signal = np.where(time < edge, initial, final + (initial - final) * np.exp(-(time - edge) / tau))
+    return time, signal
+
+
+def test_step_settling_time_bands_the_step_not_the_level():
+    # 2% of the step is reached after tau ln 50, whatever the levels
+    for initial, final in ((0.35, 12.5), (8.7, 0.35), (0.0, -0.5)):
+        time, signal = step_between(initial, final, 10e-9)
+        settle = measure.step_settling_time(time, signal, 10e-9, 310e-9)
+        assert settle == pytest.approx(10e-9 * np.log(50), abs=0.2e-9)
+    time, signal = step_between(8.7, 0.35, 20e-9)
+    assert measure.step_settling_time(time, signal, 10e-9, 310e-9) == pytest.approx(20e-9 * np.log(50), abs=0.2e-9)
+    # a band of 2% of the low final level would read this falling step 35 ns late
+    assert measure.settling_time(time, signal, 10e-9, 310e-9) > 50e-9 + 20e-9 * np.log(50)
+
+
+def test_step_settling_time_from_the_wrong_edge():
+    # a window opened on the far side of the edge sees no step at all
+    time, signal = step_between(0.35, 12.5, 5e-9, edge=100e-9)
+    with pytest.raises(MeasureError):
+        measure.step_settling_time(time, signal, 10e-9, 90e-9)
+    # opened 20 ns before the edge, the settling reads 20 ns longer
+    assert measure.step_settling_time(time, signal, 80e-9, 310e-9) == pytest.approx(
+        20e-9 + 5e-9 * np.log(50), abs=0.2e-9)
+
+
+def test_step_settling_time_garbled_and_missing():
+    time, signal = step_between(0.35, 12.5, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.step_settling_time(time, signal, 0, 300e-9)
+    with pytest.raises(MeasureError):
+        measure.step_settling_time(time, signal, 10e-9, 400e-9)
+    with pytest.raises(MeasureError):
+        measure.step_settling_time(time, np.full_like(time, 0.35), 10e-9, 310e-9)
+    garbled = signal.copy()
+    garbled[50] = np.nan
+    with pytest.raises(MeasureError):
+        measure.step_settling_time(time, garbled, 10e-9, 310e-9)
+    with pytest.raises(MeasureError):
+        measure.step_settling_time(time[::-1], signal, 10e-9, 310e-9)
+    with pytest.raises(MeasureError):
+        measure.step_settling_time(time[:5], signal[:5], 0.2e-9, 0.4e-9)
+
+
 def test_tone_settling_of_known_envelope_and_phase():
     time = np.arange(0, 60.001e-9, 0.5e-12)
     amplitude = 1 - 0.5 * np.exp(-time / 5e-9)

@@ -391,7 +391,7 @@ def measure_pins():
 
 def test_stepping_takes_the_slowest_signal_in_either_order(tmp_path, capsys):
     def band_time(tau, start, final):
-        return tau * np.log(abs(final - start) / (0.02 * abs(final))) * 1e9
+        return tau * np.log(50) * 1e9
 
     write_stepping(tmp_path, {("rx_step", "supply"): 20e-9, ("tx_step", "tx_bias_q"): 15e-9})
     post.stepping(str(tmp_path))
