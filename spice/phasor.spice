@@ -1,4 +1,5 @@
 * jerboa-phasor channel
+.include ref_balance.spice
 
 .subckt phasor rf_com rf_ant vdd vss iref tx inv_i inv_q
 + code_i0 code_i1 code_i2 code_i3 code_q0 code_q1 code_q2 code_q3
@@ -17,6 +18,7 @@ xvga_i sign_i sum_i ibias_i tx en_i vdd vss vga_stage
 xvga_q sign_q sum_q ibias_q tx en_q vdd vss vga_stage
 
 * bias both VGAs from the reference
+xbalance iref code_i0 code_i1 code_i2 code_i3 code_q0 code_q1 code_q2 code_q3 vdd vss ref_balance
 xdacs iref code_i0 code_i1 code_i2 code_i3 code_q0 code_q1 code_q2 code_q3
 + ibias_i ibias_q en_i en_q vdd vss dacs
 

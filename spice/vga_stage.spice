@@ -19,6 +19,16 @@ Xblock_b b b_core cap_cmim w=8.3e-6 l=8.3e-6 m=1   ; same as Xblock_a
 Xgate_tx gtx dtx coil l=2n
 Xgate_rx grx drx coil l=2n
 
+* Keep-alive at code 0
+* The core draws about one code step from ibias while en is low, but only
+* half of one at ss_hot, where the 19 pF on ibias then settled with a 75 ns
+* tail after reset. This stack draws as much again, which gives 1.2 code
+* steps at ss_hot, 2.5 at tt and 4.6 at ff_cold.
+XMidle_p idle en vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 m=1    ; minimum logic inverter, as in the core
+XMidle_n idle en vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 m=1  ; half the PMOS, as in the core
+XMkeep_top ibias idle keep_mid vss sg13_lv_nmos w=0.5e-6 l=1.5e-6 ng=1 m=1  ; same stack as the core's M35 and M36, so it tracks their current
+XMkeep_bottom keep_mid idle vss vss sg13_lv_nmos w=0.5e-6 l=1.5e-6 ng=1 m=1 ; same as XMkeep_top
+
 * Estimated loads of the wiring around the drawn core
 * The wiring inside the core is taken from its extracted layout.
 Cwire_a a_core vss 10f   ; wire from the core's a pin to its feed coil and DC block
