@@ -382,3 +382,109 @@ Flattened devices in Magic
    which kept the facing coupling, so Metal1 is erased with it. Via1 cuts
    painted before the stripes and upper vias were in Magic's database but
    missing from the written GDS, which broke LVS. They are painted last.
+
+Stepping (``benches/stepping.sp``)
+----------------------------------
+
+In the stepping bench phase_ctrl runs in Icarus and drives the channel, with
+vga and dacs extracted and the other blocks from their schematics. Every
+figure below comes from ``signoff sim signoff/phasor.toml stepping --corner C
+--samples 0``. Each settling time is the time after the strobe or the reset
+edge until the signal stays within 2% of its step from the final value. The
+step runs from the mean over the 1 ns before the edge to the mean over the
+last 20 ns of the 200 ns window.
+
+Reset settling banded at 2% of the quiescent current
+   The first definition banded each signal at 2% of its final value. After
+   reset that is the quiescent supply current of 0.35 mA at tt (0.17 mA at
+   ss_hot), so a step of 8.4 mA was judged against a band of 7 uA, and the
+   row timed the keep-alive tail instead of the step. Banded at 2% of the
+   step, the landed channel's waveforms give 28 and 40 ns for reset at tt
+   and ss_hot. The TX step reads longer, 124 and 126 ns against 89 and
+   91 ns, because its supply step (12.5 to 8.7 mA) is smaller than its
+   final value. The RX step reads 137 and 149 ns.
+
+RX and TX steps of 124 to 149 ns, set by the DAC reference
+   When a bit turns unit sinks on, their drains leave 0 V, and the channel
+   charge that each unit gives up as it saturates lifts iref by 58 mV at tt
+   and 73 mV at ss_hot. iref is the 20 uA diode that also carries the gates
+   of the 30 units, so it returns with a time constant of 48 ns at tt and
+   63 ns at ss_hot, and the VGA current follows it with an 18% overshoot.
+   From 55 ns after the RX strobe at tt the supply current is a linear
+   function of iref (100 mA/V, 9 uA RMS residual), so no other slow signal
+   remains. Since 2% of the supply step is only 0.5% of the level of iref,
+   the step needs about three of its time constants. Units turned off pull
+   iref down in the same way, by 13 mV at the TX step and 28 mV at reset.
+   The tail also biased the final value of the window, 0.9% high at tt and
+   1.8% at ss_hot.
+
+   ``spice/ref_balance.spice`` now gives each code bit an inverter and one
+   NMOS capacitor on iref for each unit of the bit, at the units' 4 um
+   length with source and drain tied. When the bit rises, the inverter
+   draws their channels into inversion, which takes up the charge that the
+   units give up at the same edge. Because the capacitors and the units
+   share the same overdrive, the cancellation holds over the corners. At
+   2 um the kick fell to 4.2 mV at tt and 4.9 mV at ss_hot, and the RX step
+   settled in 44.8 and 65.6 ns, the TX step in 44.7 and 55.8 ns. At
+   2.15 um it is 0.6 mV at ss_hot. The capacitors carry no DC current, and
+   the RX max-gain state settles at the same 12.39 mA that the landed
+   channel approaches at tt.
+
+Supply 6.7% above quiescent 200 ns after reset at ss_hot
+   With the reference balanced, the failure count still read 1 at ss_hot
+   from the tail after reset. At code 0 the 19 pF on ibias (C9) settles
+   through the input diode at the keep-alive current, which at ss_hot is
+   half a code step, so the tail had a time constant of about 75 ns. A
+   second keep-alive stack in vga_stage, two 0.5/1.5 um NMOS like M35 and
+   M36 switched by the inverse of en, doubles that current. The supply is
+   then within 0.96% of quiescent at ss_hot 180 to 200 ns after reset.
+   ibias and mirror wait nearer the table codes (4 and above), at 1.2, 2.0,
+   2.5 and 4.6 code steps at ss_hot, ss_cold, tt and ff_cold. The quiescent
+   supply current rises from 0.35 to 0.69 mA at tt and from 0.17 to
+   0.34 mA at ss_hot, and is 1.30 mA at ff_cold.
+
+With both changes, commit 44af6ce gives these figures (same command, one run
+at each corner).
+
+.. list-table:: Stepping on the channel with the extracted vga and dacs
+   :header-rows: 1
+
+   * - Corner
+     - RX step (ns)
+     - TX step (ns)
+     - Reset (ns)
+     - Supply after reset, from quiescent
+     - Failures
+   * - tt
+     - 44.3
+     - 44.7
+     - 23.4
+     - 0.01%
+     - 0
+   * - ss_cold
+     - 54.9
+     - 54.9
+     - 22.7
+     - 0.01%
+     - 0
+   * - ss_hot
+     - 64.4
+     - 55.9
+     - 36.1
+     - 0.96%
+     - 0
+   * - ff_cold
+     - 35.9
+     - 36.2
+     - 14.8
+     - 0.00%
+     - 0
+
+The steps are now limited by the cascode gates, whose driver supply vcg
+recovers after it charges C6 (see VGA), and at ss_hot by the supply current
+of the I branch, whose ibias falls from its code-0 level to code 5 at the
+DAC current into the 19 pF of C9. The states, switch, ripple, current,
+stability, saturation and kick benches give the figures of the landed
+channel to three digits at the corners run: states, switch at tt and ss_hot,
+ripple at tt and ss_cold, current and stability at tt, saturation at ss_cold
+and kick at ff_cold.
