@@ -426,7 +426,9 @@ RX and TX steps of 124 to 149 ns, set by the DAC reference
    share the same overdrive, the cancellation holds over the corners. At
    2 um the kick fell to 4.2 mV at tt and 4.9 mV at ss_hot, and the RX step
    settled in 44.8 and 65.6 ns, the TX step in 44.7 and 55.8 ns. At
-   2.15 um it is 0.6 mV at ss_hot. The capacitors carry no DC current, and
+   2.15 um the RX kick is 0.8 mV at tt and 0.6 mV at ss_hot. At reset iref
+   spikes for about 2 ns, since the units' drains fall after the inverters
+   switch, and then sits 1.1 mV low at tt. The capacitors carry no DC current, and
    the RX max-gain state settles at the same 12.39 mA that the landed
    channel approaches at tt.
 
@@ -483,8 +485,9 @@ at each corner).
 The steps are now limited by the cascode gates, whose driver supply vcg
 recovers after it charges C6 (see VGA), and at ss_hot by the supply current
 of the I branch, whose ibias falls from its code-0 level to code 5 at the
-DAC current into the 19 pF of C9. The states, switch, ripple, current,
-stability, saturation and kick benches give the figures of the landed
-channel to three digits at the corners run: states, switch at tt and ss_hot,
-ripple at tt and ss_cold, current and stability at tt, saturation at ss_cold
-and kick at ff_cold.
+DAC current into the 19 pF of C9. The other benches were run on the same
+commit at these corners: states and switch at tt and ss_hot, ripple at tt
+and ss_cold, current and stability at tt, saturation at ss_cold and kick at
+ff_cold. Each matches the landed channel to the digits given in the README
+and in ``doc/records/kick.txt``, and states at ss_hot matches a run of the
+landed channel to four digits.
