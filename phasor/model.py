@@ -22,10 +22,11 @@ CARRIER = 28e9
 SUPPLY_STEP = 0.015
 # 2% of the 20 uA reference
 REFERENCE_STEP = 0.4e-6
+CASCODE_STEP = 0.01
 RIPPLE = 100e6
 ORDERS = (1, 3, 5)
 TABLE_NAMES = ("inv_i", "inv_q", "code_i", "code_q")
-LEVELS = ("nominal", "high", "low", "reference")
+LEVELS = ("nominal", "high", "low", "reference", "cascode")
 
 
 def figure(name, value):
@@ -114,7 +115,7 @@ def simulate_blocks(folder, tables):
     """Run the block decks and write every block state as a Touchstone file."""
     values = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": ROOT,
               "POINTS": FREQUENCIES.size, "START": FREQUENCIES[0], "STOP": FREQUENCIES[-1],
-              "STEP": SUPPLY_STEP, "REFERENCE_STEP": REFERENCE_STEP,
+              "STEP": SUPPLY_STEP, "REFERENCE_STEP": REFERENCE_STEP, "CASCODE_STEP": CASCODE_STEP,
               "RIPPLE_POINTS": len(ORDERS), "RIPPLE_START": ORDERS[0] * RIPPLE, "RIPPLE_STOP": ORDERS[-1] * RIPPLE,
               "TX_RIPPLE_CODES": ripple_codes(tables["tx"]), "RX_RIPPLE_CODES": ripple_codes(tables["rx"])}
     for name in ("hybrid", "wilkinson", "piva", "vga"):
@@ -216,6 +217,13 @@ def sensitivity(high, low, bias_high, bias_low, step):
     return (high - low) / moved, None
 
 
+def ripple_response(vectors, stem):
+    response = vectors[f"{stem}_re"] + 1j * vectors[f"{stem}_im"]
+    if response.size != len(ORDERS):
+        raise MeasureError(f"{stem}: {response.size} ripple harmonics where {len(ORDERS)} are expected")
+    return response
+
+
 def ripple_deltas(networks, piva_vectors, vga_vectors, direction):
     """S change per volt of supply of each block state at each ripple order, signed by side."""
     at = cascade.at_frequency
@@ -226,16 +234,18 @@ def ripple_deltas(networks, piva_vectors, vga_vectors, direction):
         high, low = (at(networks[f"piva_{name}_{level}"], CARRIER) for level in ("high", "low"))
         gate = {level: piva_vectors[f"{name}_{level}_gate"][0] for level in ("high", "low")}
         per_gate, per_supply = sensitivity(high, low, gate["high"], gate["low"], SUPPLY_STEP)
-        response = piva_vectors[f"{name}_ripple_gate_re"] + 1j * piva_vectors[f"{name}_ripple_gate_im"]
+        response = ripple_response(piva_vectors, f"{name}_ripple_gate")
         for index, order in enumerate(ORDERS):
             for side in (1, -1):
                 node = response[index] if side > 0 else np.conj(response[index])
                 deltas[("piva", sign, side * order)] = per_supply if per_gate is None else per_gate * node
 
-    # VGA: the gate-bias path through VGS of the common-source device, and the
-    # rest (drain feed and cascode gate) taken at the supply's own swing, which
-    # can only overstate the part that the cascode-gate filter holds back
-    device, node = ("tx", "gtx") if direction == "tx" else ("rx", "grx")
+    # VGA: the common-source gate bias (VGS, moved by the reference), the
+    # cascode gate (moved through the cascode threshold) and the drain feed,
+    # which takes the rest of the static change and follows the supply at
+    # every harmonic. The cascode gate hangs on vcg, which carries no DC
+    # current, so it follows the supply one to one at DC.
+    device, gate_node, cascode_node = ("tx", "gtx", "ctx") if direction == "tx" else ("rx", "grx", "crx")
     for stage in ("i", "q"):
         for code in cascade.CODES:
             prefix = f"{direction}{code}"
@@ -244,15 +254,21 @@ def ripple_deltas(networks, piva_vectors, vga_vectors, direction):
             s = {level: at(networks[f"vga_{stage}_{direction}_c{code:02d}_{level}"], CARRIER) for level in LEVELS}
             bias = {level: vga_vectors[f"{prefix}_{level}_{stage}_vgs_{device}"][0] for level in LEVELS}
             per_gate, _ = sensitivity(s["reference"], s["nominal"], bias["reference"], bias["nominal"], 1.0)
-            rest = (s["high"] - s["low"]) / (2 * SUPPLY_STEP)
+            per_cascode = (s["cascode"] - s["nominal"]) / CASCODE_STEP
+            if code > 0 and not np.any(per_cascode):
+                raise MeasureError(f"{direction} code {code}: the cascode threshold step left stage {stage} unchanged")
+            drain = (s["high"] - s["low"]) / (2 * SUPPLY_STEP) - per_cascode
             if per_gate is not None:
-                rest = rest - per_gate * (bias["high"] - bias["low"]) / (2 * SUPPLY_STEP)
-            response = (vga_vectors[f"{prefix}_{stage}_ripple_{node}_re"]
-                        + 1j * vga_vectors[f"{prefix}_{stage}_ripple_{node}_im"])
+                drain = drain - per_gate * (bias["high"] - bias["low"]) / (2 * SUPPLY_STEP)
+            gate = ripple_response(vga_vectors, f"{prefix}_{stage}_ripple_{gate_node}")
+            cascode_gate = ripple_response(vga_vectors, f"{prefix}_{stage}_ripple_{cascode_node}")
             for index, order in enumerate(ORDERS):
                 for side in (1, -1):
-                    gate = response[index] if side > 0 else np.conj(response[index])
-                    deltas[(f"vga_{stage}", code, side * order)] = rest + (0 if per_gate is None else per_gate * gate)
+                    pick = (lambda x: x) if side > 0 else np.conj
+                    change = drain + per_cascode * pick(cascode_gate[index])
+                    if per_gate is not None:
+                        change = change + per_gate * pick(gate[index])
+                    deltas[(f"vga_{stage}", code, side * order)] = change
     return deltas
 
 

@@ -23,18 +23,22 @@ let supply_nominal = vdd_level
 let supply_step = @STEP@
 let reference_nominal = 20e-6
 let reference_step = @REFERENCE_STEP@
+let cascode_step = @CASCODE_STEP@
 echo "supply_step $&supply_step" > vga.dat
 echo "reference_step $&reference_step" >> vga.dat
+echo "cascode_step $&cascode_step" >> vga.dat
 
 * codes whose supply sensitivity is needed, one flag per code
 compose tx_ripple_codes values @TX_RIPPLE_CODES@
 compose rx_ripple_codes values @RX_RIPPLE_CODES@
 * compose reads '1 -1' as one difference, so the steps are set one by one
-let supply_levels = vector(4) * 0
+let supply_levels = vector(5) * 0
 let supply_levels[1] = 1
 let supply_levels[2] = -1
-let reference_levels = vector(4) * 0
+let reference_levels = vector(5) * 0
 let reference_levels[3] = 1
+let cascode_levels = vector(5) * 0
+let cascode_levels[4] = 1
 let ctl_inv_i = 0
 let ctl_inv_q = 0
 
@@ -46,23 +50,33 @@ foreach direction 1 0
     let ctl_code_q = $code
     if $direction gt 0
       set name = tx
+      set cascode = m2
       let flagged = tx_ripple_codes[$code]
     else
       set name = rx
+      set cascode = m4
       let flagged = rx_ripple_codes[$code]
     end
     source @ROOT@/benches/lib/apply_controls.ngs
     echo "model vga: $name code $code"
 
-    * nominal, then supply high, supply low and reference high where flagged
+    * nominal, then supply high, supply low, reference high and cascode gate high where flagged
+    * The stage's pins do not reach the cascode gate, so a lower threshold of
+    * every cascode finger stands in for a higher gate.
     let index = 0
-    foreach level nominal high low reference
+    foreach level nominal high low reference cascode
       setplot const
       if index eq 0 or flagged gt 0
         let supply = supply_nominal + supply_step * supply_levels[index]
         let reference = reference_nominal + reference_step * reference_levels[index]
+        let shift = -cascode_step * cascode_levels[index]
         alter vdd dc = $&supply
         alter iref dc = $&reference
+        foreach stage i q
+          foreach finger a b c d e f g h
+            alter @n.xvga_{$stage}.x1.x{$cascode}{$finger}.nsg13_lv_nmos[delvto] = $&shift
+          end
+        end
         sp lin @POINTS@ @START@ @STOP@
         set tag = {$name}{$code}_{$level}
         foreach stage i q
@@ -85,7 +99,7 @@ foreach direction 1 0
       let index = index + 1
     end
 
-    * gate-bias response to the supply at the ripple harmonics
+    * gate-bias and cascode-gate response to the supply at the ripple harmonics
     setplot const
     alter vdd dc = $&supply_nominal
     alter iref dc = $&reference_nominal
@@ -97,6 +111,12 @@ foreach direction 1 0
           let part = real(v(xvga_{$stage}.{$node}))
           echo "{$name}{$code}_{$stage}_ripple_{$node}_re $&part" >> vga.dat
           let part = imag(v(xvga_{$stage}.{$node}))
+          echo "{$name}{$code}_{$stage}_ripple_{$node}_im $&part" >> vga.dat
+        end
+        foreach node ctx crx
+          let part = real(v(xvga_{$stage}.x1.{$node}))
+          echo "{$name}{$code}_{$stage}_ripple_{$node}_re $&part" >> vga.dat
+          let part = imag(v(xvga_{$stage}.x1.{$node}))
           echo "{$name}{$code}_{$stage}_ripple_{$node}_im $&part" >> vga.dat
         end
       end
