@@ -192,8 +192,158 @@ both in DRC and LVS and extracts them. The channel places vga twice.
 
 .. image:: layout_dacs.png
 
+Channel model
+-------------
+
+The model bench (``signoff sim signoff/phasor.toml model --corner CORNER``)
+simulates every block at the corner as it is loaded in the channel: the hybrid
+with its isolated port on its 50 ohm rppd, the PIVA in each sign, both VGA
+stages at every code in each direction with their bias from the extracted
+dacs, and the Wilkinson. vga and dacs are extracted, the other blocks are
+schematics. Each block state is written as a Touchstone file, read back with
+scikit-rf and connected into each table state, so the loading between blocks
+is kept exactly. The same bench runs the 32 table states on the whole channel
+at the corner. One run takes 2.5 to 3.7 minutes of one core.
+
+The table below compares the RMS phase error at 28 GHz with the typical
+tables. ``rms_phase_agreement_deg`` is the larger difference of the two
+directions, limited to 1 deg at tt. The retrimmed figures are the RMS phase
+error on the model after the tables are searched again on the model at that
+corner, with the selection of ``make tables`` over all 4 sign pairs and 256
+code pairs.
+
+.. list-table:: Model against transistors at 28 GHz, ``model`` bench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - TX RMS phase, model / transistors (deg)
+     - 1.504 / 1.505
+     - 0.968 / 0.970
+     - 1.004 / 1.005
+     - 2.332 / 2.332
+   * - RX RMS phase, model / transistors (deg)
+     - 1.305 / 1.304
+     - 1.981 / 1.982
+     - 2.158 / 2.159
+     - 2.466 / 2.466
+   * - Agreement (deg)
+     - 0.0005
+     - 0.0016
+     - 0.0015
+     - 0.0004
+   * - Retrimmed RMS phase, TX / RX (deg)
+     - 1.50 / 1.50
+     - 0.90 / 1.33
+     - 0.77 / 1.28
+     - 1.17 / 1.15
+
+The typical tables hold only near 28 GHz. The RMS errors over the band
+at tt, from the model, are listed below. The largest is 14.8 deg (RX at 30 GHz,
+ss_cold).
+
+.. list-table:: RMS phase and gain error over the band at tt, typical tables, ``model`` bench
+   :header-rows: 1
+
+   * - Frequency (GHz)
+     - 26
+     - 27
+     - 28
+     - 29
+     - 30
+   * - TX phase (deg)
+     - 7.08
+     - 3.88
+     - 1.50
+     - 6.06
+     - 12.15
+   * - TX gain (dB)
+     - 0.54
+     - 0.29
+     - 0.11
+     - 0.31
+     - 0.63
+   * - RX phase (deg)
+     - 5.78
+     - 3.45
+     - 1.30
+     - 5.74
+     - 12.95
+   * - RX gain (dB)
+     - 0.53
+     - 0.29
+     - 0.14
+     - 0.31
+     - 0.66
+
 Error budget by block
 ---------------------
 
-The split of the phase and gain error by block comes from the model, which is
-not built yet.
+Each line of the budget searches its own tables on the model at 28 GHz, first
+with every block ideal and then with one block real and the others ideal. An
+ideal block is matched, isolated where the real block nearly is, and keeps
+the real block's mean loss and reference phase. The ideal hybrid splits
+exactly -3 dB in quadrature, the ideal PIVA gives exactly 0 or 180 deg, the
+ideal VGA has a gain in proportion to its code at the full-code phase, with
+no reverse gain, and the ideal Wilkinson sums I and Q equally. Note that a
+real hybrid or Wilkinson between matched blocks shows only its own
+transmission error, so the Wilkinson line equals the quantisation line. A
+line can fall below the quantisation line where the real block's gain law
+gives the search better code pairs than the linear law.
+
+.. list-table:: RMS error at 28 GHz with one block real, tt, ``model`` bench
+   :header-rows: 1
+
+   * - Real block
+     - TX phase (deg)
+     - TX gain (dB)
+     - RX phase (deg)
+     - RX gain (dB)
+   * - None (quantisation)
+     - 1.07
+     - 0.05
+     - 1.07
+     - 0.05
+   * - Hybrid
+     - 1.05
+     - 0.16
+     - 1.05
+     - 0.16
+   * - PIVA
+     - 1.22
+     - 0.15
+     - 1.22
+     - 0.15
+   * - VGA
+     - 1.46
+     - 0.11
+     - 1.45
+     - 0.11
+   * - Wilkinson
+     - 1.07
+     - 0.05
+     - 1.07
+     - 0.05
+
+Supply ripple from the model
+----------------------------
+
+The model predicts the sidebands of every table state from the ripple bench's
+30 mVpp, 100 MHz square wave. Each block's S-parameters are simulated at
+the supply 15 mV either side of nominal, and an AC run from the supply gives
+the response of the bias nodes at 100, 300 and 500 MHz. The PIVA takes the
+supply only through its switch gates, so its static change is scaled by the
+gate's response. The VGA stage's change is split three ways: through VGS of
+the common-source device (moved by a 2% step of the reference), through the
+cascode gate (moved by a 10 mV lower threshold of the cascode fingers, since
+the stage's pins do not reach that gate) and the rest, which is the drain
+feed and follows the supply at every harmonic. Each part is scaled by its
+node's response. Even orders vanish for the symmetric square wave.
+
+The model's sideband of each direction's max-gain state stands beside the
+ripple bench's in the stretch rows ``model_tx_ripple_sideband`` and
+``model_rx_ripple_sideband``, and ``python3 -m phasor.compare`` prints the
+difference at each corner from a sign-off run.

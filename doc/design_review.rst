@@ -162,7 +162,13 @@ so and the item stands in ``signoff/pending``.
      - The model must sweep its blocks from 26 to 30 GHz, derive supply
        sensitivities that include the bias filters' response at the ripple
        harmonics, and check the max-gain states against the ``ripple`` bench.
-     - Not built yet: the model bench is pending, with this rule.
+     - ``model`` bench: block S-parameters from 26 to 30 GHz at each
+       corner, the VGA's supply change split into gate bias, cascode gate
+       and drain feed, each scaled by its node's AC response at 100, 300 and
+       500 MHz, and the max-gain states' sidebands in the stretch rows
+       ``model_tx_ripple_sideband`` and ``model_rx_ripple_sideband``.
+       ``python3 -m phasor.compare`` prints the difference from the
+       ``ripple`` bench at each corner of a sign-off run.
    * - V1
      - Supply ripple reached the common-source gates through the input
        coupling capacitors, whose only bias path was 10 kohm into 0.5 pF, so

@@ -34,7 +34,7 @@ def figure(name, value):
 
 
 def read_phase_table(path):
-    """The 16 entries (inv_i, inv_q, code_i, code_q) of each direction and its max-gain state."""
+    """The 16 entries (inv_i, inv_q, code_i, code_q) of each direction, from a checked table file."""
     try:
         with open(path) as handle:
             text = handle.read()

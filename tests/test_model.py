@@ -107,7 +107,68 @@ def test_quantisation_alone_is_small_with_ideal_blocks():
     assert 0 < phase < 2.0 and 0 < gain < 0.4
 
 
+def test_budget_makes_each_block_real_in_its_own_line():
+    points = ideal_points()
+    real_hybrid = points["hybrid"].copy()
+    real_hybrid[2, 0] = real_hybrid[0, 2] = 0.6 * np.exp(1j * np.deg2rad(80))
+    real = dict(points, hybrid=real_hybrid)
+    lines = model.budget(real, "tx")
+    assert lines["piva"] == lines["quant"] and lines["vga"] == lines["quant"] and lines["wilkinson"] == lines["quant"]
+    assert lines["hybrid"] != lines["quant"]
+
+    real_piva = {0: points["piva"][0], 1: -0.8 * np.exp(1j * np.deg2rad(10)) * points["piva"][0]}
+    lines = model.budget(dict(points, piva=real_piva), "tx")
+    assert lines["hybrid"] == lines["quant"] and lines["piva"] != lines["quant"]
+
+
 # Ripple sidebands
+
+def one_point(s):
+    return skrf.Network(frequency=skrf.Frequency.from_f([model.CARRIER], unit="hz"), s=[s], z0=50)
+
+
+def test_ripple_deltas_split_the_vga_three_ways_and_scale_the_piva_gate():
+    # VGA I stage, TX code 5: 2 per volt of VGS, 0.5j per volt of cascode gate, 0.1 per volt of drain
+    per_gate, per_cascode, per_drain = 2.0, 0.5j, 0.1
+    step = model.SUPPLY_STEP
+    base = np.array([[0.1, 0], [1.0, 0.2]], dtype=complex)
+    unit = np.array([[0, 0], [1, 0]], dtype=complex)
+    vgs = {"nominal": 0.7, "high": 0.699, "low": 0.701, "reference": 0.71, "cascode": 0.7}
+    changes = {"nominal": 0, "reference": per_gate * 0.01, "cascode": per_cascode * model.CASCODE_STEP,
+               "high": per_gate * -0.001 + (per_cascode + per_drain) * step,
+               "low": per_gate * 0.001 - (per_cascode + per_drain) * step}
+    networks, vectors = {}, {"tx5_high_s11_re": np.zeros(1)}
+    for level in model.LEVELS:
+        for stage in ("i", "q"):
+            networks[f"vga_{stage}_tx_c05_{level}"] = one_point(base + changes[level] * unit)
+            vectors[f"tx5_{level}_{stage}_vgs_tx"] = np.array([vgs[level]])
+    gate = np.array([0.1 + 0.1j, 0.05 - 0.2j, 0.01j])
+    cascode_gate = np.array([0.05j, 0.02, -0.01])
+    for stage in ("i", "q"):
+        vectors.update({f"tx5_{stage}_ripple_gtx_re": gate.real, f"tx5_{stage}_ripple_gtx_im": gate.imag,
+                        f"tx5_{stage}_ripple_ctx_re": cascode_gate.real, f"tx5_{stage}_ripple_ctx_im": cascode_gate.imag})
+
+    # PIVA: 0.3 per volt of switch gate when passing, a gate that stays put when inverting
+    switch = np.array([0.04 - 0.03j, 0.01, 0.002j])
+    piva_vectors = {"pass_high_gate": np.array([1.215]), "pass_low_gate": np.array([1.185]),
+                    "invert_high_gate": np.array([1.0e-7]), "invert_low_gate": np.array([0.9e-7]),
+                    "pass_ripple_gate_re": switch.real, "pass_ripple_gate_im": switch.imag,
+                    "invert_ripple_gate_re": switch.real, "invert_ripple_gate_im": switch.imag}
+    networks["piva_pass_high"] = one_point(base + 0.3 * 0.015 * unit)
+    networks["piva_pass_low"] = one_point(base - 0.3 * 0.015 * unit)
+    networks["piva_invert_high"] = one_point(base + 0.006 * unit)
+    networks["piva_invert_low"] = one_point(base)
+
+    deltas = model.ripple_deltas(networks, piva_vectors, vectors, "tx")
+    for index, order in enumerate(model.ORDERS):
+        upper = per_gate * gate[index] + per_cascode * cascode_gate[index] + per_drain
+        lower = per_gate * np.conj(gate[index]) + per_cascode * np.conj(cascode_gate[index]) + per_drain
+        assert deltas[("vga_i", 5, order)][1, 0] == pytest.approx(upper, abs=1e-9)
+        assert deltas[("vga_q", 5, -order)][1, 0] == pytest.approx(lower, abs=1e-9)
+        assert deltas[("piva", 0, order)][1, 0] == pytest.approx(0.3 * switch[index], abs=1e-9)
+        assert deltas[("piva", 0, -order)][1, 0] == pytest.approx(0.3 * np.conj(switch[index]), abs=1e-9)
+        assert deltas[("piva", 1, order)][1, 0] == pytest.approx(0.006 / (2 * step), abs=1e-9)
+    assert ("vga_i", 4, 1) not in deltas
 
 def test_square_wave_harmonics_of_the_ripple_supply():
     harmonics = cascade.square_wave_harmonics((1, 2, 3))
