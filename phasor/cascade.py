@@ -64,7 +64,7 @@ def channel_s(hybrid, piva_i, vga_i, piva_q, vga_q, wilkinson):
     # connect keeps the port order when a two-port joins, so each branch takes its hybrid port's place
     front = connect(_stacked(hybrid), 1, branch_i, 0)
     front = connect(front, 2, branch_q, 0)
-    # common, antenna
+    # join both branch outputs to the Wilkinson, leaving common and antenna
     return connect(front, 1, _stacked(wilkinson), 1, num=2).s
 
 
@@ -102,8 +102,8 @@ def swapped(entries):
 
 # Ideal blocks
 # Each is matched and isolated where the real block is nearly so, and keeps
-# the real block's mean loss and reference phase, so that only the error of
-# the real block is removed.
+# the real block's mean loss and reference phase, so that it differs from the
+# real block only by that block's errors.
 
 def ideal_hybrid(s):
     """Exact -3 dB split with 90 deg between thru and coupled, the sign of the real quadrature."""

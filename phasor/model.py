@@ -298,7 +298,7 @@ def run(folder):
     networks = read_blocks(written)
     print(f"model: {len(networks)} block states read back from Touchstone files", flush=True)
 
-    # the channel's own table states on transistors
+    # simulate the channel's own table states on transistors
     runs = [(1 if direction == "tx" else 0, *entry) for direction in DIRECTIONS for entry in tables[direction]]
     transistor = search.simulate(runs, folder, "channel")
     transistor = {"tx": transistor[:16], "rx": transistor[16:]}
@@ -308,14 +308,14 @@ def run(folder):
         blocks = direction_blocks(networks, direction)
         entries = tables[direction]
 
-        # typical tables over the band
+        # rate the typical tables over the band
         for frequency in FREQUENCIES:
             gains = cascade.point_gains(cascade.points_at(blocks, frequency), entries, direction)
             phase, gain = errors(gains)
             figure(f"{direction}_rms_phase_{frequency / 1e9:.0f}ghz_deg", phase)
             figure(f"{direction}_rms_gain_{frequency / 1e9:.0f}ghz_db", gain)
 
-        # model against transistors at the carrier
+        # compare the model with the transistors at the carrier
         points = cascade.points_at(blocks, CARRIER)
         model = cascade.point_gains(points, entries, direction)
         model_phase, model_gain = errors(model)
@@ -330,17 +330,17 @@ def run(folder):
             measure.gains_db(model) - measure.gains_db(transistor[direction])).max())
         model_gains[direction] = model
 
-        # tables searched again on the model
+        # search the tables again on the model
         phase, gain = retrimmed(points, direction)
         figure(f"{direction}_rms_phase_retrim_deg", phase)
         figure(f"{direction}_rms_gain_retrim_db", gain)
 
-        # error budget by block
+        # split the error by block
         for line, (phase, gain) in budget(points, direction).items():
             figure(f"{direction}_budget_{line}_phase_deg", phase)
             figure(f"{direction}_budget_{line}_gain_db", gain)
 
-        # supply ripple sidebands of every table state
+        # predict the ripple sidebands of every table state
         deltas = ripple_deltas(networks, piva_vectors, vga_vectors, direction)
         levels = sidebands(points, entries, deltas, direction)
         for k, level in enumerate(levels):

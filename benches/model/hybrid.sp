@@ -2,7 +2,7 @@ jerboa-phasor model block: hybrid with its isolated port loaded as in the channe
 .include @HEADER@
 .include @NETLIST@
 
-* ports: 1 common, 2 thru (I), 3 coupled (Q)
+* Load the isolated port as the channel does, ports 1 common, 2 thru (I), 3 coupled (Q)
 Xhybrid com branch_i branch_q iso 0 hybrid
 Xiso iso 0 0 rppd w=4u l=0.5u b=0 m=1
 V1 com 0 dc 0 ac 0 portnum 1 z0 50

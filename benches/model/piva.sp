@@ -3,14 +3,14 @@ jerboa-phasor model block: PIVA in each sign, with its supply steps and gate rip
 .include @NETLIST@
 .include @ROOT@/spice/piva.spice
 
-* sign inputs at static CMOS levels through 1 kohm, as in the channel
+* Drive the sign inputs at static CMOS levels through 1 kohm, as in the channel
 Vdd vdd 0 dc {vdd} ac 0
 Vlow inv_low_drive 0 dc 0
 Vhigh inv_high_drive 0 dc {vdd}
 Rlow inv_low_drive inv_low 1k
 Rhigh inv_high_drive inv_high 1k
 
-* ports: 1-2 pass (inv low), 3-4 invert (inv high), input on the hybrid side
+* Place ports 1-2 on the pass copy (inv low) and 3-4 on the invert copy (inv high), input on the hybrid side
 Xpass in_pass out_pass inv_low vdd 0 piva
 Xinvert in_invert out_invert inv_high vdd 0 piva
 V1 in_pass 0 dc 0 ac 0 portnum 1 z0 50
@@ -26,7 +26,7 @@ let supply_nominal = op1.nominal
 let supply_step = @STEP@
 echo "supply_step $&supply_step" > piva.dat
 
-* S-parameters and switch gates at the supply and a step either side
+* Take S-parameters and switch gates at the supply and a step either side
 * compose reads '1 -1' as one difference, so the steps are set one by one
 let levels = vector(3) * 0
 let levels[1] = 1
@@ -56,7 +56,7 @@ foreach level nominal high low
   destroy all
 end
 
-* switch gate response to the supply at the ripple harmonics
+* Take the switch gates' response to the supply at the ripple harmonics
 setplot const
 alter vdd dc = $&supply_nominal
 alter vdd acmag = 1

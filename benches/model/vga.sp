@@ -6,12 +6,12 @@ jerboa-phasor model block: I and Q VGA stages biased from the dacs
 
 Vdd vdd 0 dc {vdd} ac 0
 
-* each stage on its own DAC, as in the channel
+* Bias each stage from its own DAC, as in the channel
 xdacs iref ci0 ci1 ci2 ci3 cq0 cq1 cq2 cq3 ibias_i ibias_q en_i en_q vdd 0 dacs
 xvga_i a_i b_i ibias_i tx en_i vdd 0 vga_stage
 xvga_q a_q b_q ibias_q tx en_q vdd 0 vga_stage
 
-* ports: 1-2 I stage, 3-4 Q stage, a on the PIVA side
+* Place ports 1-2 on the I stage and 3-4 on the Q stage, a on the PIVA side
 V1 a_i 0 dc 0 ac 0 portnum 1 z0 50
 V2 b_i 0 dc 0 ac 0 portnum 2 z0 50
 V3 a_q 0 dc 0 ac 0 portnum 3 z0 50
@@ -28,7 +28,7 @@ echo "supply_step $&supply_step" > vga.dat
 echo "reference_step $&reference_step" >> vga.dat
 echo "cascode_step $&cascode_step" >> vga.dat
 
-* codes whose supply sensitivity is needed, one flag per code
+* Flag the codes whose supply sensitivity is needed
 compose tx_ripple_codes values @TX_RIPPLE_CODES@
 compose rx_ripple_codes values @RX_RIPPLE_CODES@
 * compose reads '1 -1' as one difference, so the steps are set one by one
@@ -60,7 +60,7 @@ foreach direction 1 0
     source @ROOT@/benches/lib/apply_controls.ngs
     echo "model vga: $name code $code"
 
-    * nominal, then supply high, supply low, reference high and cascode gate high where flagged
+    * Run nominal, then supply high, supply low, reference high and cascode gate high where flagged
     * The stage's pins do not reach the cascode gate, so a lower threshold of
     * every cascode finger stands in for a higher gate.
     let index = 0
@@ -99,7 +99,7 @@ foreach direction 1 0
       let index = index + 1
     end
 
-    * gate-bias and cascode-gate response to the supply at the ripple harmonics
+    * Take the gate-bias and cascode-gate response to the supply at the ripple harmonics
     setplot const
     alter vdd dc = $&supply_nominal
     alter iref dc = $&reference_nominal

@@ -2,7 +2,7 @@ jerboa-phasor model block: Wilkinson combiner
 .include @HEADER@
 .include @NETLIST@
 
-* ports: 1 antenna (sum), 2 I, 3 Q
+* Place ports 1 antenna (sum), 2 I and 3 Q
 Xwilkinson sum sum_i sum_q 0 wilkinson
 V1 sum 0 dc 0 ac 0 portnum 1 z0 50
 V2 sum_i 0 dc 0 ac 0 portnum 2 z0 50
