@@ -206,6 +206,18 @@ def test_sidebands_take_the_worse_side(upper, lower):
     assert level == pytest.approx(20 * np.log10(expected), abs=1e-6)
 
 
+@pytest.mark.parametrize("order_three", [9.0, 1.0])
+def test_sidebands_take_the_worse_order(order_three):
+    points = ideal_points(vga_i={2: matched(2.0)}, vga_q={1: matched(1.0)})
+    deltas = sideband_deltas(2.0, 2.0)
+    for side in (1, -1):
+        deltas[("vga_i", 2, side * 3)] = matched(order_three)
+    harmonics = cascade.square_wave_harmonics((1, 3))
+    worst = max(2.0 * abs(harmonics[1]), order_three * abs(harmonics[3]))
+    level = model.sidebands(points, [(0, 0, 2, 1)], deltas, "tx")[0]
+    assert level == pytest.approx(20 * np.log10(worst / 2.0 / abs(1 + 0.5j)), abs=1e-6)
+
+
 @pytest.mark.parametrize("values, index", [([1.0, 3.0, 2.0], 1), ([3.0, 1.0, 2.0], 0), ([1.0, 2.0, 3.0], 2)])
 def test_worst_state_is_the_largest(values, index):
     assert model.worst_state(values) == index
