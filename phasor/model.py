@@ -9,6 +9,7 @@ import time
 import numpy as np
 
 from . import cascade, measure, search
+from . import tables as phase_tables
 from .dataio import read_vectors
 from .measure import MeasureError
 
@@ -25,37 +26,11 @@ REFERENCE_STEP = 0.4e-6
 CASCODE_STEP = 0.01
 RIPPLE = 100e6
 ORDERS = (1, 3, 5)
-TABLE_NAMES = ("inv_i", "inv_q", "code_i", "code_q")
 LEVELS = ("nominal", "high", "low", "reference", "cascode")
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
-
-
-def read_phase_table(path):
-    """The 16 entries (inv_i, inv_q, code_i, code_q) of each direction, from a checked table file."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
-    rows = {name: [int(value) for value in values.split()]
-            for name, values in re.findall(r"^compose (\w+) values ([\d ]+)$", text, re.MULTILINE)}
-    maxima = {name: int(value) for name, value in re.findall(r"^let (\w+)_max_state = (\d+)$", text, re.MULTILINE)}
-    tables = {}
-    for direction in DIRECTIONS:
-        columns = [rows.get(f"{direction}_{name}") for name in TABLE_NAMES]
-        if any(column is None or len(column) != 16 for column in columns):
-            raise MeasureError(f"{path}: the {direction} table lacks a row of 16 entries")
-        entries = list(zip(*columns))
-        if any(sign not in (0, 1) for entry in entries for sign in entry[:2]) or \
-                any(not 0 <= code <= 15 for entry in entries for code in entry[2:]):
-            raise MeasureError(f"{path}: a {direction} sign or code is out of range")
-        if not 0 <= maxima.get(direction, -1) <= 15:
-            raise MeasureError(f"{path}: no {direction} max-gain state")
-        tables[direction] = entries
-    return tables
 
 
 def fill_deck(name, folder, values):
@@ -111,13 +86,19 @@ def ripple_codes(entries):
     return " ".join("1" if code in used else "0" for code in cascade.CODES)
 
 
-def simulate_blocks(folder, tables):
-    """Run the block decks and write every block state as a Touchstone file."""
+def simulate_blocks(folder, tables=None):
+    """Run the block decks and write every block state as a Touchstone file.
+
+    The supply and bias steps of the VGA run at the codes that tables use;
+    without tables only the nominal states are simulated.
+    """
+    idle = " ".join("0" for _ in cascade.CODES)
     values = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": ROOT,
               "POINTS": FREQUENCIES.size, "START": FREQUENCIES[0], "STOP": FREQUENCIES[-1],
               "STEP": SUPPLY_STEP, "REFERENCE_STEP": REFERENCE_STEP, "CASCODE_STEP": CASCODE_STEP,
               "RIPPLE_POINTS": len(ORDERS), "RIPPLE_START": ORDERS[0] * RIPPLE, "RIPPLE_STOP": ORDERS[-1] * RIPPLE,
-              "TX_RIPPLE_CODES": ripple_codes(tables["tx"]), "RX_RIPPLE_CODES": ripple_codes(tables["rx"])}
+              "TX_RIPPLE_CODES": ripple_codes(tables["tx"]) if tables else idle,
+              "RX_RIPPLE_CODES": ripple_codes(tables["rx"]) if tables else idle}
     for name in ("hybrid", "wilkinson", "piva", "vga"):
         fill_deck(name, folder, values)
         run_deck(name, folder)
@@ -293,7 +274,7 @@ def sidebands(points, entries, deltas, direction):
 
 def run(folder):
     started = time.time()
-    tables = read_phase_table(TABLE)
+    tables = phase_tables.read(TABLE)
     written, piva_vectors, vga_vectors = simulate_blocks(folder, tables)
     networks = read_blocks(written)
     print(f"model: {len(networks)} block states read back from Touchstone files", flush=True)

@@ -11,7 +11,6 @@ from phasor.measure import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "model")
-TABLES = os.path.join(ROOT, "tests", "cases", "tables")
 ROOT_HALF = 1 / np.sqrt(2)
 
 
@@ -287,23 +286,6 @@ def test_missing_frequency_point_fails():
     network = cascade.read_network(os.path.join(CASES, "stage.s2p"), 2)
     with pytest.raises(MeasureError, match="no point at 27"):
         cascade.at_frequency(network, 27e9)
-
-
-def test_committed_table_reads():
-    tables = model.read_phase_table(os.path.join(ROOT, "tables", "phase_table.ngs"))
-    assert len(tables["tx"]) == 16 and len(tables["rx"]) == 16
-    assert all(len(entry) == 4 for entry in tables["tx"])
-
-
-@pytest.mark.parametrize("case", ["short_row", "code_out_of_range", "bad_max_state", "missing_row", "not_a_table"])
-def test_broken_table_fails(case):
-    with pytest.raises(MeasureError):
-        model.read_phase_table(os.path.join(TABLES, f"{case}.ngs"))
-
-
-def test_missing_table_fails(tmp_path):
-    with pytest.raises(MeasureError, match="cannot read"):
-        model.read_phase_table(str(tmp_path / "phase_table.ngs"))
 
 
 def test_missing_simulated_vector_fails():
