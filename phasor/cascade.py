@@ -91,7 +91,7 @@ def points_at(blocks, frequency):
 
 
 def candidate_entries():
-    """Every sign pair and code pair, in the order of search.candidates."""
+    """Every sign pair and code pair: signs outermost, then code_i, then code_q."""
     return [(inv_i, inv_q, a, b) for inv_i, inv_q in SIGN_PAIRS for a, b in itertools.product(CODES, CODES)]
 
 

@@ -107,17 +107,20 @@ def quadrature_sweep(amplitude, residual=0.001, skew_deg=0.0):
     return sweep
 
 
-def test_candidates_count_the_residual_once():
-    sweep = quadrature_sweep(np.sqrt(STEPS / 15), residual=0.01)
-    entries, gains = search.candidates(sweep)
-    index = entries.index((0, 0, 15, 15))
-    assert gains[index] == pytest.approx(1 + 1j + 0.01)
-    assert gains[entries.index((0, 0, 0, 0))] == pytest.approx(0.01)
+def superposed(sweep):
+    """Every sign pair and code pair as G(a, 0) + G(0, b) - G(0, 0), in the model's candidate order."""
+    entries, gains = [], []
+    for (inv_i, inv_q), (branch_i, branch_q) in sweep.items():
+        for a in range(16):
+            for b in range(16):
+                entries.append((inv_i, inv_q, a, b))
+                gains.append(branch_i[a] + branch_q[b] - branch_i[0])
+    return entries, np.array(gains)
 
 
 def test_search_steers_a_known_vector_sum():
     sweep = quadrature_sweep(np.sqrt(STEPS / 15))
-    entries, gains = search.candidates(sweep)
+    entries, gains = superposed(sweep)
     anchor, radius, chosen = search.search_direction(entries, gains)
     predicted = gains[chosen]
     assert entries[anchor][3] == 0
@@ -130,7 +133,7 @@ def test_search_steers_a_known_vector_sum():
 
 def test_search_fails_without_a_reachable_radius():
     sweep = quadrature_sweep(np.zeros(16), residual=0.0)
-    entries, gains = search.candidates(sweep)
+    entries, gains = superposed(sweep)
     with pytest.raises(MeasureError):
         search.search_direction(entries, gains)
 
