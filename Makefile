@@ -206,3 +206,10 @@ logic:
 
 flow:
 	$(PYTHON) flow/run.py --work build/flow
+
+# Datasheet curves from the last 'make test', committed under doc
+SPEC := build/signoff/phasor/spec
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PYTHON) tools/plot_states.py $(SPEC)/states doc/states.png
+	$(PYTHON) tools/plot_model.py $(SPEC)/model doc/model_band.png doc/model_sidebands.png

@@ -445,6 +445,12 @@ Supply 6.7% above quiescent 200 ns after reset at ss_hot
    supply current rises from 0.35 to 0.69 mA at tt and from 0.17 to
    0.34 mA at ss_hot, and is 1.30 mA at ff_cold.
 
+The balance capacitors and the second keep-alive stack are placed beside the
+drawn core, in ``spice/ref_balance.spice`` and ``spice/vga_stage.spice``, as
+schematic devices. They belong with dacs and vga, and are not drawn yet, so
+DRC and LVS of the core do not cover them and the channel simulates them
+without extracted wiring.
+
 With both changes, commit 44af6ce gives these figures (same command, one run
 at each corner).
 
@@ -491,3 +497,46 @@ and ss_cold, current and stability at tt, saturation at ss_cold and kick at
 ff_cold. Each matches the landed channel to the digits given in the README
 and in ``doc/records/kick.txt``, and states at ss_hot matches a run of the
 landed channel to four digits.
+
+Model and table search (``phasor/model.py``, ``phasor/search.py``)
+--------------------------------------------------------------------
+
+Search prediction off by 1.4 deg and 0.17 dB
+   The table search formed each candidate as G(a,0) + G(0,b) - G(0,0) from
+   whole-channel runs with one branch swept and the other at code 0. That
+   sum misses the loading of one branch by the other through the hybrid, the
+   Wilkinson and the VGA port match, so the chosen states measured up to
+   1.37 deg and 0.17 dB from their prediction at tt on the extracted core.
+   The search now predicts every sign pair and code pair from the model's
+   block networks at 28 GHz, connected whole with scikit-rf. ``signoff sim
+   signoff/phasor.toml search --corner tt`` on commit bb5ce6c gives
+   0.0026 and 0.0022 deg and 0.00075 and 0.00062 dB (TX and RX).
+
+Searched RX table worse than the committed one
+   With exact predictions, the same run chose the committed TX table, but an
+   RX table that measures 1.50 deg and -5.47 dB on the whole channel, against
+   1.30 deg and -5.28 dB for the committed RX table. The search takes the
+   largest radius that every state reaches within its error bounds, and then
+   the entry nearest each target, so its states sit near that radius. The
+   committed RX table came from the earlier search, whose refinement on
+   measured neighbours scaled the targets by the anchor's prediction error
+   and so picked larger entries. The committed tables are kept, so
+   ``make tables`` no longer reproduces the RX table. A search that trades
+   radius against phase error on the model reached 1.22 deg at -5.58 dB,
+   which buys phase error with gain, and was not adopted.
+
+Q branch fed from the I branch's output
+   When scikit-rf's ``connect`` joins a two-port to an N-port, the two-port's
+   free port takes the place of the joined port. The first cascade connected
+   the Q branch to the port that the I branch had taken. The vector-sum test
+   with hand-computed blocks caught it, and the Q branch now joins at the
+   hybrid's second port.
+
+Ripple sidebands 3.7 dB pessimistic at tt
+   The first ripple model took the VGA stage's whole static supply
+   sensitivity, less the common-source gate's part, as unfiltered. Most of
+   that change goes through the cascode gate, which its RC filter attenuates
+   about 100 times at 100 MHz. The model now splits the change into the
+   common-source gate (moved by a reference step), the cascode gate (moved
+   by a cascode threshold step) and the drain feed, each scaled by its node's
+   AC response from the supply.

@@ -6,7 +6,9 @@ only the requirements and the plan, and who tried to break it with concrete
 cases. A second reading of the plan and the specification added cases S1 to
 S4. The first channel was then reviewed as built, by simulation at one corner
 at a time with probes in copies of the project, which added cases V1 to V6,
-and the second cut of the VGA answers them.
+and the second cut of the VGA answers them. The work that drew the core and
+built the model and the logic was read against the specification before it
+started, which added cases W1 to W5.
 Each row names the failing case, its severity, the fix that was made, and the
 test or run that now covers it. Where that test is not built yet, the row says
 so and the item stands in ``signoff/pending``.
@@ -27,10 +29,12 @@ so and the item stands in ``signoff/pending``.
        8 degrees.
      - high
      - Residual at code 0 at least 35 dB below full code at every corner,
-       with the active cascode gate pulled to vss. Candidates are
-       G(a,0) + G(0,b) - G(0,0) from whole-channel runs, targets are anchored
-       on the simulated state 0, and the chosen entries and their one-code
-       neighbours are simulated again.
+       with the active cascode gate pulled to vss. Candidates were
+       G(a,0) + G(0,b) - G(0,0) from whole-channel runs, which still missed
+       the loading of one branch by the other by up to 1.4 deg. They are now
+       predicted by the model's connected block networks, targets are
+       anchored on the predicted state 0, and the chosen entries and their
+       one-code neighbours are simulated on the whole channel.
      - ``search`` bench: rows ``search_prediction_phase_tx/rx`` (0.5 deg)
        and ``search_prediction_gain_tx/rx`` (0.1 dB). ``states`` bench: rows
        ``tx_residual`` and ``rx_residual`` at every corner.
@@ -238,3 +242,41 @@ so and the item stands in ``signoff/pending``.
        DAC on its own supply. The kick bench is built (R4).
      - ``current`` bench prints ``dac_full`` and ``mirror_ratio``;
        ``tests/test_post.py`` checks the ratio.
+   * - W1
+     - Saturation rows read through device names fail on the extracted core,
+       which renumbers and splits devices, and an ngspice error in the
+       current bench would void the supply-current row with them.
+     - medium
+     - Node voltages by net name, and device quantities from a kit device of
+       the same size at the probed bias, in a bench of their own.
+     - ``saturation`` bench, six rows at every corner.
+   * - W2
+     - A carrier-on switch bench of 300 ns at 1 ps steps costs about 19
+       minutes a corner.
+     - medium
+     - A carrier-free switch bench in CI on currents and bias nodes, and the
+       carrier-on settling as a recorded make target.
+     - ``switch`` bench, rows ``tx/rx_switch_settling``; ``make
+       switch-carrier``.
+   * - W3
+     - A signed model-agreement figure passes TX +0.2 and RX -3.0 deg.
+     - medium
+     - The figure is the larger absolute difference of the two directions.
+     - ``model`` bench, row ``model_agreement``; ``tests/test_model.py``
+       checks both orders and both signs.
+   * - W4
+     - The residual and search-prediction rows stood pending with no part of
+       the work to close them.
+     - low
+     - The residual rows went with the drawn core, the search-prediction
+       rows with the model.
+     - ``states`` bench, rows ``tx/rx_residual``; ``search`` bench, rows
+       ``search_prediction_*``.
+   * - W5
+     - A stepping bench with phase_ctrl in d_cosim printed figures that no
+       row judged.
+     - medium
+     - Own rows at every corner: stepping failures at most 0, and each step
+       settled within 100 ns.
+     - ``stepping`` bench, rows ``stepping_failures``,
+       ``rx_step_settling``, ``tx_step_settling`` and ``reset_settling``.
