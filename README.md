@@ -90,9 +90,10 @@ how each review case is covered.
 
 The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45 with its Icarus
 Verilog plug-in (ivlng), Icarus Verilog 13, xschem, Magic, KLayout's Python
-module in `$PYTHON_EXE`, and `signoff`, the project's sign-off command. Only a
-run whose last line is `SIGNOFF PASS` is signed off. Both commands below
-install the Python packages they need.
+module in `$PYTHON_EXE`, Yosys with read_slang, OpenROAD-flow-scripts in
+`$FLOW_HOME`, and `signoff`, the project's sign-off command. Only a run whose
+last line is `SIGNOFF PASS` is signed off. Both commands below install the
+Python packages they need (numpy, scipy, scikit-rf, matplotlib and pytest).
 
 Run the 16 states of each direction at typical, print the phase tables and
 each state's figures:
