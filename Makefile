@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SIM := build/signoff/phasor.sim
 ALL_STATES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
-.PHONY: all setup netlists states tables test pytest signoff pending block \
+.PHONY: all setup netlists states tables test pytest signoff compare pending block \
         p1db-all-states ripple-all-states kick switch-carrier crossings clean
 
 all: netlists
@@ -60,7 +60,7 @@ tables: setup netlists $(CORE_VIEWS)
 	$(PYTHON) -m phasor.tables tables/phase_table.ngs rtl/phase_table.svh
 
 # Unit tests, then the whole sign-off of the drawn core and of the channel, then the open items
-test: pytest signoff pending
+test: pytest signoff compare pending
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
@@ -71,6 +71,11 @@ signoff: setup netlists $(CORE_VIEWS)
 	$(SIGNOFF) run signoff/core.toml || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status
+
+# Model's max-gain sidebands against the ripple bench's, from the channel's sign-off run
+compare:
+	@echo "== model against ripple bench sidebands"
+	$(PYTHON) -m phasor.compare build/signoff/phasor
 
 pending:
 	@echo "== signoff/pending (open items)"
