@@ -23,10 +23,10 @@ CARRIER = 28e9
 SUPPLY_STEP = 0.015
 # 2% of the 20 uA reference
 REFERENCE_STEP = 0.4e-6
-CASCODE_STEP = 0.01
 RIPPLE = 100e6
 ORDERS = (1, 3, 5)
-LEVELS = ("nominal", "high", "low", "reference", "cascode")
+LEVELS = ("nominal", "high", "low", "reference", "feed")
+STAGE = os.path.join(ROOT, "spice", "vga_stage.spice")
 
 
 def figure(name, value):
@@ -80,6 +80,28 @@ def read_dat(folder, name):
     return read_vectors(path, names)
 
 
+def feed_stage(folder, source=STAGE):
+    """Write vga_stage_feed, a copy of vga_stage whose drain feed coils take their supply from an own pin."""
+    try:
+        with open(source) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {source}: {error.strerror}") from error
+    header = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", "vga_stage"]]
+    end = [k for k, line in enumerate(lines) if line.split()[:2] == [".ends", "vga_stage"]]
+    feeds = [k for k, line in enumerate(lines) if line.lower().startswith("xfeed_") and line.split()[2:3] == ["vdd"]]
+    if len(header) != 1 or len(end) != 1 or len(feeds) != 2:
+        raise MeasureError(f"{source}: no vga_stage subcircuit with two drain feeds on vdd")
+    lines[header[0]] = lines[header[0]].replace("vga_stage", "vga_stage_feed", 1) + " feed"
+    lines[end[0]] = ".ends vga_stage_feed"
+    for k in feeds:
+        lines[k] = re.sub(r"^(\S+\s+\S+\s+)vdd\b", r"\1feed", lines[k])
+    path = os.path.join(folder, "vga_stage_feed.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
 def ripple_codes(entries):
     """Flags of the codes that a direction's table uses in either branch."""
     used = {code for entry in entries for code in entry[2:]}
@@ -95,7 +117,7 @@ def simulate_blocks(folder, tables=None):
     idle = " ".join("0" for _ in cascade.CODES)
     values = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": ROOT,
               "POINTS": FREQUENCIES.size, "START": FREQUENCIES[0], "STOP": FREQUENCIES[-1],
-              "STEP": SUPPLY_STEP, "REFERENCE_STEP": REFERENCE_STEP, "CASCODE_STEP": CASCODE_STEP,
+              "STEP": SUPPLY_STEP, "REFERENCE_STEP": REFERENCE_STEP, "STAGE": feed_stage(folder),
               "RIPPLE_POINTS": len(ORDERS), "RIPPLE_START": ORDERS[0] * RIPPLE, "RIPPLE_STOP": ORDERS[-1] * RIPPLE,
               "TX_RIPPLE_CODES": ripple_codes(tables["tx"]) if tables else idle,
               "RX_RIPPLE_CODES": ripple_codes(tables["rx"]) if tables else idle}
@@ -221,11 +243,11 @@ def ripple_deltas(networks, piva_vectors, vga_vectors, direction):
                 node = response[index] if side > 0 else np.conj(response[index])
                 deltas[("piva", sign, side * order)] = per_supply if per_gate is None else per_gate * node
 
-    # VGA: the common-source gate bias (VGS, moved by the reference), the
-    # cascode gate (moved through the cascode threshold) and the drain feed,
-    # which takes the rest of the static change and follows the supply at
-    # every harmonic. The cascode gate hangs on vcg, which carries no DC
-    # current, so it follows the supply one to one at DC.
+    # VGA: the drain feeds, which follow the supply at every harmonic, the
+    # common-source gate bias (VGS, moved by the reference) and the cascode
+    # gate, which takes the rest of the static change. The cascode gate hangs
+    # on vcg, which carries no DC current, so it follows the supply one to one
+    # at DC.
     device, gate_node, cascode_node = ("tx", "gtx", "ctx") if direction == "tx" else ("rx", "grx", "crx")
     for stage in ("i", "q"):
         for code in cascade.CODES:
@@ -235,12 +257,12 @@ def ripple_deltas(networks, piva_vectors, vga_vectors, direction):
             s = {level: at(networks[f"vga_{stage}_{direction}_c{code:02d}_{level}"], CARRIER) for level in LEVELS}
             bias = {level: vga_vectors[f"{prefix}_{level}_{stage}_vgs_{device}"][0] for level in LEVELS}
             per_gate, _ = sensitivity(s["reference"], s["nominal"], bias["reference"], bias["nominal"], 1.0)
-            per_cascode = (s["cascode"] - s["nominal"]) / CASCODE_STEP
-            if code > 0 and not np.any(per_cascode):
-                raise MeasureError(f"{direction} code {code}: the cascode threshold step left stage {stage} unchanged")
-            drain = (s["high"] - s["low"]) / (2 * SUPPLY_STEP) - per_cascode
+            drain = (s["feed"] - s["nominal"]) / SUPPLY_STEP
+            if code > 0 and not np.any(drain):
+                raise MeasureError(f"{direction} code {code}: the drain feed step left stage {stage} unchanged")
+            per_cascode = (s["high"] - s["low"]) / (2 * SUPPLY_STEP) - drain
             if per_gate is not None:
-                drain = drain - per_gate * (bias["high"] - bias["low"]) / (2 * SUPPLY_STEP)
+                per_cascode = per_cascode - per_gate * (bias["high"] - bias["low"]) / (2 * SUPPLY_STEP)
             gate = ripple_response(vga_vectors, f"{prefix}_{stage}_ripple_{gate_node}")
             cascode_gate = ripple_response(vga_vectors, f"{prefix}_{stage}_ripple_{cascode_node}")
             for index, order in enumerate(ORDERS):

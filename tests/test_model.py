@@ -126,48 +126,91 @@ def one_point(s):
     return skrf.Network(frequency=skrf.Frequency.from_f([model.CARRIER], unit="hz"), s=[s], z0=50)
 
 
-def test_ripple_deltas_split_the_vga_three_ways_and_scale_the_piva_gate():
-    # VGA I stage, TX code 5: 2 per volt of VGS, 0.5j per volt of cascode gate, 0.1 per volt of drain
-    per_gate, per_cascode, per_drain = 2.0, 0.5j, 0.1
+BASE = np.array([[0.1, 0], [1.0, 0.2]], dtype=complex)
+UNIT = np.array([[0, 0], [1, 0]], dtype=complex)
+GATE = np.array([0.1 + 0.1j, 0.05 - 0.2j, 0.01j])
+CASCODE_GATE = np.array([0.05j, 0.02, -0.01])
+SWITCH = np.array([0.04 - 0.03j, 0.01, 0.002j])
+
+
+def ripple_inputs(per_gate, per_cascode, per_drain):
+    """Block states of TX code 5 on both VGA stages and of both PIVA signs, with the bias and ripple vectors."""
     step = model.SUPPLY_STEP
-    base = np.array([[0.1, 0], [1.0, 0.2]], dtype=complex)
-    unit = np.array([[0, 0], [1, 0]], dtype=complex)
-    vgs = {"nominal": 0.7, "high": 0.699, "low": 0.701, "reference": 0.71, "cascode": 0.7}
-    changes = {"nominal": 0, "reference": per_gate * 0.01, "cascode": per_cascode * model.CASCODE_STEP,
+    vgs = {"nominal": 0.7, "high": 0.699, "low": 0.701, "reference": 0.71, "feed": 0.7}
+    changes = {"nominal": 0, "reference": per_gate * 0.01, "feed": per_drain * step,
                "high": per_gate * -0.001 + (per_cascode + per_drain) * step,
                "low": per_gate * 0.001 - (per_cascode + per_drain) * step}
     networks, vectors = {}, {"tx5_high_s11_re": np.zeros(1)}
     for level in model.LEVELS:
         for stage in ("i", "q"):
-            networks[f"vga_{stage}_tx_c05_{level}"] = one_point(base + changes[level] * unit)
+            networks[f"vga_{stage}_tx_c05_{level}"] = one_point(BASE + changes[level] * UNIT)
             vectors[f"tx5_{level}_{stage}_vgs_tx"] = np.array([vgs[level]])
-    gate = np.array([0.1 + 0.1j, 0.05 - 0.2j, 0.01j])
-    cascode_gate = np.array([0.05j, 0.02, -0.01])
     for stage in ("i", "q"):
-        vectors.update({f"tx5_{stage}_ripple_gtx_re": gate.real, f"tx5_{stage}_ripple_gtx_im": gate.imag,
-                        f"tx5_{stage}_ripple_ctx_re": cascode_gate.real, f"tx5_{stage}_ripple_ctx_im": cascode_gate.imag})
+        vectors.update({f"tx5_{stage}_ripple_gtx_re": GATE.real, f"tx5_{stage}_ripple_gtx_im": GATE.imag,
+                        f"tx5_{stage}_ripple_ctx_re": CASCODE_GATE.real,
+                        f"tx5_{stage}_ripple_ctx_im": CASCODE_GATE.imag})
 
     # PIVA: 0.3 per volt of switch gate when passing, a gate that stays put when inverting
-    switch = np.array([0.04 - 0.03j, 0.01, 0.002j])
     piva_vectors = {"pass_high_gate": np.array([1.215]), "pass_low_gate": np.array([1.185]),
                     "invert_high_gate": np.array([1.0e-7]), "invert_low_gate": np.array([0.9e-7]),
-                    "pass_ripple_gate_re": switch.real, "pass_ripple_gate_im": switch.imag,
-                    "invert_ripple_gate_re": switch.real, "invert_ripple_gate_im": switch.imag}
-    networks["piva_pass_high"] = one_point(base + 0.3 * 0.015 * unit)
-    networks["piva_pass_low"] = one_point(base - 0.3 * 0.015 * unit)
-    networks["piva_invert_high"] = one_point(base + 0.006 * unit)
-    networks["piva_invert_low"] = one_point(base)
+                    "pass_ripple_gate_re": SWITCH.real, "pass_ripple_gate_im": SWITCH.imag,
+                    "invert_ripple_gate_re": SWITCH.real, "invert_ripple_gate_im": SWITCH.imag}
+    networks["piva_pass_high"] = one_point(BASE + 0.3 * 0.015 * UNIT)
+    networks["piva_pass_low"] = one_point(BASE - 0.3 * 0.015 * UNIT)
+    networks["piva_invert_high"] = one_point(BASE + 0.006 * UNIT)
+    networks["piva_invert_low"] = one_point(BASE)
+    return networks, piva_vectors, vectors
 
-    deltas = model.ripple_deltas(networks, piva_vectors, vectors, "tx")
+
+def test_ripple_deltas_split_the_vga_three_ways_and_scale_the_piva_gate():
+    # VGA I stage, TX code 5: 2 per volt of VGS, 0.5j per volt of cascode gate, 0.1 per volt of drain
+    per_gate, per_cascode, per_drain = 2.0, 0.5j, 0.1
+    deltas = model.ripple_deltas(*ripple_inputs(per_gate, per_cascode, per_drain), "tx")
     for index, order in enumerate(model.ORDERS):
-        upper = per_gate * gate[index] + per_cascode * cascode_gate[index] + per_drain
-        lower = per_gate * np.conj(gate[index]) + per_cascode * np.conj(cascode_gate[index]) + per_drain
+        upper = per_gate * GATE[index] + per_cascode * CASCODE_GATE[index] + per_drain
+        lower = per_gate * np.conj(GATE[index]) + per_cascode * np.conj(CASCODE_GATE[index]) + per_drain
         assert deltas[("vga_i", 5, order)][1, 0] == pytest.approx(upper, abs=1e-9)
         assert deltas[("vga_q", 5, -order)][1, 0] == pytest.approx(lower, abs=1e-9)
-        assert deltas[("piva", 0, order)][1, 0] == pytest.approx(0.3 * switch[index], abs=1e-9)
-        assert deltas[("piva", 0, -order)][1, 0] == pytest.approx(0.3 * np.conj(switch[index]), abs=1e-9)
-        assert deltas[("piva", 1, order)][1, 0] == pytest.approx(0.006 / (2 * step), abs=1e-9)
+        assert deltas[("piva", 0, order)][1, 0] == pytest.approx(0.3 * SWITCH[index], abs=1e-9)
+        assert deltas[("piva", 0, -order)][1, 0] == pytest.approx(0.3 * np.conj(SWITCH[index]), abs=1e-9)
+        assert deltas[("piva", 1, order)][1, 0] == pytest.approx(0.006 / (2 * model.SUPPLY_STEP), abs=1e-9)
     assert ("vga_i", 4, 1) not in deltas
+
+
+def test_ripple_deltas_refuse_a_feed_step_that_leaves_the_stage_unchanged():
+    with pytest.raises(MeasureError, match="drain feed step left stage i unchanged"):
+        model.ripple_deltas(*ripple_inputs(2.0, 0.5j, 0.0), "tx")
+
+def test_feed_stage_moves_only_the_drain_feeds_to_their_own_pin(tmp_path):
+    with open(model.STAGE) as handle:
+        source = handle.read().splitlines()
+    with open(model.feed_stage(str(tmp_path))) as handle:
+        copy = handle.read().splitlines()
+    assert len(copy) == len(source)
+    changed = [(before, after) for before, after in zip(source, copy) if before != after]
+    assert changed[0][1].split() == changed[0][0].replace("vga_stage", "vga_stage_feed").split() + ["feed"]
+    assert changed[-1][1] == ".ends vga_stage_feed"
+    feeds = changed[1:-1]
+    assert len(feeds) == 2
+    for before, after in feeds:
+        assert before.split()[2] == "vdd" and after.split()[2] == "feed"
+        assert after.split()[:2] + after.split()[3:] == before.split()[:2] + before.split()[3:]
+
+
+@pytest.mark.parametrize("text", ["* VGA stage\n.subckt vga_stage a b vdd vss\nR1 a vdd 1k\n.ends vga_stage\n",
+                                  "* VGA stage\n.subckt vga_stage a b vdd vss\nXfeed_a a vdd coil\n.ends vga_stage\n",
+                                  "* VGA stage\nXfeed_a a vdd coil\nXfeed_b b vdd coil\n"])
+def test_feed_stage_refuses_a_stage_without_two_feeds(tmp_path, text):
+    source = tmp_path / "stage.spice"
+    source.write_text(text)
+    with pytest.raises(MeasureError, match="two drain feeds"):
+        model.feed_stage(str(tmp_path), str(source))
+
+
+def test_feed_stage_refuses_a_missing_stage(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        model.feed_stage(str(tmp_path), str(tmp_path / "absent.spice"))
+
 
 def test_square_wave_harmonics_of_the_ripple_supply():
     harmonics = cascade.square_wave_harmonics((1, 2, 3))
