@@ -336,22 +336,37 @@ The model predicts the sidebands of every table state from the ripple bench's
 the supply 15 mV either side of nominal, and an AC run from the supply gives
 the response of the bias nodes at 100, 300 and 500 MHz. The PIVA takes the
 supply only through its switch gates, so its static change is scaled by the
-gate's response. The VGA stage's change is split three ways: through VGS of
-the common-source device (moved by a 2% step of the reference), through the
-cascode gate (moved by a 10 mV lower threshold of the cascode fingers, since
-the stage's pins do not reach that gate) and the rest, which is the drain
-feed and follows the supply at every harmonic. Each part is scaled by its
-node's response. Even orders vanish for the symmetric square wave.
+gate's response. The VGA stage's change is split three ways. The model's vga
+deck runs a copy of vga_stage whose two drain feed coils take the supply from
+their own pin, and a 15 mV step of the feeds alone gives the drain's share,
+which follows the supply at every harmonic. A 2% step of the reference gives
+the change per volt of VGS of the common-source device, which is scaled by the
+gate's response. The cascode gate takes the rest of the static change, since
+it follows the supply one to one at DC, and is scaled by its own node's
+response. Even orders vanish for the symmetric square wave.
+
+Note that a lower threshold of the cascode fingers cannot stand in for a
+higher cascode gate. It reproduces the cascode's current, gm and gds, but not
+its gate-drain overlap charge, which sets part of the output capacitance. The
+split that took the drain as the rest of the static change therefore put that
+error on the part that follows the supply at 100 MHz, and read as much as
+5 dB below the ripple bench.
 
 The model's sideband of each direction's max-gain state stands beside the
 ripple bench's in the stretch rows ``model_tx_ripple_sideband`` and
 ``model_rx_ripple_sideband``, and ``python3 -m phasor.compare`` prints the
-difference at each corner from a sign-off run. The table below compares the
-two from ``signoff sim signoff/phasor.toml model --corner CORNER`` and
-``signoff sim signoff/phasor.toml ripple --corner CORNER`` on this revision.
-Both benches name the same max-gain states. The model reads 1.1 to 5.0 dB
-below the transistor bench, least at tt and most at ff_cold, so it ranks the
-states but does not yet replace the ripple bench.
+difference at each corner from a sign-off run. The table below gives the
+model from ``signoff sim signoff/phasor.toml model --corner CORNER --samples 0``
+on this revision, beside the ripple bench from ``signoff sim
+signoff/phasor.toml ripple --corner CORNER``. The ripple bench figures were
+taken before the model's split was changed, which leaves the design and that
+bench as they were, and a run at ss_cold on this revision gave the same
+-41.9 dBc (TX) and -42.7 dBc (RX). Both use the extracted vga and dacs, and
+both benches name the same max-gain states. The model lies within 0.4 dB of
+the ripple bench where the max-gain state drives one branch (tt TX, ff_cold),
+and 1.0 to 1.8 dB below it where both PIVAs invert and both branches carry the
+carrier (tt RX and the slow corners). The cause of that gap is not known, so
+the model ranks the states but does not replace the ripple bench.
 
 .. list-table:: Sideband of the max-gain state (dBc), model / ripple bench
    :header-rows: 1
@@ -362,15 +377,16 @@ states but does not yet replace the ripple bench.
      - ss_hot
      - ff_cold
    * - TX
-     - -47.3 / -46.2 (state 0)
-     - -44.0 / -41.9 (state 10)
-     - -45.1 / -42.5 (state 10)
-     - -49.4 / -45.3 (state 0)
+     - -46.1 / -46.2 (state 0)
+     - -43.5 / -41.9 (state 10)
+     - -44.3 / -42.5 (state 10)
+     - -45.1 / -45.3 (state 0)
    * - RX
-     - -45.3 / -43.5 (state 11)
-     - -43.5 / -42.7 (state 11)
+     - -44.5 / -43.5 (state 11)
+     - -43.9 / -42.7 (state 11)
      - -44.5 / -43.4 (state 11)
-     - -49.6 / -44.5 (state 0)
+     - -44.9 / -44.5 (state 0)
 
-The model's worst table state lies at -45.1 dBc (TX) and -45.2 dBc (RX) at
-tt, and at -42.8 dBc (TX, state 11) and -43.0 dBc (RX, state 15) at ss_cold.
+The model's worst table state lies at -43.5 dBc (TX, state 10) and -43.6 dBc
+(RX, state 14) at tt, and at -43.1 dBc (TX, state 11) and -43.2 dBc (RX,
+state 15) at ss_cold.
