@@ -360,8 +360,8 @@ model from ``signoff sim signoff/phasor.toml model --corner CORNER --samples 0``
 on this revision, beside the ripple bench from ``signoff sim
 signoff/phasor.toml ripple --corner CORNER``. The ripple bench figures were
 taken before the model's split was changed, which leaves the design and that
-bench as they were, and a run at ss_cold on this revision gave the same
--41.9 dBc (TX) and -42.7 dBc (RX). Both use the extracted vga and dacs, and
+bench as they were. Runs at ss_cold and ff_cold on this revision gave the
+same figures to 0.1 dB. Both use the extracted vga and dacs, and
 both benches name the same max-gain states. The model lies within 0.4 dB of
 the ripple bench where the max-gain state drives one branch (tt TX, ff_cold),
 and 1.0 to 1.8 dB below it where both PIVAs invert and both branches carry the
