@@ -81,7 +81,7 @@ def read_dat(folder, name):
 
 
 def feed_stage(folder, source=STAGE):
-    """Write vga_stage_feed, a copy of vga_stage whose drain feed coils take their supply from an own pin."""
+    """Write vga_stage_feed, a copy of vga_stage whose drain feed coils take their supply from a separate pin."""
     try:
         with open(source) as handle:
             lines = handle.read().splitlines()
