@@ -540,3 +540,23 @@ Ripple sidebands 3.7 dB pessimistic at tt
    common-source gate (moved by a reference step), the cascode gate (moved
    by a cascode threshold step) and the drain feed, each scaled by its node's
    AC response from the supply.
+
+Ripple sidebands 4 dB optimistic at ff_cold
+   The split then stood in for a higher cascode gate by a lower threshold of
+   the cascode fingers, and the drain feed took the rest of the static
+   supply change. The threshold step matched a supply step on the cascode's
+   current, gm and gds within 0.1%, but not on its gate-drain overlap
+   capacitance, and that error landed in the unfiltered drain part. The
+   max-gain states read 1.1 to 5.0 dB below the ripple bench. The model's
+   VGA deck now steps the two drain-feed coils alone, from a copy of
+   vga_stage with the feeds on a pin of their own, and the cascode gate takes
+   the rest. ``signoff sim signoff/phasor.toml model --corner C`` on commit
+   2a68824 then agrees with the ripple bench within 0.4 dB where the
+   max-gain state has both PIVAs in pass (TX at tt and ff_cold, RX at
+   ff_cold). Where both PIVAs invert (RX at tt, both directions at the slow
+   corners) the model still reads 1.0 to 1.8 dB optimistic. Inside the
+   channel each VGA output then carries about 1.2 dB more sideband than the
+   same stage between 50 ohm ports, with the same bias-node ripple, and the
+   cause is not found. The pull-downs gated by nrx follow the supply at
+   every harmonic but are counted with the cascode gate, about 3% of the
+   total at ff_cold.
