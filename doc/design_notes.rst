@@ -552,9 +552,10 @@ Ripple sidebands 4 dB optimistic at ff_cold
    vga_stage with the feeds on a pin of their own, and the cascode gate takes
    the rest. ``signoff sim signoff/phasor.toml model --corner C`` on commit
    2a68824 then agrees with the ripple bench within 0.4 dB where the
-   max-gain state has both PIVAs in pass (TX at tt and ff_cold, RX at
-   ff_cold). Where both PIVAs invert (RX at tt, both directions at the slow
-   corners) the model still reads 1.0 to 1.8 dB optimistic. Inside the
+   max-gain state is state 0, with the I branch alone at full code (TX at tt
+   and ff_cold, RX at ff_cold). Where it drives both branches with both PIVAs
+   inverting (RX at tt, both directions at the slow corners) the model still
+   reads 1.0 to 1.9 dB optimistic. Inside the
    channel each VGA output then carries about 1.2 dB more sideband than the
    same stage between 50 ohm ports, with the same bias-node ripple, and the
    cause is not found. The pull-downs gated by nrx follow the supply at

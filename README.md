@@ -27,22 +27,25 @@ typical corner, maps the phase state to the two signs and the two codes.
 
 ## Results
 
-Figures from `make test` (`signoff run signoff/phasor.toml`) on a clean clone
-of commit 362eaef, at 28 GHz with the typical tables and no trim. The VGAs and
-the DACs are drawn, and every channel row runs with them extracted (vga with
-its fingers merged back into the schematic's devices). The hybrid, the PIVAs
-and the Wilkinson are schematics with estimated wire loads. Corners are tt
-(1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold
-(1.32 V, -40 C). The mismatch runs are 10 fixed seeds at tt and at ss_hot.
-signoff prints these rows as met "on the schematic", since the channel's top
-level and its passive blocks are schematics, while the netlist it simulates
-holds the extracted vga and dacs.
+Figures from `make test` (`signoff run` on `signoff/core.toml` and
+`signoff/phasor.toml`) on a clean clone of commit 5ad7468, at 28 GHz with the
+typical tables and no trim. Both configurations ended `SIGNOFF PASS`, and
+`signoff/pending` holds no row. The VGAs and the DACs are drawn, and every
+channel row runs with them extracted (vga with its fingers merged back into
+the schematic's devices). The hybrid, the PIVAs and the Wilkinson are
+schematics with estimated wire loads. Corners are tt (1.2 V, 27 C), ss_cold
+(1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C). The
+mismatch runs are 10 fixed seeds at tt and at ss_hot. signoff prints the
+channel rows as met "on the schematic", since the channel's top level and
+its passive blocks are schematics, while the netlist it simulates holds the
+extracted vga and dacs. `doc/datasheet.rst` gives every figure at every
+corner.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | States steered, TX / RX | 16 | 16 / 16 | 16 / 16 at every corner | met |
 | RMS phase error, TX / RX | at most 6 deg | 1.51 / 1.30 deg | 2.33 / 2.47 deg (ff_cold) | met |
-| RMS phase error over mismatch, TX / RX (worst seed) | at most 6 deg | 1.99 / 1.91 deg | 1.31 / 2.31 deg (ss_hot) | met |
+| RMS phase error over mismatch, TX / RX (worst seed) | at most 6 deg | 2.13 / 1.94 deg | 1.65 / 2.62 deg (ss_hot) | met |
 | RMS gain error, TX / RX | at most 1.0 dB | 0.11 / 0.14 dB | 0.29 / 0.29 dB (ss_hot) | met |
 | Average gain, TX / RX | at least -12 dB | -5.4 / -5.3 dB | -7.6 / -7.5 dB (ss_hot) | met |
 | Common port reflection, every state | at most -10 dB | -15.9 dB | -15.0 dB (ff_cold) | met |
@@ -58,33 +61,47 @@ holds the extracted vga and dacs.
 | mu, each VGA stage alone | above 1 | 1.00006 | 1.00005 (ff_cold) | met |
 | Full-code VDS less VDSAT, M1 / replica / PMOS copy | at least 0 V | 170 / 176 / 259 mV | 25 / 43 mV (ss_cold), 68 mV (ss_hot) | met |
 | Direction change settling, TX / RX, no carrier | at most 100 ns | 44 / 45 ns | 56 / 56 ns (ss_hot) | met |
+| Step settling from reset to RX / RX to TX / reset, phase_ctrl driving | at most 100 ns | 44 / 45 / 23 ns | 64 / 56 / 36 ns (ss_hot) | met |
+| Stepping failures (pin levels and supply currents) | 0 | 0 | 0 at every corner | met |
+| Model agreement, RMS phase error, model against transistors | at most 1 deg | 0.0006 deg | (typical only) | met |
+| Search prediction, phase TX / RX | at most 0.5 deg | 0.0026 / 0.0022 deg | (typical only) | met |
+| Search prediction, gain TX / RX | at most 0.1 dB | 0.0008 / 0.0006 dB | (typical only) | met |
+| Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | (no corner) | met |
+| phase_ctrl setup / hold slack, slow and fast with 5% derate | at least 0 ns | 6.96 ns (slow) / 0.18 ns (fast) | (flow corners) | met |
+| phase_ctrl routing violations | 0 | 0 | (no corner) | met |
+| RMS phase error retrimmed on the model, TX / RX (stretch) | at most 2 deg | 1.50 / 1.50 deg | 1.50 / 1.50 deg (tt) | met |
 | RX noise figure (stretch, estimate from .noise) | at most 12 dB | 12.3 dB | 14.5 dB (ss_hot) | not met |
 
-The table search's prediction rows (1.37 deg and 0.17 dB against 0.5 deg and
-0.1 dB) are open. The drawn core passes `signoff run signoff/core.toml` in the
-same run: DRC and LVS on vga and dacs, least mu of the drawn stage 1.00005
-(ff_cold), supply current 12.39 mA at tt, and every one of the 320 RF fingers
-simulated with rfmode=1.
+The drawn core passes `signoff run signoff/core.toml` in the same run: DRC
+and LVS on vga and dacs, least mu of the drawn stage 1.00005 (ff_cold),
+supply current 12.39 mA at tt, and every one of the 320 RF fingers simulated
+with rfmode=1. The planted faults (swapped PIVA controls, a DAC drain via
+left off, the hybrid's isolated-port load drawn 5 um long, and codes that
+load without the strobe) were each caught. The whole run took 27.5 minutes
+on 8 cores.
 
-The records in `doc/records` below were made on commit 579b160, which differs
-from this design only by the 30 fF of estimated load on the undrawn ibias, tx
-and en wires that 362eaef restored.
-Every TX state stays below 1 dB of compression up to the 0 dBm top step at
-ss_cold and ss_hot (`doc/records/p1db_all_states.txt`), and every table state
-of both directions stays below -41.4 dBc of ripple sideband at ss_cold and
-ff_cold (`doc/records/ripple_all_states.txt`). With the carrier on, gain and
-phase settle within 0.2 dB and 2 degrees 54 to 72 ns after a direction change
-at tt and ss_hot (`doc/records/switch_carrier.txt`). The least mu falls at 1 GHz,
-where the DC-blocked stage is nearly lossless and reflective.
+The channel model connects the blocks' S-parameters, simulated at each
+corner with the extracted core, into every table state. Its RMS phase error
+at 28 GHz lies within 0.002 deg of the channel's own transistor runs at all
+four corners. It also gives the error from 26 to 30 GHz (the tables hold only
+near 28 GHz: 12.1 and 13.0 deg RMS at 30 GHz at tt), the error budget by
+block, and the ripple sidebands of every state, which read within 0.4 dB of
+the ripple bench at state 0 and 1.0 to 1.9 dB optimistic where both branches
+are on.
 
-The channel model (`signoff sim signoff/phasor.toml model --corner CORNER`)
-connects the blocks' S-parameters, simulated at the corner with the extracted
-core, into every table state. Its RMS phase error at 28 GHz lies within
-0.002 deg of the channel's own transistor runs at all four corners, against
-the 1 deg limit of `model_agreement` at tt. The datasheet gives its band
-figures, retrimmed tables, error budget by block and ripple sidebands. `signoff/pending` lists
-every open row with its figure and reason, and `doc/design_review.rst` lists
-how each review case is covered.
+The records in `doc/records` were made on commit 579b160, which differs from
+this design by the 30 fF of estimated load on the undrawn ibias, tx and en
+wires that 362eaef restored, and by the DAC reference charge balance and the
+second keep-alive stack added since. Every TX state stays below 1 dB of
+compression up to the 0 dBm top step at ss_cold and ss_hot
+(`doc/records/p1db_all_states.txt`), and every table state of both
+directions stays below -41.4 dBc of ripple sideband at ss_cold and ff_cold
+(`doc/records/ripple_all_states.txt`). With the carrier on, gain and phase
+settle within 0.2 dB and 2 degrees 54 to 72 ns after a direction change at
+tt and ss_hot (`doc/records/switch_carrier.txt`). The least mu falls at
+1 GHz, where the DC-blocked stage is nearly lossless and reflective. The
+open items of the design are listed at the end of the datasheet, and
+`doc/design_review.rst` lists how each review case is covered.
 
 ## Getting started
 
@@ -107,7 +124,8 @@ printing every figure.
 
 Run the unit tests, draw and extract the core, run the whole sign-off of the
 drawn core (`signoff/core.toml`) and of the channel (`signoff/phasor.toml`)
-at every corner, and print the open items (this is what CI runs):
+at every corner, print the model's ripple sidebands against the ripple
+bench's and print the open items (this is what CI runs):
 
 ```
 make test
@@ -161,17 +179,16 @@ each corner alone with a 5% derate and the parasitics that the flow extracts.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Logic bench failures | 0 | 0 in 8635 checks | met |
+| Logic bench failures | 0 | 0 | met |
 | Unknown outputs after reset | 0 | 0 | met |
 | Setup slack, worst of slow and fast | at least 0 ns | 6.96 ns (slow) | met |
 | Hold slack, worst of slow and fast | at least 0 ns | 0.18 ns (fast) | met |
 | Detailed routing violations | 0 | 0 | met |
 
-These figures come from `signoff sim signoff/phasor.toml logic --corner tt`
-and `signoff sim signoff/phasor.toml flow --corner tt` on commit 9341775. The
-slacks are from the routed layout with its extracted parasitics. In that
-run the OpenROAD flow took 73 s on two cores, and the whole flow bench 76 s.
-No DRC or LVS of the routed phase_ctrl has been run.
+These figures come from the logic and flow benches of the `make test` run on
+commit 5ad7468, in which the flow bench took 86 s on two cores. The slacks
+are from the routed layout with its extracted parasitics. No DRC or LVS of
+the routed phase_ctrl has been run.
 
 ## Layout of the project
 
@@ -180,12 +197,12 @@ No DRC or LVS of the routed phase_ctrl has been run.
 | `cells/` | Leaf schematics in xschem: hybrid, refl_load, vga, dacs, wilkinson, and the coil symbols |
 | `spice/` | Upper levels in SPICE: the coil models, piva, vga_stage, the DAC reference charge balance ref_balance and the channel phasor |
 | `layout/` | The Magic script that draws vga and dacs, the GDS fix-up, the finger merge and the picture script |
-| `benches/` | Sign-off benches and block benches |
+| `benches/` | Sign-off benches, block benches, the model's block decks, the logic bench and the stepping bench's wrapper of phase_ctrl |
 | `tables/phase_table.ngs` | The typical phase tables, generated by `make tables` |
-| `phasor/` | Measurements, post scripts, the table search, the channel model and its comparison with the ripple bench in Python |
+| `phasor/` | Measurements, post scripts, the table search, the channel model, its comparison with the ripple bench and the table reader in Python |
 | `signoff/` | The sign-off configurations, the locked limits and the open items |
 | `doc/` | Datasheet, design review, design notes, layout pictures and recorded long runs |
-| `tools/` | Block bench runner, bench times and the states plot |
+| `tools/` | Block bench runner, bench times and the datasheet plots |
 | `rtl/` | The control logic phase_ctrl in SystemVerilog, with its generated tables |
 | `flow/` | The OpenROAD flow's configuration, constraints and run script for phase_ctrl |
 | `tests/` | Unit tests, test inputs and planted faults |
@@ -204,5 +221,6 @@ No DRC or LVS of the routed phase_ctrl has been run.
 | `make ripple-all-states` | Ripple sidebands of every table state of both directions at ss_cold and ff_cold, recorded in `doc/records/ripple_all_states.txt` |
 | `make kick` | Supply step and PIVA sign edge on the biased channel at ff_cold, recorded in `doc/records/kick.txt` |
 | `make switch-carrier` | Gain and phase settling after a direction change with the carrier on, at tt and ss_hot, recorded in `doc/records/switch_carrier.txt` |
+| `make datasheet-plots` | Redraws `doc/states.png`, `doc/model_band.png` and `doc/model_sidebands.png` from the last `make test` |
 | `make logic` | Runs the logic bench of phase_ctrl into `build/logic` |
 | `make flow` | Takes phase_ctrl through the OpenROAD flow into `build/flow` and prints its slacks and routing violations |
