@@ -102,9 +102,11 @@ slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate, has
 6.96 ns of setup slack (slow) and 0.18 ns of hold slack (fast) at 100 MHz.
 
 The channel settles after each strobe within the times below. They come from
-the stepping bench, in which phase_ctrl runs in Icarus through ngspice's
-d_cosim and drives the transistor channel through 1 kohm with 100 ps edges,
-and from the switch bench, which switches tx alone. Each time runs from the
+the stepping and switch benches of the ``make test`` run named under
+Performance, on the channel with the extracted vga and dacs. In the stepping
+bench phase_ctrl runs in Icarus through ngspice's d_cosim and drives the
+transistor channel through 1 kohm with 100 ps edges, and the switch bench
+switches tx alone. Each time runs from the
 clock edge (or the reset edge) until the supply current and the bias nodes of
 each branch turned on stay within 2% of their step (stepping) or of their
 final value (switch). No carrier is applied. With the carrier on, gain and
@@ -829,8 +831,10 @@ into account:
   RX table.
 - The DAC reference charge balance (``spice/ref_balance.spice``) and the
   second keep-alive stack of each VGA (``spice/vga_stage.spice``) are
-  schematic devices beside the drawn core. They are not drawn yet, so DRC
-  and LVS of the core do not cover them.
+  schematic devices beside the drawn core, with estimated wire loads. They
+  are not drawn yet, so DRC and LVS of the core do not cover them. The
+  model's VGA deck biases its stages from dacs without the charge balance,
+  which carries no DC current.
 - The routed phase_ctrl has had no DRC or LVS.
 - The block tables above load each block with 50 ohm, not with its
   neighbours. The channel benches and the model load every block as in the

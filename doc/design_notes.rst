@@ -509,21 +509,24 @@ Search prediction off by 1.4 deg and 0.17 dB
    1.37 deg and 0.17 dB from their prediction at tt on the extracted core.
    The search now predicts every sign pair and code pair from the model's
    block networks at 28 GHz, connected whole with scikit-rf. ``signoff sim
-   signoff/phasor.toml search --corner tt`` on commit bb5ce6c gives
+   signoff/phasor.toml search --corner tt`` on commit bb5ce6c (extracted
+   core) gives
    0.0026 and 0.0022 deg and 0.00075 and 0.00062 dB (TX and RX).
 
 Searched RX table worse than the committed one
    With exact predictions, the same run chose the committed TX table, but an
-   RX table that measures 1.50 deg and -5.47 dB on the whole channel, against
-   1.30 deg and -5.28 dB for the committed RX table. The search takes the
+   RX table that measures 1.50 deg and -5.47 dB in that run's whole-channel
+   check (extracted core, tt), against 1.30 deg and -5.28 dB for the committed
+   RX table (states bench at tt, on the same netlists). The search takes the
    largest radius that every state reaches within its error bounds, and then
    the entry nearest each target, so its states sit near that radius. The
    committed RX table came from the earlier search, whose refinement on
    measured neighbours scaled the targets by the anchor's prediction error
    and so picked larger entries. The committed tables are kept, so
    ``make tables`` no longer reproduces the RX table. A search that trades
-   radius against phase error on the model reached 1.22 deg at -5.58 dB,
-   which buys phase error with gain, and was not adopted.
+   radius against phase error, tried on that run's model networks, reached
+   1.22 deg at -5.58 dB on the model, which buys phase error with gain, and
+   was not adopted.
 
 Q branch fed from the I branch's output
    When scikit-rf's ``connect`` joins a two-port to an N-port, the two-port's
@@ -533,8 +536,9 @@ Q branch fed from the I branch's output
    hybrid's second port.
 
 Ripple sidebands 3.7 dB pessimistic at tt
-   The first ripple model took the VGA stage's whole static supply
-   sensitivity, less the common-source gate's part, as unfiltered. Most of
+   The first ripple model (commit e00740d, model bench at tt on the extracted
+   core) took the VGA stage's whole static supply sensitivity, less the
+   common-source gate's part, as unfiltered. Most of
    that change goes through the cascode gate, which its RC filter attenuates
    about 100 times at 100 MHz. The model now splits the change into the
    common-source gate (moved by a reference step), the cascode gate (moved
@@ -547,11 +551,12 @@ Ripple sidebands 4 dB optimistic at ff_cold
    supply change. The threshold step matched a supply step on the cascode's
    current, gm and gds within 0.1%, but not on its gate-drain overlap
    capacitance, and that error landed in the unfiltered drain part. The
-   max-gain states read 1.1 to 5.0 dB below the ripple bench. The model's
+   max-gain states read 1.1 to 5.0 dB below the ripple bench (``signoff sim``
+   of both benches at each corner on commit cf0589a, extracted core). The model's
    VGA deck now steps the two drain-feed coils alone, from a copy of
    vga_stage with the feeds on a pin of their own, and the cascode gate takes
    the rest. ``signoff sim signoff/phasor.toml model --corner C`` on commit
-   2a68824 then agrees with the ripple bench within 0.4 dB where the
+   2a68824 (extracted core) then agrees with the ripple bench within 0.4 dB where the
    max-gain state is state 0, with the I branch alone at full code (TX at tt
    and ff_cold, RX at ff_cold). Where it drives both branches with both PIVAs
    inverting (RX at tt, both directions at the slow corners) the model still

@@ -81,13 +81,13 @@ load without the strobe) were each caught. The whole run took 27.5 minutes
 on 8 cores.
 
 The channel model connects the blocks' S-parameters, simulated at each
-corner with the extracted core, into every table state. Its RMS phase error
-at 28 GHz lies within 0.002 deg of the channel's own transistor runs at all
-four corners. It also gives the error from 26 to 30 GHz (the tables hold only
-near 28 GHz: 12.1 and 13.0 deg RMS at 30 GHz at tt), the error budget by
-block, and the ripple sidebands of every state, which read within 0.4 dB of
-the ripple bench at state 0 and 1.0 to 1.9 dB optimistic where both branches
-are on.
+corner with the extracted core, into every table state. In the model bench
+of the same run, its RMS phase error at 28 GHz lies within 0.002 deg of the
+channel's own transistor runs at all four corners. The model also gives the
+error from 26 to 30 GHz (the tables hold only near 28 GHz: 12.1 and 13.0 deg
+RMS at 30 GHz at tt), the error budget by block, and the ripple sidebands of
+every state, which read within 0.4 dB of the ripple bench at state 0 and 1.0
+to 1.9 dB optimistic where both branches are on.
 
 The records in `doc/records` were made on commit 579b160, which differs from
 this design by the 30 fF of estimated load on the undrawn ibias, tx and en
