@@ -94,7 +94,7 @@ hold rst_n low until the supply and iref are up. The tables are in
 ``rtl/phase_table.svh``, which ``make tables`` generates from
 ``tables/phase_table.ngs``.
 
-In the ``make test`` run on commit 5ad7468, phase_ctrl passed its Icarus
+In the ``make test`` run on commit aadf87c, phase_ctrl passed its Icarus
 bench against the tables read from ``tables/phase_table.ngs`` with no
 failure and no unknown output after reset. The stock OpenROAD flow on
 ihp-sg13g2 routed it with no violation, and the routed design, timed at the
@@ -133,10 +133,10 @@ change at tt and ss_hot (``make switch-carrier``, recorded in
      - 56
      - 36
    * - Reset from TX state 4 (ns)
-     - 23
+     - 24
      - 23
      - 36
-     - 15
+     - 14
    * - tx switched alone, TX / RX (ns)
      - 44 / 45
      - 55 / 55
@@ -278,7 +278,7 @@ Performance
 -----------
 
 The figures below come from ``make test`` (``signoff run
-signoff/phasor.toml``) on a clean clone of commit 5ad7468, at 28 GHz with
+signoff/phasor.toml``) on a clean clone of commit aadf87c, at 28 GHz with
 the typical tables and no trim, on the channel with the extracted vga and
 dacs. signoff labels these rows "on the schematic", because the channel's
 top level and its passive blocks are schematics. The stretch rows gate
@@ -390,10 +390,10 @@ nothing.
      - 36 / 36
      - at most 100
    * - Reset settling (ns)
-     - 23
+     - 24
      - 23
      - 36
-     - 15
+     - 14
      - at most 100
    * - Stepping failures
      - 0
@@ -460,7 +460,7 @@ schematics. Each block state is written as a Touchstone file, read back with
 scikit-rf and connected into each table state, so the loading between blocks
 is kept exactly. The same bench runs the 32 table states on the whole channel
 at the corner. Every model figure on this page comes from the model bench of
-the ``make test`` run on commit 5ad7468, where one corner took 3.4 to 4.4
+the ``make test`` run on commit aadf87c, where one corner took 3.4 to 4.0
 minutes of one core.
 
 The table below compares the RMS phase error at 28 GHz with the typical

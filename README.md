@@ -28,7 +28,7 @@ typical corner, maps the phase state to the two signs and the two codes.
 ## Results
 
 Figures from `make test` (`signoff run` on `signoff/core.toml` and
-`signoff/phasor.toml`) on a clean clone of commit 5ad7468, at 28 GHz with the
+`signoff/phasor.toml`) on a clean clone of commit aadf87c, at 28 GHz with the
 typical tables and no trim. Both configurations ended `SIGNOFF PASS`, and
 `signoff/pending` holds no row. The VGAs and the DACs are drawn, and every
 channel row runs with them extracted (vga with its fingers merged back into
@@ -61,7 +61,7 @@ corner.
 | mu, each VGA stage alone | above 1 | 1.00006 | 1.00005 (ff_cold) | met |
 | Full-code VDS less VDSAT, M1 / replica / PMOS copy | at least 0 V | 170 / 176 / 259 mV | 25 / 43 mV (ss_cold), 68 mV (ss_hot) | met |
 | Direction change settling, TX / RX, no carrier | at most 100 ns | 44 / 45 ns | 56 / 56 ns (ss_hot) | met |
-| Step settling from reset to RX / RX to TX / reset, phase_ctrl driving | at most 100 ns | 44 / 45 / 23 ns | 64 / 56 / 36 ns (ss_hot) | met |
+| Step settling from reset to RX / RX to TX / reset, phase_ctrl driving | at most 100 ns | 44 / 45 / 24 ns | 64 / 56 / 36 ns (ss_hot) | met |
 | Stepping failures (pin levels and supply currents) | 0 | 0 | 0 at every corner | met |
 | Model agreement, RMS phase error, model against transistors | at most 1 deg | 0.0006 deg | (typical only) | met |
 | Search prediction, phase TX / RX | at most 0.5 deg | 0.0026 / 0.0022 deg | (typical only) | met |
@@ -77,7 +77,7 @@ and LVS on vga and dacs, least mu of the drawn stage 1.00005 (ff_cold),
 supply current 12.39 mA at tt, and every one of the 320 RF fingers simulated
 with rfmode=1. The planted faults (swapped PIVA controls, a DAC drain via
 left off, the hybrid's isolated-port load drawn 5 um long, and codes that
-load without the strobe) were each caught. The whole run took 27.5 minutes
+load without the strobe) were each caught. The whole run took 27.1 minutes
 on 8 cores.
 
 The channel model connects the blocks' S-parameters, simulated at each
@@ -186,7 +186,7 @@ each corner alone with a 5% derate and the parasitics that the flow extracts.
 | Detailed routing violations | 0 | 0 | met |
 
 These figures come from the logic and flow benches of the `make test` run on
-commit 5ad7468, in which the flow bench took 86 s on two cores. The slacks
+commit aadf87c, in which the flow bench took 92 s on two cores. The slacks
 are from the routed layout with its extracted parasitics. No DRC or LVS of
 the routed phase_ctrl has been run.
 
