@@ -14,7 +14,7 @@ Rin_q in_q 0 50
 Rout_q out_q 0 50
 
 .control
-set project = "$ROOT"
+setcs project = "$ROOT"
 source $project/benches/lib/load_table.ngs
 
 * Average the supply current of a carrier-free transient for each of the 32 entries

@@ -19,7 +19,7 @@ xprobe_dacs iref_probe vdd_probe vdd_probe vdd_probe vdd_probe 0 0 0 0
 + probe_bias probe_bias_q probe_en probe_en_q vdd_probe 0 dacs
 
 .control
-set project = "$ROOT"
+setcs project = "$ROOT"
 source $project/benches/lib/load_table.ngs
 
 * operating point, then a carrier-free transient, for each of the 32 entries

@@ -12,7 +12,7 @@ Rant ant 0 50
 xdut com ant vdd 0 iref tx inv_i inv_q ci0 ci1 ci2 ci3 cq0 cq1 cq2 cq3 phasor
 
 .control
-set project = "$ROOT"
+setcs project = "$ROOT"
 source $project/benches/lib/load_table.ngs
 
 set wr_vecnames

@@ -36,7 +36,7 @@ Vport_ant ant 0 dc 0 ac 0 portnum 2 z0 50
 xdut com ant vdd 0 iref tx inv_i inv_q ci0 ci1 ci2 ci3 cq0 cq1 cq2 cq3 phasor
 
 .control
-set project = "$ROOT"
+setcs project = "$ROOT"
 source $project/benches/lib/load_table.ngs
 
 * TX max-gain state at this corner, unless a state is given

@@ -29,7 +29,7 @@ Vcopy_g copy_g 0 dc 0
 Xcopy copy_d copy_g vdd vdd sg13_lv_pmos w=864e-6 l=0.35e-6 ng=144 m=1
 
 .control
-set project = "$ROOT"
+setcs project = "$ROOT"
 * the PMOS copy's source is the supply
 echo "supply $&vdd_level" > saturation.dat
 

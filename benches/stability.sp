@@ -29,7 +29,7 @@ xstage_dacs stage_iref sc0 sc1 sc2 sc3 0 0 0 0 stage_ibias stage_ibias_q stage_e
 xstage stage_a stage_b stage_ibias stage_tx stage_en vdd 0 vga_stage
 
 .control
-set project = "$ROOT"
+setcs project = "$ROOT"
 source $project/benches/lib/load_table.ngs
 echo runs 32 > stability.dat
 echo vga_runs 32 >> stability.dat

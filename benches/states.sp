@@ -12,7 +12,7 @@ Vant ant 0 dc 0 ac 0 portnum 2 z0 50
 xdut com ant vdd 0 iref tx inv_i inv_q ci0 ci1 ci2 ci3 cq0 cq1 cq2 cq3 phasor
 
 .control
-set project = "$ROOT"
+setcs project = "$ROOT"
 source $project/benches/lib/load_table.ngs
 
 let gain_re = vector(32) * 0

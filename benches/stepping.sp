@@ -50,7 +50,7 @@ Rcq0 cq0_drive cq0 1k
 .csparam vdd_level = {vdd}
 
 .control
-set project = "$ROOT"
+setcs project = "$ROOT"
 source $project/benches/lib/load_table.ngs
 set wr_vecnames
 set wr_singlescale
