@@ -46,11 +46,19 @@ $(STEPPING_VVP): benches/phase_ctrl_cosim.sv rtl/phase_ctrl.sv rtl/phase_table.s
 	$(IVERILOG) -g2012 -Wall -I rtl -s phase_ctrl_cosim -o $@ benches/phase_ctrl_cosim.sv rtl/phase_ctrl.sv
 signoff states: $(STEPPING_VVP)
 
-# Run the 16 states of each direction at typical and print the figures
+# Run the 16 states of each direction at typical, print the figures and a table of every state
+# The table is printed even where a row is unmet, and the target then fails after it.
+STATES_RUN := $(SIM).states/spec/states/tt
 states: setup netlists $(CORE_VIEWS)
 	@echo "== phase tables (tables/phase_table.ngs)"
 	@grep -v '^\*' tables/phase_table.ngs
-	$(SIGNOFF) sim $(CONFIG) states --corner tt
+	@rm -f $(STATES_RUN)/states.dat
+	@echo "== states bench at tt"
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) states --corner tt || status=1; \
+	echo "== every state at tt"; \
+	$(PYTHON) -m phasor.states_table $(STATES_RUN) || status=1; \
+	exit $$status
 
 # Search the typical phase tables on the whole channel
 tables: setup netlists $(CORE_VIEWS)

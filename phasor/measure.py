@@ -51,11 +51,19 @@ def wrap_deg(angle):
     return (np.asarray(angle, dtype=float) + 180.0) % 360.0 - 180.0
 
 
+def target_phases_deg():
+    return STEP_DEG * np.arange(STATES)
+
+
+def relative_phases_deg(gains):
+    """Phase of each state from state 0, in [0, 360)."""
+    values = _complex_states(gains)
+    return np.angle(values / values[0], deg=True) % 360.0
+
+
 def phase_errors_deg(gains):
     """Relative phase of each state less k x 22.5 deg, state 0 as reference."""
-    values = _complex_states(gains)
-    relative = np.angle(values / values[0], deg=True)
-    return wrap_deg(relative - STEP_DEG * np.arange(STATES))
+    return wrap_deg(relative_phases_deg(gains) - target_phases_deg())
 
 
 def rms_phase_error_deg(gains):
@@ -68,10 +76,14 @@ def gains_db(gains):
     return 20.0 * np.log10(np.abs(_complex_states(gains)))
 
 
-def rms_gain_error_db(gains):
-    """RMS of each state's gain in dB less the mean over all 16."""
+def gain_errors_db(gains):
+    """Each state's gain in dB less the mean over all 16."""
     levels = gains_db(gains)
-    return float(np.sqrt(np.mean((levels - levels.mean()) ** 2)))
+    return levels - levels.mean()
+
+
+def rms_gain_error_db(gains):
+    return float(np.sqrt(np.mean(gain_errors_db(gains) ** 2)))
 
 
 def average_gain_db(gains):
@@ -83,12 +95,17 @@ def states_steered(gains, window_deg=STEER_WINDOW_DEG):
     return int(np.sum(np.abs(phase_errors_deg(gains)) <= window_deg))
 
 
-def worst_db(reflections):
-    """Largest magnitude in dB of a set of reflection coefficients."""
+def reflections_db(reflections):
+    """Magnitude in dB of each reflection coefficient."""
     values = np.asarray(reflections, dtype=complex)
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("no finite reflection coefficients")
-    return float(20.0 * np.log10(np.abs(values).max()))
+    return 20.0 * np.log10(np.abs(values))
+
+
+def worst_db(reflections):
+    """Largest magnitude in dB of a set of reflection coefficients."""
+    return float(reflections_db(reflections).max())
 
 
 def mu_factors(s11, s12, s21, s22):

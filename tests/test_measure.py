@@ -60,6 +60,20 @@ def test_state_gains_garbled():
         measure.rms_gain_error_db(broken)
 
 
+def test_relative_phases_and_gain_errors():
+    gains = ideal_states(offset_deg=170.0) * np.where(STEPS == 3, 2.0, 1.0)
+    assert measure.relative_phases_deg(gains) == pytest.approx(22.5 * STEPS, abs=1e-9)
+    errors = measure.gain_errors_db(gains)
+    assert errors[3] == pytest.approx(6.0206 * 15 / 16, abs=1e-4)
+    assert errors[0] == pytest.approx(-6.0206 / 16, abs=1e-4)
+
+
+def test_reflections_of_each_state_and_garbled():
+    assert measure.reflections_db([0.1, 0.316j]) == pytest.approx([-20.0, -10.0], abs=0.01)
+    with pytest.raises(MeasureError):
+        measure.reflections_db([0.1, np.nan])
+
+
 def test_worst_reflection_either_order():
     assert measure.worst_db([0.1, 0.316]) == pytest.approx(-10.0, abs=0.01)
     assert measure.worst_db([0.316, 0.1]) == pytest.approx(-10.0, abs=0.01)
