@@ -13,7 +13,9 @@ xdut com ant vdd 0 iref tx inv_i inv_q ci0 ci1 ci2 ci3 cq0 cq1 cq2 cq3 phasor
 
 * stimulus and control logic
 .model stimulus d_source input_file="stepping_stimulus.txt"
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/stepping/phase_ctrl_cosim.vvp"] delay=100p
+* ngspice lowercases a .model line, quoted path and all, so the model names a link
+* in the run folder, which the control section points at the compiled logic
+.model control d_cosim simulation="ivlng" sim_args=["phase_ctrl_cosim.vvp"] delay=100p
 .model bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 astimulus [clk rst_n phase3 phase2 phase1 phase0 tx_mode update] stimulus
@@ -52,6 +54,7 @@ Rcq0 cq0_drive cq0 1k
 .control
 setcs project = "$ROOT"
 source $project/benches/lib/load_table.ngs
+shell ln -sf "$project/build/stepping/phase_ctrl_cosim.vvp" phase_ctrl_cosim.vvp
 set wr_vecnames
 set wr_singlescale
 
