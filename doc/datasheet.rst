@@ -15,8 +15,21 @@ The VGAs and the DACs are drawn and extracted, and every channel figure on
 this page is simulated with them extracted (vga with its fingers merged back
 into the schematic's devices). The hybrid, the PIVAs and the Wilkinson are
 schematics with estimated wire loads, and coils are the project's lumped
-model with a Q of 15. Each figure names the run that made it and whether it
-comes from the model, the schematic or the extracted layout.
+model. Each figure names the run that made it and whether it comes from the
+model, the schematic or the extracted layout.
+
+A coil has a Q of 15 at 27 C and 28 GHz. At 28 GHz the current flows in a
+skin about 0.5 um deep in the 3 um TopMetal2, so the coil's series resistance
+goes as the square root of the metal's resistivity and takes half of its
+temperature coefficient (3800 ppm/K from 27 C for the TopMetal2 sheet
+resistance in the SG13G2 Process Specification, section 2.13, Resistances,
+Line Width Deltas, Temperature Coefficients). Q is then about 17.2 at -40 C and 13.1 at 105 C.
+This law is an estimate, since no coil has been drawn or measured. The
+figures on this page were simulated with a Q of 15 at every temperature, and
+will be rerun on the law. At 27 C the law leaves the resistance as it was,
+and the states bench (``signoff sim signoff/phasor.toml states --corner tt``)
+and the PIVA block bench at tt on commit b15ec8c, which holds the law, repeat
+their tt figures on this page.
 
 Ports
 -----
