@@ -225,6 +225,69 @@ PIVA switch gates following the supply ripple
    and 34 ns at tt (``piva_switch.sp``), and the sign step stays at
    180.5 degrees at tt (``piva.sp``).
 
+Coil Q of 15 at every temperature
+   The coil model's series resistance was constant, so every coil had a Q of
+   15 at every corner, though the resistance of TopMetal2 rises with
+   temperature. The PIVA is the block that depends most on it. With the
+   resistance of its coils 1.3 times higher, about what the whole
+   coefficient of TopMetal2 gives at 105 C, the sign step magnitude error
+   grew from 0.16 to 0.46 dB and the loss in the invert state from 2.52 to
+   3.10 dB at tt transistors (``piva.sp`` on commit b15ec8c, schematic, with
+   a copy of ``spice/coils.spice`` at Q = 15/1.3 and no coefficient). At
+   28 GHz the current flows in a skin about 0.5 um deep in the 3 um
+   TopMetal2, so the resistance goes as the square root of the resistivity
+   and takes half of its coefficient. The SG13G2 Process Specification
+   (section 2.13, Resistances, Line Width Deltas, Temperature Coefficients)
+   gives 3800 ppm/K from 27 C for the TopMetal2 sheet resistance, so each
+   winding's resistor now has tc1 = 1.9e-3. Q is then about 17.2 at -40 C
+   and 13.1 at 105 C, an estimate, and ``tests/test_coils.py`` checks it.
+
+   On the law, ``make block`` on commit b15ec8c (schematic) gives these
+   figures at ss_cold and ss_hot, all within the worst-case budgets. The
+   sign step magnitude falls at ss_hot, where the larger coil resistance
+   offsets part of the switch on-resistance. The datasheet's block and
+   channel figures will be rerun on the law.
+
+   .. list-table:: Passive blocks on the coil law, ``make block`` on commit b15ec8c
+      :header-rows: 1
+
+      * - Figure
+        - ss_cold
+        - ss_hot
+        - Budget, worst
+      * - PIVA loss, inv low / high (dB)
+        - 2.54 / 2.39
+        - 3.14 / 2.98
+        - 3.8
+      * - PIVA sign step (deg)
+        - 180.4
+        - 181.4
+        - 180 +- 3
+      * - PIVA sign step magnitude (dB)
+        - 0.15
+        - 0.15
+        - 0.4
+      * - Hybrid excess loss, thru / cpl (dB)
+        - 0.44 / 0.18
+        - 0.55 / 0.24
+        - 1.3
+      * - Hybrid I/Q balance (dB)
+        - 0.26
+        - 0.31
+        - 0.4
+      * - Hybrid quadrature (deg)
+        - 90.4
+        - 90.9
+        - 90 +- 2
+      * - Wilkinson excess loss (dB)
+        - 0.54
+        - 0.70
+        - 0.9
+      * - Wilkinson worst match (dB)
+        - -24.6
+        - -22.3
+        - -20
+
 Channel (``signoff run signoff/phasor.toml``)
 ---------------------------------------------
 
@@ -262,6 +325,24 @@ Ripple sidebands of -28 to -39 dBc
    it. On the extracted core the max-gain states give -41.9 dBc TX and
    -42.7 dBc RX at ss_cold, the worst corner (``ripple`` bench in the
    ``make test`` run of commit 362eaef).
+
+Benches stopped in a checkout whose path holds capitals
+   Cloned into CapsDir/Phasor, every bench stopped on
+   "benches/lib/load_table.ngs: No such file or directory". ngspice
+   lowercases the value that ``set`` gives a variable, so ``set project =
+   "$ROOT"`` turned the path into capsdir/phasor. The benches now use
+   ``setcs``, which keeps the case. ``.include`` and ``source`` lines keep it
+   too, so the model's and the search's decks were not affected. A
+   ``.model`` line is lowercased with its quoted strings, so the stepping
+   bench's d_cosim model lost the case of ``$ROOT`` as well. Without its
+   program the co-simulation mostly hangs after "Unable to open input file",
+   so the bench would have run into signoff's time limit rather than stop.
+   The model now names phase_ctrl_cosim.vvp in the run folder, and the
+   control section links it to ``build/stepping`` before the transient opens
+   it. A clone of commit eb07637 in /tmp/CapsDir/Phasor met every row of the
+   states and stepping benches at tt with the same figures as the checkout
+   (``signoff sim signoff/phasor.toml states`` and ``stepping --corner tt
+   --samples 0``, extracted vga and dacs).
 
 Kick ratio near 1 after the TX sign edge
    ``make kick`` at ff_cold on the extracted core gives ratios of 0.05 or
