@@ -8,7 +8,8 @@ S4. The first channel was then reviewed as built, by simulation at one corner
 at a time with probes in copies of the project, which added cases V1 to V6,
 and the second cut of the VGA answers them. The work that drew the core and
 built the model and the logic was read against the specification before it
-started, which added cases W1 to W5.
+started, which added cases W1 to W5. A review of the signed-off channel
+added the B and C cases.
 Each row names the failing case, its severity, the fix that was made, and the
 test or run that now covers it. Where that test is not built yet, the row says
 so and the item stands in ``signoff/pending``.
@@ -280,3 +281,56 @@ so and the item stands in ``signoff/pending``.
        settled within 100 ns.
      - ``stepping`` bench, rows ``stepping_failures``,
        ``rx_step_settling``, ``tx_step_settling`` and ``reset_settling``.
+   * - C2
+     - The coils did not change with temperature, so every coil kept a Q of
+       15 at every corner, and the PIVA, whose sign step magnitude and
+       invert-state loss grow fastest with coil resistance, was judged on
+       coils too good at ss_hot.
+     - medium
+     - Each winding's resistance takes half of TopMetal2's temperature
+       coefficient (tc1 = 1.9e-3 from 27 C), which gives Q about 17.2 at
+       -40 C and 13.1 at 105 C.
+     - ``tests/test_coils.py`` finds Q and the resistance of each winding
+       at -40, 27 and 105 C in ngspice. Every row of both configurations
+       runs on the law.
+   * - B5
+     - A DC temperature coefficient put on a skin-effect resistance. The
+       whole 3800 ppm/K of TopMetal2 gives Q 11.6 at 105 C and 20.1 at
+       -40 C, so the cold corners would come out optimistic and the hot
+       one pessimistic.
+     - medium
+     - Half the coefficient, since the resistance goes as the square root
+       of the resistivity, which gives 13.1 and 17.2 (the square root of
+       the linear law itself gives 13.2 and 17.4). The datasheet, the
+       README and ``spice/coils.spice`` call the law an estimate.
+     - ``tests/test_coils.py`` holds the resistance at -40 and 105 C within
+       0.5% of 1 + 1.9e-3 (T - 27).
+   * - C7
+     - The least mu falls at 1 GHz, where the DC-blocked stage is passive,
+       so it says nothing of the margin in band. ``make states`` ended on
+       signoff's console lines, which cut the per-state figures short. The
+       kick record and the other records in ``doc/records`` predated the
+       last circuit change.
+     - low
+     - The stability benches print the least mu above 5 GHz as well.
+       ``make states`` prints a table of every state of both directions
+       (``phasor/states_table.py``). The kick record is made again.
+     - ``stability`` bench: figure ``stability.mu_min_above_5ghz``.
+       ``tests/test_states_table.py`` checks the table on known states
+       and against the states bench's own figures. The kick bench's own
+       row, and its record made again.
+   * - C8
+     - A checkout whose path holds a capital letter could not run a bench.
+       ngspice lowercases the value that ``set`` gives a variable, so
+       ``set project = "$ROOT"`` lost the case and the table loader was not
+       found. It lowercases a ``.model`` line with its quoted strings as
+       well, so the stepping bench's d_cosim path lost it too.
+     - medium
+     - Every bench takes the project path with ``setcs``, which keeps the
+       case. The stepping bench's d_cosim model names a link in its run
+       folder, which the control section points at the compiled logic.
+     - ``tests/test_checkout_case.py`` loads the phase table and the
+       stepping bench's co-simulation from a folder with capitals, and
+       shows that ``set`` and the absolute model path fail there. A clone
+       in /tmp/CapsDir/Phasor met every row of the states and stepping
+       benches at tt.
