@@ -331,6 +331,6 @@ so and the item stands in ``signoff/pending``.
        folder, which the control section points at the compiled logic.
      - ``tests/test_checkout_case.py`` loads the phase table and the
        stepping bench's co-simulation from a folder with capitals, and
-       shows that ``set`` and the absolute model path fail there. A clone
+       shows that ``set`` fails there. A clone
        in /tmp/CapsDir/Phasor met every row of the states and stepping
        benches at tt.

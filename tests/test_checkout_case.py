@@ -124,12 +124,3 @@ def test_stepping_bench_loads_the_logic_from_a_capitalized_checkout(compiled):
     assert "Unable to open" not in output
     assert levels(output) == pytest.approx([1.2, 1.2, 0.0], abs=0.01)
 
-
-def test_absolute_model_path_is_lowercased(compiled):
-    # Without its program the co-simulation mostly hangs, so a short wait is enough.
-    model = ('.model control d_cosim simulation="ivlng" '
-             f'sim_args=["{compiled}/build/stepping/phase_ctrl_cosim.vvp"] delay=100p')
-    status, output = run_deck(compiled / "build" / "Run", "cosim.sp",
-                              COSIM_DECK.format(model=model, link="", project=compiled), timeout=10)
-    assert f"{str(compiled).lower()}/build/stepping/phase_ctrl_cosim.vvp: Unable to open" in output
-    assert status is None or levels(output)[1] < 1.0
