@@ -3,13 +3,9 @@ jerboa-phasor stability from 1 to 60 GHz
 .include spice/vga_stage.spice
 .include spice/phasor.spice
 .include benches/lib/controls.spice
+.include benches/lib/channel_ports.spice
 
 Vdd vdd 0 dc {vdd}
-
-* channel between ports 1 (common) and 2 (antenna)
-Vcom com 0 dc 0 ac 1 portnum 1 z0 50
-Vant ant 0 dc 0 ac 0 portnum 2 z0 50
-xdut com ant vdd 0 iref tx inv_i inv_q ci0 ci1 ci2 ci3 cq0 cq1 cq2 cq3 phasor
 
 * one VGA stage alone between ports 3 (PIVA side) and 4 (Wilkinson side), biased by its own DAC
 Vstage_a stage_a 0 dc 0 ac 0 portnum 3 z0 50
@@ -31,8 +27,9 @@ xstage stage_a stage_b stage_ibias stage_tx stage_en vdd 0 vga_stage
 .control
 setcs project = "$ROOT"
 source $project/benches/lib/load_table.ngs
-echo runs 32 > stability.dat
-echo vga_runs 32 >> stability.dat
+set sparam_file = stability.dat
+echo runs 32 > $sparam_file
+echo vga_runs 32 >> $sparam_file
 
 * run k: channel table entry k (TX then RX) and stage code k mod 16 (TX then RX)
 let run = 0
@@ -53,44 +50,23 @@ while run lt 32
   alter vsc3 dc = $&level
 
   sp lin 60 1e9 60e9
-  let tag = run
-  if run lt 10
-    set tag = "0$&run"
-  else
-    set tag = "$&run"
-  end
-  let part = real(S_1_1)
-  echo channel{$tag}_s11_re $&part >> stability.dat
-  let part = imag(S_1_1)
-  echo channel{$tag}_s11_im $&part >> stability.dat
-  let part = real(S_1_2)
-  echo channel{$tag}_s12_re $&part >> stability.dat
-  let part = imag(S_1_2)
-  echo channel{$tag}_s12_im $&part >> stability.dat
-  let part = real(S_2_1)
-  echo channel{$tag}_s21_re $&part >> stability.dat
-  let part = imag(S_2_1)
-  echo channel{$tag}_s21_im $&part >> stability.dat
-  let part = real(S_2_2)
-  echo channel{$tag}_s22_re $&part >> stability.dat
-  let part = imag(S_2_2)
-  echo channel{$tag}_s22_im $&part >> stability.dat
+  source $project/benches/lib/channel_sparams.ngs
   let part = real(S_3_3)
-  echo vga{$tag}_s11_re $&part >> stability.dat
+  echo vga{$tag}_s11_re $&part >> $sparam_file
   let part = imag(S_3_3)
-  echo vga{$tag}_s11_im $&part >> stability.dat
+  echo vga{$tag}_s11_im $&part >> $sparam_file
   let part = real(S_3_4)
-  echo vga{$tag}_s12_re $&part >> stability.dat
+  echo vga{$tag}_s12_re $&part >> $sparam_file
   let part = imag(S_3_4)
-  echo vga{$tag}_s12_im $&part >> stability.dat
+  echo vga{$tag}_s12_im $&part >> $sparam_file
   let part = real(S_4_3)
-  echo vga{$tag}_s21_re $&part >> stability.dat
+  echo vga{$tag}_s21_re $&part >> $sparam_file
   let part = imag(S_4_3)
-  echo vga{$tag}_s21_im $&part >> stability.dat
+  echo vga{$tag}_s21_im $&part >> $sparam_file
   let part = real(S_4_4)
-  echo vga{$tag}_s22_re $&part >> stability.dat
+  echo vga{$tag}_s22_re $&part >> $sparam_file
   let part = imag(S_4_4)
-  echo vga{$tag}_s22_im $&part >> stability.dat
+  echo vga{$tag}_s22_im $&part >> $sparam_file
   destroy
   let run = run + 1
 end

@@ -111,6 +111,17 @@ def mu_min(s11, s12, s21, s22):
     return float(min(mu.min(), mu_prime.min()))
 
 
+def least_above(frequencies, values, floor):
+    """Least of values at the frequencies strictly above floor."""
+    frequencies, values = _paired(frequencies, values, 1, "frequencies and values")
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("frequencies must rise")
+    above = frequencies > floor
+    if not np.any(above):
+        raise MeasureError(f"no frequency above {floor:g} Hz")
+    return float(values[above].min())
+
+
 def tone_phasor(time, signal, frequency):
     """Complex amplitude of one tone by least squares over whole samples."""
     time, signal = _paired(time, signal, 8, "samples for a tone fit")

@@ -81,7 +81,12 @@ def read_dat(folder, name):
 
 
 def feed_stage(folder, source=STAGE):
-    """Write vga_stage_feed, a copy of vga_stage whose drain feed coils take their supply from a separate pin."""
+    """Write vga_stage_feed, a copy of vga_stage whose drain feeds take their supply from a separate pin.
+
+    A feed coil on vdd is moved to the pin itself. A feed coil on a local
+    decoupled rail keeps it, and the one element that joins that rail to vdd
+    is moved to the pin in its place.
+    """
     try:
         with open(source) as handle:
             lines = handle.read().splitlines()
@@ -89,13 +94,30 @@ def feed_stage(folder, source=STAGE):
         raise MeasureError(f"cannot read {source}: {error.strerror}") from error
     header = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", "vga_stage"]]
     end = [k for k, line in enumerate(lines) if line.split()[:2] == [".ends", "vga_stage"]]
-    feeds = [k for k, line in enumerate(lines) if line.lower().startswith("xfeed_") and line.split()[2:3] == ["vdd"]]
+    feeds = [k for k, line in enumerate(lines) if line.lower().startswith("xfeed_") and len(line.split()) > 3]
     if len(header) != 1 or len(end) != 1 or len(feeds) != 2:
         raise MeasureError(f"{source}: no vga_stage subcircuit with two drain feeds on vdd")
+
+    # find the element that brings vdd to each feed
+    moved = []
+    for k in feeds:
+        rail = lines[k].split()[2]
+        if rail == "vdd":
+            moved.append((k, 2))
+            continue
+        joins = [(j, lines[j].split()[1:3].index("vdd") + 1) for j in range(header[0] + 1, end[0])
+                 if sorted(lines[j].split()[1:3]) == sorted([rail, "vdd"])]
+        if len(joins) != 1:
+            raise MeasureError(f"{source}: no vga_stage subcircuit with two drain feeds on vdd "
+                               f"(rail {rail} of {lines[k].split()[0]} is joined to vdd {len(joins)} times)")
+        moved += joins
+
     lines[header[0]] = lines[header[0]].replace("vga_stage", "vga_stage_feed", 1) + " feed"
     lines[end[0]] = ".ends vga_stage_feed"
-    for k in feeds:
-        lines[k] = re.sub(r"^(\S+\s+\S+\s+)vdd\b", r"\1feed", lines[k])
+    for k, position in moved:
+        tokens = lines[k].split()
+        tokens[position] = "feed"
+        lines[k] = " ".join(tokens)
     path = os.path.join(folder, "vga_stage_feed.spice")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -14,6 +14,9 @@ RIPPLE = 100e6
 # full-code VGA current over the DAC current: a six-fold PMOS copy into a
 # replica of a quarter of M1
 MIRROR_RATIO = 24
+# the least mu at 1 GHz, where the DC-blocked channel is nearly lossless, hides the
+# margin in band, so the least mu above this frequency is printed too
+MU_INBAND_FLOOR_HZ = 5e9
 
 
 def figure(name, value):
@@ -59,23 +62,49 @@ def states(folder):
         figure(f"rx_ant_s11_s{k:02d}_db", measure.worst_db(reflections["ant"][16 + k:17 + k]))
 
 
-def least_mu(path, group, count):
-    """Least mu or mu' over the runs group00 to group{count-1} of a stability file."""
+def mu_by_frequency(path, group, count):
+    """Least of mu and mu' over the runs group00 to group{count-1} of a stability file, at each frequency."""
     if count < 1:
         raise MeasureError(f"no {group} runs in {path}")
     stems = [f"{group}{run:02d}_{s}" for run in range(count) for s in ("s11", "s12", "s21", "s22")]
     names = [f"{stem}_{part}" for stem in stems for part in ("re", "im")]
     data = read_vectors(path, names)
-    return min(
-        measure.mu_min(*(complex_vector(data, f"{group}{run:02d}_{s}") for s in ("s11", "s12", "s21", "s22")))
-        for run in range(count))
+    curves = []
+    for run in range(count):
+        mu, mu_prime = measure.mu_factors(*(complex_vector(data, f"{group}{run:02d}_{s}")
+                                            for s in ("s11", "s12", "s21", "s22")))
+        curves.append(np.minimum(mu, mu_prime))
+    if any(curve.shape != curves[0].shape for curve in curves):
+        raise MeasureError(f"{path}: the {group} runs differ in their number of frequencies")
+    return np.min(curves, axis=0)
+
+
+def least_mu(path, group, count):
+    """Least mu or mu' over the runs group00 to group{count-1} of a stability file."""
+    return float(mu_by_frequency(path, group, count).min())
+
+
+def mu_figures(path, group, count, prefix=""):
+    """Print the least mu over the whole sweep and above MU_INBAND_FLOOR_HZ."""
+    frequencies = read_vectors(path, ["frequency_hz"])["frequency_hz"]
+    curve = mu_by_frequency(path, group, count)
+    figure(f"{prefix}mu_min", curve.min())
+    figure(f"{prefix}mu_min_above_5ghz", measure.least_above(frequencies, curve, MU_INBAND_FLOOR_HZ))
 
 
 def stability(folder):
     path = os.path.join(folder, "stability.dat")
     vectors = read_vectors(path, ["runs", "vga_runs"])
-    figure("mu_min", least_mu(path, "channel", int(vectors["runs"][0])))
-    figure("vga_mu_min", least_mu(path, "vga", int(vectors["vga_runs"][0])))
+    mu_figures(path, "channel", int(vectors["runs"][0]))
+    mu_figures(path, "vga", int(vectors["vga_runs"][0]), prefix="vga_")
+
+
+def supply_stability(folder):
+    path = os.path.join(folder, "supply_stability.dat")
+    count = int(read_vectors(path, ["runs"])["runs"][0])
+    if count != 32:
+        raise MeasureError(f"{path} must hold the 32 table entries, not {count} runs")
+    mu_figures(path, "channel", count)
 
 
 def core_stability(folder):
@@ -295,7 +324,7 @@ BENCHES = {"states": states, "stability": stability, "p1db": p1db,
            "ripple": ripple, "noise": noise, "current": current, "kick": kick,
            "saturation": saturation, "switch": switch,
            "switch_carrier": switch_carrier, "core_stability": core_stability,
-           "stepping": stepping}
+           "stepping": stepping, "supply_stability": supply_stability}
 
 
 def main(argv=None):

@@ -8,10 +8,25 @@ X1 a_core b_core ibias tx en vdd vss sgnd_tx sgnd_rx bgnd_tx bgnd_rx gtx dtx grx
 * that also completes the high-pass match with its feed coil. Both are centred
 * for the extracted core, whose post-layout devices have less gate overlap
 * capacitance and more gain than the schematic's.
-Xfeed_a a_core vdd coil l=120p   ; best worst-case port match over tt, ss_hot, ss_cold and ff_cold
-Xfeed_b b_core vdd coil l=120p   ; same as Xfeed_a, the stage is symmetric
+Xfeed_a a_core rail_a coil l=120p   ; best worst-case port match over tt, ss_hot, ss_cold and ff_cold
+Xfeed_b b_core rail_b coil l=120p   ; same as Xfeed_a, the stage is symmetric
 Xblock_a a a_core cap_cmim w=8.3e-6 l=8.3e-6 m=1   ; 105 fF, centres the match with the 120 pH feed
 Xblock_b b b_core cap_cmim w=8.3e-6 l=8.3e-6 m=1   ; same as Xblock_a
+
+* Local rail of each drain feed
+* The feeds return to vdd, which a real supply leaves floating at 28 GHz, so
+* each feed has a rail of its own, held at the carrier and fed from vdd
+* through a resistor. A rail shared by the a and b feeds couples the two
+* ports around the stage, so the rails are never joined. Each rail is held
+* by two capacitors, each series-resonant with its own return, because the
+* returns' loss sets the rail's resistance at 28 GHz (0.27 ohm for two) and
+* that resistance costs gain in both feeds.
+Xrail_a vdd rail_a vss rppd w=100e-6 l=0.5e-6 b=0 m=2   ; 1.0 ohm, isolates the rail from vdd and drops 7 mV at the 7.2 mA full code
+Xrail_b vdd rail_b vss rppd w=100e-6 l=0.5e-6 b=0 m=2   ; same as Xrail_a
+Xhold_a1 rail_a hold_a1 cap_cmim w=23e-6 l=23e-6 m=1    ; 0.80 pF, 529 um2, series-resonant at 28.2 GHz with its 40 pH return
+Xhold_a2 rail_a hold_a2 cap_cmim w=23e-6 l=23e-6 m=1    ; same as Xhold_a1, halves the rail's resistance
+Xhold_b1 rail_b hold_b1 cap_cmim w=23e-6 l=23e-6 m=1    ; same as Xhold_a1
+Xhold_b2 rail_b hold_b2 cap_cmim w=23e-6 l=23e-6 m=1    ; same as Xhold_a1
 
 * Gate bias feeds
 * A coil in place of a resistor holds each common-source gate to its bias
@@ -42,4 +57,8 @@ Xground_stx sgnd_tx vss coil l=40p   ; TX source return from the core's pin to g
 Xground_srx sgnd_rx vss coil l=40p   ; RX source return from the core's pin to ground
 Xground_btx bgnd_tx vss coil l=40p   ; TX bypass return from the core's pin to ground
 Xground_brx bgnd_rx vss coil l=40p   ; RX bypass return from the core's pin to ground
+Xground_a1 hold_a1 vss coil l=40p    ; return of Xhold_a1, beside the a feed
+Xground_a2 hold_a2 vss coil l=40p    ; return of Xhold_a2
+Xground_b1 hold_b1 vss coil l=40p    ; return of Xhold_b1, beside the b feed
+Xground_b2 hold_b2 vss coil l=40p    ; return of Xhold_b2
 .ends vga_stage

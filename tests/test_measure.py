@@ -86,6 +86,24 @@ def test_mu_rejects_mismatched_vectors():
         measure.mu_min([0.1, 0.2], [0.1], [0.1], [0.1])
 
 
+def test_least_above_leaves_out_the_floor():
+    frequencies = [1e9, 5e9, 6e9, 20e9]
+    assert measure.least_above(frequencies, [0.5, 0.8, 3.0, 2.0], 5e9) == pytest.approx(2.0)
+    assert measure.least_above(frequencies, [0.5, 0.8, 2.0, 3.0], 5e9) == pytest.approx(2.0)
+    assert measure.least_above(frequencies, [0.5, 0.8, 2.0, 3.0], 0.0) == pytest.approx(0.5)
+
+
+def test_least_above_garbled():
+    with pytest.raises(MeasureError):
+        measure.least_above([1e9, 2e9], [1.0], 0.0)
+    with pytest.raises(MeasureError):
+        measure.least_above([2e9, 1e9], [1.0, 2.0], 0.0)
+    with pytest.raises(MeasureError):
+        measure.least_above([1e9, 2e9], [1.0, np.nan], 0.0)
+    with pytest.raises(MeasureError):
+        measure.least_above([1e9, 5e9], [1.0, 2.0], 5e9)
+
+
 def test_tone_phasor_amplitude_and_sign():
     time = np.arange(0, 2e-9, 1e-12)
     signal = 0.2 * np.cos(2 * np.pi * 28e9 * time + np.deg2rad(30)) + 0.05

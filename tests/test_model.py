@@ -181,7 +181,7 @@ def test_ripple_deltas_refuse_a_feed_step_that_leaves_the_stage_unchanged():
     with pytest.raises(MeasureError, match="drain feed step left stage i unchanged"):
         model.ripple_deltas(*ripple_inputs(2.0, 0.5j, 0.0), "tx")
 
-def test_feed_stage_moves_only_the_drain_feeds_to_their_own_pin(tmp_path):
+def test_feed_stage_moves_only_the_drain_feed_rails_to_their_own_pin(tmp_path):
     with open(model.STAGE) as handle:
         source = handle.read().splitlines()
     with open(model.feed_stage(str(tmp_path))) as handle:
@@ -190,11 +190,37 @@ def test_feed_stage_moves_only_the_drain_feeds_to_their_own_pin(tmp_path):
     changed = [(before, after) for before, after in zip(source, copy) if before != after]
     assert changed[0][1].split() == changed[0][0].replace("vga_stage", "vga_stage_feed").split() + ["feed"]
     assert changed[-1][1] == ".ends vga_stage_feed"
-    feeds = changed[1:-1]
-    assert len(feeds) == 2
-    for before, after in feeds:
-        assert before.split()[2] == "vdd" and after.split()[2] == "feed"
-        assert after.split()[:2] + after.split()[3:] == before.split()[:2] + before.split()[3:]
+    rails = {line.split()[2] for line in source if line.lower().startswith("xfeed_")}
+    moved = changed[1:-1]
+    assert len(moved) == 2 and len(rails) == 2 and "vdd" not in rails
+    for before, after in moved:
+        nodes = before.split()[1:3]
+        assert "vdd" in nodes and (set(nodes) - {"vdd"}) <= rails
+        position = nodes.index("vdd") + 1
+        assert after.split()[position] == "feed"
+        assert after.split()[:position] + after.split()[position + 1:] == \
+            before.split()[:position] + before.split()[position + 1:]
+
+
+def test_feed_stage_moves_feed_coils_on_vdd(tmp_path):
+    source = tmp_path / "stage.spice"
+    source.write_text("* VGA stage\n.subckt vga_stage a b vdd vss\nXfeed_a a vdd coil l=120p\n"
+                      "Xfeed_b b vdd coil l=120p\nR1 a vdd 2k\n.ends vga_stage\n")
+    with open(model.feed_stage(str(tmp_path), str(source))) as handle:
+        copy = handle.read().splitlines()
+    assert copy[2].split() == ["Xfeed_a", "a", "feed", "coil", "l=120p"]
+    assert copy[3].split() == ["Xfeed_b", "b", "feed", "coil", "l=120p"]
+    assert copy[4] == "R1 a vdd 2k"
+
+
+@pytest.mark.parametrize("joins", ["", "Xrail_b2 rail_b vdd vss rppd w=1e-6 l=1e-6\n"])
+def test_feed_stage_refuses_a_rail_not_joined_to_vdd_exactly_once(tmp_path, joins):
+    source = tmp_path / "stage.spice"
+    source.write_text("* VGA stage\n.subckt vga_stage a b vdd vss\nXfeed_a a rail_a coil\nXfeed_b b rail_b coil\n"
+                      "Xrail_a vdd rail_a vss rppd w=1e-6 l=1e-6\n" + (joins or "Xrail_b rail_b vss 1p\n")
+                      + (joins and "Xrail_b vdd rail_b vss rppd w=1e-6 l=1e-6\n") + ".ends vga_stage\n")
+    with pytest.raises(MeasureError, match="two drain feeds"):
+        model.feed_stage(str(tmp_path), str(source))
 
 
 @pytest.mark.parametrize("text", ["* VGA stage\n.subckt vga_stage a b vdd vss\nR1 a vdd 1k\n.ends vga_stage\n",

@@ -1,11 +1,16 @@
 """Post scripts on data files written here, with known answers."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from phasor import post, search
 from phasor.dataio import read_table, read_vectors
 from phasor.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
 
 STEPS = np.arange(16)
 
@@ -139,7 +144,7 @@ def test_search_fails_without_a_reachable_radius():
 
 
 def write_stability(folder, vga_s11):
-    lines = ["runs 1", "vga_runs 1"]
+    lines = ["runs 1", "vga_runs 1", "frequency_hz 1e9 6e9"]
     for group, s11 in (("channel", 0.1), ("vga", vga_s11)):
         for name, value in (("s11", s11), ("s12", 0.05), ("s21", 0.5), ("s22", 0.1)):
             lines.append(f"{group}00_{name}_re {value} {value}")
@@ -152,7 +157,56 @@ def test_stability_reports_each_group(tmp_path, capsys):
     post.stability(str(tmp_path))
     values = figures(capsys)
     assert values["mu_min"] > 1
+    assert values["mu_min_above_5ghz"] == pytest.approx(values["mu_min"])
     assert values["vga_mu_min"] < 1
+    assert values["vga_mu_min_above_5ghz"] == pytest.approx(values["vga_mu_min"])
+
+
+def test_stability_without_frequencies_fails(tmp_path):
+    write_stability(tmp_path, vga_s11=0.1)
+    text = (tmp_path / "stability.dat").read_text().replace("frequency_hz 1e9 6e9\n", "")
+    (tmp_path / "stability.dat").write_text(text)
+    with pytest.raises(MeasureError):
+        post.stability(str(tmp_path))
+
+
+def supply_stability_case(folder, text=None, reverse=False):
+    """The 32-run case file, its runs renumbered backwards where reverse is set.
+
+    With s12 = 0, mu is 1/|s22| and mu' is 1/|s11|. Run 3 holds s11 = 0.8 at
+    1 GHz (1.25, the least of the sweep), run 7 s11 = 0.6 at exactly 5 GHz
+    (1.67, not above 5 GHz), run 20 s22 = 0.5 at 20 GHz (2.0, the least above
+    5 GHz) and run 25 s22 = 0.4 at 6 GHz (2.5). Every other value gives 10.
+    """
+    text = text if text is not None else (CASES / "stability" / "supply_stability.dat").read_text()
+    if reverse:
+        text = re.sub(r"^channel(\d\d)_", lambda match: f"channel{31 - int(match.group(1)):02d}_", text,
+                      flags=re.MULTILINE)
+    (folder / "supply_stability.dat").write_text(text)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_supply_stability_known_answer(tmp_path, capsys, reverse):
+    supply_stability_case(tmp_path, reverse=reverse)
+    post.supply_stability(str(tmp_path))
+    values = figures(capsys)
+    assert values["mu_min"] == pytest.approx(1.25, rel=1e-6)
+    assert values["mu_min_above_5ghz"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_supply_stability_garbled_and_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        post.supply_stability(str(tmp_path))
+    text = (CASES / "stability" / "supply_stability.dat").read_text()
+    for broken in (text.replace("runs 32", "runs 31"),
+                   text.replace("frequency_hz 1e+09 5e+09", "frequency_hz 5e+09 1e+09"),
+                   text.replace("frequency_hz 1e+09 5e+09 6e+09 2e+10", "frequency_hz 1e+09 5e+09 6e+09"),
+                   text.replace("channel31_s21_re 0.5", "channel31_s21_re x"),
+                   re.sub(r"^channel17_s22_im.*\n", "", text, flags=re.MULTILINE)):
+        supply_stability_case(tmp_path, broken)
+        with pytest.raises(MeasureError):
+            post.supply_stability(str(tmp_path))
+    assert post.main(["supply_stability", str(tmp_path / "nowhere")]) == 1
 
 
 def test_stability_missing_run_fails(tmp_path):
