@@ -28,12 +28,16 @@ xwilkinson rf_ant sum_i sum_q vss wilkinson
 * Supply decoupling
 * The bulk capacitor is damped by a series resistor near sqrt(L/C) of a 1 nH
 * supply feed, so that it resonates with the feed at about 0.7 GHz with a Q
-* near 1 instead of ringing. The small capacitor holds vdd at 28 GHz, which
+* near 1 instead of ringing. The small capacitors hold vdd at 28 GHz, which
 * keeps the drain-feed rails of the stages apart.
-xbulk vdd bulk_mid cap_cmim w=74.5e-6 l=74.5e-6 m=6   ; 50 pF, 33300 um2 (six plates at the largest MIM of the kit's rules)
+xbulk vdd bulk_mid cap_cmim w=74.5e-6 l=74.5e-6 m=6   ; 50 pF, 33300 um2 in six plates of the largest MIM that the kit's rules allow
 xbulk_damp bulk_mid bulk_ground vss rppd w=44e-6 l=0.5e-6 b=0 m=1   ; 4.5 ohm, sqrt(1 nH / 50 pF)
 xground_bulk bulk_ground vss coil l=40p   ; return of xbulk, which it would resonate with at 3.6 GHz but for the 4.5 ohm
-xhold vdd hold cap_cmim w=23e-6 l=23e-6 m=1   ; 0.80 pF, 529 um2, series-resonant at 28.2 GHz with its 40 pH return
-xground_hold hold vss coil l=40p   ; return of xhold
+xhold1 vdd hold1 cap_cmim w=23e-6 l=23e-6 m=1   ; 0.80 pF, 529 um2, series-resonant at 28.2 GHz with its 40 pH return
+xhold2 vdd hold2 cap_cmim w=23e-6 l=23e-6 m=1   ; same as xhold1
+xhold3 vdd hold3 cap_cmim w=23e-6 l=23e-6 m=1   ; same as xhold1
+xground_hold1 hold1 vss coil l=40p   ; return of xhold1
+xground_hold2 hold2 vss coil l=40p   ; return of xhold2
+xground_hold3 hold3 vss coil l=40p   ; return of xhold3
 
 .ends phasor

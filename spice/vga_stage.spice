@@ -18,15 +18,17 @@ Xblock_b b b_core cap_cmim w=8.3e-6 l=8.3e-6 m=1   ; same as Xblock_a
 * each feed has a rail of its own, held at the carrier and fed from vdd
 * through a resistor. A rail shared by the a and b feeds couples the two
 * ports around the stage, so the rails are never joined. Each rail is held
-* by two capacitors, each series-resonant with its own return, because the
-* returns' loss sets the rail's resistance at 28 GHz (0.27 ohm for two) and
-* that resistance costs gain in both feeds.
-Xrail_a vdd rail_a vss rppd w=100e-6 l=0.5e-6 b=0 m=2   ; 1.0 ohm, isolates the rail from vdd and drops 7 mV at the 7.2 mA full code
-Xrail_b vdd rail_b vss rppd w=100e-6 l=0.5e-6 b=0 m=2   ; same as Xrail_a
+* by three capacitors, each series-resonant with its own return, because the
+* returns' loss sets the rail's resistance at 28 GHz (0.18 ohm for three)
+* and that resistance costs gain in both feeds.
+Xrail_a vdd rail_a vss rppd w=100e-6 l=0.5e-6 b=0 m=1   ; 2.0 ohm, isolates the rail from vdd and drops 14 mV at the 7.2 mA full code
+Xrail_b vdd rail_b vss rppd w=100e-6 l=0.5e-6 b=0 m=1   ; same as Xrail_a
 Xhold_a1 rail_a hold_a1 cap_cmim w=23e-6 l=23e-6 m=1    ; 0.80 pF, 529 um2, series-resonant at 28.2 GHz with its 40 pH return
-Xhold_a2 rail_a hold_a2 cap_cmim w=23e-6 l=23e-6 m=1    ; same as Xhold_a1, halves the rail's resistance
+Xhold_a2 rail_a hold_a2 cap_cmim w=23e-6 l=23e-6 m=1    ; same as Xhold_a1
+Xhold_a3 rail_a hold_a3 cap_cmim w=23e-6 l=23e-6 m=1    ; same as Xhold_a1
 Xhold_b1 rail_b hold_b1 cap_cmim w=23e-6 l=23e-6 m=1    ; same as Xhold_a1
 Xhold_b2 rail_b hold_b2 cap_cmim w=23e-6 l=23e-6 m=1    ; same as Xhold_a1
+Xhold_b3 rail_b hold_b3 cap_cmim w=23e-6 l=23e-6 m=1    ; same as Xhold_a1
 
 * Gate bias feeds
 * A coil in place of a resistor holds each common-source gate to its bias
@@ -59,6 +61,8 @@ Xground_btx bgnd_tx vss coil l=40p   ; TX bypass return from the core's pin to g
 Xground_brx bgnd_rx vss coil l=40p   ; RX bypass return from the core's pin to ground
 Xground_a1 hold_a1 vss coil l=40p    ; return of Xhold_a1, beside the a feed
 Xground_a2 hold_a2 vss coil l=40p    ; return of Xhold_a2
+Xground_a3 hold_a3 vss coil l=40p    ; return of Xhold_a3
 Xground_b1 hold_b1 vss coil l=40p    ; return of Xhold_b1, beside the b feed
 Xground_b2 hold_b2 vss coil l=40p    ; return of Xhold_b2
+Xground_b3 hold_b3 vss coil l=40p    ; return of Xhold_b3
 .ends vga_stage
