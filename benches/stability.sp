@@ -34,10 +34,7 @@ echo vga_runs 32 >> $sparam_file
 * run k: channel table entry k (TX then RX) and stage code k mod 16 (TX then RX)
 let run = 0
 while run lt 32
-  let state_tx = 1 - floor(run / 16)
-  let state_k = run - 16 * floor(run / 16)
-  source $project/benches/lib/table_state.ngs
-  source $project/benches/lib/apply_controls.ngs
+  source $project/benches/lib/table_entry.ngs
   let level = state_tx * vdd_level
   alter vstage_tx dc = $&level
   let level = (state_k - 2 * floor(state_k / 2)) * vdd_level

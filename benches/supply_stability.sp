@@ -19,10 +19,7 @@ echo runs 32 > $sparam_file
 * run k: table entry k, TX then RX
 let run = 0
 while run lt 32
-  let state_tx = 1 - floor(run / 16)
-  let state_k = run - 16 * floor(run / 16)
-  source $project/benches/lib/table_state.ngs
-  source $project/benches/lib/apply_controls.ngs
+  source $project/benches/lib/table_entry.ngs
   sp lin 60 1e9 60e9
   source $project/benches/lib/channel_sparams.ngs
   destroy

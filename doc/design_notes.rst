@@ -291,6 +291,54 @@ Block budgets missed at the crossings (open)
    The channel rows are judged at the four sign-off corners only, and no
    channel run was made at the crossings.
 
+Supply decoupling (``benches/supply_states.sp``, ``supply_stability.sp``)
+------------------------------------------------------------------------
+
+These benches feed the vdd pin through the stated supply network, 1 nH and
+0.5 ohm from a source at the corner's supply, with vga and dacs extracted.
+The figures below come from the bench named, run by ``signoff sim`` or on
+the same netlists with the values given in place of those committed.
+
+Steering lost on a bonded supply
+   Every drain feed and bypass of the channel returned to vdd, and nothing
+   held vdd to vss, so the bond wire left vdd floating at 28 GHz and the
+   feeds of both stages coupled through it. On the network the RMS phase
+   error was 7.8 deg TX and 15.6 deg RX, the RMS gain error 3.0 and 2.6 dB,
+   the code-0 residual +3.0 and +1.5 dB, the antenna match -6.8 dB, and only
+   12 TX and 5 RX states were steered (``supply_states`` at tt on the
+   circuit of commit b15ec8c, extracted core). Each feed now returns to a
+   local rail of its own, and vdd has damped bulk decoupling.
+
+Ports coupled by a shared rail
+   With the a and b feeds of each stage on one rail, the feed currents of
+   the two ports met in the rail's impedance, and the code-0 residual rose
+   from -40.2 to -29.2 dB at tt on the ideal supply (``states`` on commit
+   e28f42d with Xfeed_b on rail_a, extracted core). The rails are never
+   joined.
+
+Gain lost in the rail's resistance
+   With one 0.8 pF capacitor on each rail, its 40 pH return left the rail
+   at about 0.5 ohm at 28 GHz, which lowered the quality factor of both feed
+   coils of each stage. The average gain fell by 0.8 dB at tt on the ideal
+   supply, and on the network the residual was -36.0 dB (``states`` and
+   ``supply_states`` at tt, one capacitor on each 1 ohm rail and 100 pF
+   through 3 ohm on vdd, extracted core). Each rail now has three capacitors, each with its
+   own return.
+
+Residual on the network short of -35 dB at ss_hot
+   With 1 ohm rails, two capacitors on each rail and one on vdd, the leak
+   through the rails and vdd added to the direct leak around the VGAs at
+   ss_hot and cancelled it at ff_cold. The residual was -34.7 dB at ss_hot,
+   against -38.0 dB on the ideal supply, and -57.7 dB at ff_cold
+   (``supply_states`` and ``states`` on commit e28f42d, extracted core). The
+   rails now take 2 ohm and vdd three 28 GHz capacitors, which gives
+   -37.8 dB at ss_hot (``supply_states`` on commit e3f5b28, extracted core).
+
+Model's feed pin lost with the rails
+   The model's copy of vga_stage moved the feed coils found on vdd to a pin
+   of their own, and with the coils on rails it would have found none.
+   ``phasor.model`` now moves the one resistor that joins each rail to vdd.
+
 Drawn core (``layout/core.tcl``, ``signoff/core.toml``)
 --------------------------------------------------------
 
