@@ -237,33 +237,68 @@ def supply_sensitivity(time, supply, output, carrier, settle_share=0.4):
     return float(20 * np.log10(abs(ratio)) / step), float(np.angle(ratio, deg=True) / step)
 
 
-def ringing_rms(time, signal, start, stop, smoothing=200e-12, step=1e-12):
-    """RMS of a signal about its own moving average over [start, stop).
-
-    The moving average removes the slow bias settling, so what is left is
-    the ringing.
-    """
-    time, signal = _paired(time, signal, 16, "waveform samples")
-    if np.any(np.diff(time) < 0):
+def detrended_rms(time, signal, start, stop, least=16):
+    """RMS of a signal over [start, stop] about its own least-squares line."""
+    time, signal = _paired(time, signal, least, "waveform samples")
+    if np.any(np.diff(time) <= 0):
         raise MeasureError("waveform is not in time order")
-    half = smoothing / 2
-    if time[0] > start - half or time[-1] < stop + half:
+    if stop <= start or time[0] > start or time[-1] < stop:
         raise MeasureError("waveform does not cover the ringing window")
-    grid = np.arange(start - half, stop + half, step)
-    samples = np.interp(grid, time, signal)
-    width = int(round(smoothing / step))
-    trend = np.convolve(samples, np.ones(width) / width, mode="same")
-    inner = slice(width // 2, grid.size - width // 2)
-    return float(np.sqrt(np.mean((samples[inner] - trend[inner]) ** 2)))
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < least:
+        raise MeasureError(f"fewer than {least} samples in the ringing window")
+    local, values = time[inside] - start, signal[inside]
+    slope, offset = np.polyfit(local, values, 1)
+    return float(np.sqrt(np.mean((values - slope * local - offset) ** 2)))
 
 
-def ringing_ratio(time, signal, kick, early=(0.1e-9, 1.1e-9), late=(3.0e-9, 4.0e-9)):
-    """Late over early ringing after a kick; below 1 where the ringing decays."""
-    early_rms = ringing_rms(time, signal, kick + early[0], kick + early[1])
-    late_rms = ringing_rms(time, signal, kick + late[0], kick + late[1])
-    if early_rms == 0:
-        raise MeasureError("no ringing after the kick")
-    return late_rms / early_rms
+def ringing_windows(time, signal, start, window=6e-9, offset=10e-9):
+    """Detrended RMS of the early window from start and of the late window offset after it.
+
+    Each window has its own linear trend removed, so a slow settling tail adds
+    little to either, while a resonance of a few periods a window stays.
+    """
+    early = detrended_rms(time, signal, start, start + window)
+    late = detrended_rms(time, signal, start + offset, start + offset + window)
+    return early, late
+
+
+def worst_ringing(windows, floor):
+    """Key and late over early RMS of the worst entry whose early RMS clears the floor.
+
+    windows maps a key to its (early, late) RMS. An entry below the floor is
+    left out, since its ratio is one of two residues, and a set in which none
+    clears it is an error.
+    """
+    if floor <= 0:
+        raise MeasureError("the ringing floor must be positive")
+    counted = {key: late / early for key, (early, late) in windows.items() if early >= floor}
+    if not counted:
+        raise MeasureError(f"no probed node rings above the {floor:g} V floor")
+    key = max(counted, key=counted.get)
+    return key, float(counted[key])
+
+
+def port_impedance(voltage, current):
+    """Impedance V / I of a port, with I flowing into it."""
+    voltage = np.asarray(voltage, dtype=complex)
+    current = np.asarray(current, dtype=complex)
+    if voltage.size == 0 or voltage.shape != current.shape:
+        raise MeasureError("port voltage and current are empty or differ in length")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise MeasureError("port voltage or current holds a non-finite value")
+    if np.any(current == 0):
+        raise MeasureError("no current into the port, so its impedance is open")
+    return voltage / current
+
+
+def least_entry(values):
+    """Index (row, column) and value of the least entry of a 2-D array."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 2 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("expected a finite table of rows and columns")
+    row, column = np.unravel_index(np.argmin(values), values.shape)
+    return int(row), int(column), float(values[row, column])
 
 
 def saturation_margin(drain, gate, source, vdsat, polarity=1):

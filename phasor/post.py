@@ -274,28 +274,95 @@ def _probe(vectors, name, count):
     return values
 
 
-def kick(folder):
-    times = read_vectors(os.path.join(folder, "kick.dat"), ["supply_step_s", "sign_edge_s"])
-    for direction in ("tx", "rx"):
-        wave = read_table(os.path.join(folder, f"kick_{direction}.txt"))
-        for label, moment in (("supply_step", times["supply_step_s"][0]), ("sign_edge", times["sign_edge_s"][0])):
-            ratios = {node: measure.ringing_ratio(wave["time"], wave[node], moment)
-                      for node in ("ant", "com", "vga_in", "vga_out")}
-            for node, ratio in ratios.items():
-                figure(f"{direction}_{label}_{node}_ringing_ratio", ratio)
-            figure(f"{direction}_{label}_ringing_ratio", max(ratios.values()))
+KICKS = ("supply_step", "sign_edge")
+KICK_NODES = ("pin", "ant", "com", "vga_in", "vga_out", "ibias", "mirror", "bias_tx", "gate_tx",
+              "bias_rx", "gate_rx", "cascode_supply")
+# The early window opens 1 ns after the kick, ten times its edge, when the RF
+# networks' own 28 GHz response (coil Q of 15, 0.17 ns) has died, so that the
+# forced edge does not stand in the early RMS.
+KICK_DELAY = 1e-9
+RINGING_WINDOW = 6e-9
+RINGING_OFFSET = 10e-9
+RINGING_FLOOR = 10e-6
 
-            # Print the early ringing too, since a ratio of two tiny residues means nothing
-            for node in ("ant", "com", "vga_in", "vga_out"):
-                early = measure.ringing_rms(wave["time"], wave[node], moment + 0.1e-9, moment + 1.1e-9)
+
+def kick(folder):
+    moment = read_vectors(os.path.join(folder, "kick.dat"), ["kick_s"])["kick_s"][0]
+    windows = {}
+    for direction in ("tx", "rx"):
+        for label in KICKS:
+            name = f"kick_{direction}_{label}.txt"
+            wave = read_table(os.path.join(folder, name))
+            missing = [node for node in ("time",) + KICK_NODES if node not in wave]
+            if missing:
+                raise MeasureError(f"{name} has no column {', '.join(missing)}")
+            for node in KICK_NODES:
+                early, late = measure.ringing_windows(wave["time"], wave[node], moment + KICK_DELAY,
+                                                      RINGING_WINDOW, RINGING_OFFSET)
+                windows[direction, label, node] = early, late
                 figure(f"{direction}_{label}_{node}_early_rms_uv", early * 1e6)
+                if early > 0:
+                    figure(f"{direction}_{label}_{node}_ratio", late / early)
+
+    (direction, label, node), worst = measure.worst_ringing(windows, RINGING_FLOOR)
+    counted = sum(early >= RINGING_FLOOR for early, _ in windows.values())
+    print(f"worst of {counted} nodes above {RINGING_FLOOR * 1e6:g} uV: {direction} {label} {node}, "
+          f"early RMS {windows[direction, label, node][0] * 1e6:.3g} uV")
+    figure("ringing_nodes_counted", counted)
+    figure("ringing_ratio", worst)
+
+
+SUPPLY_ENTRIES = 32
+
+
+def supply_impedance(folder):
+    count = int(read_vectors(os.path.join(folder, "supply_impedance.dat"), ["entries"])["entries"][0])
+    if count != SUPPLY_ENTRIES:
+        raise MeasureError(f"supply_impedance.dat must give {SUPPLY_ENTRIES} entries, not {count}")
+    frequency, impedance = None, []
+    for entry in range(count):
+        name = f"supply_impedance_{entry}.txt"
+        wave = read_table(os.path.join(folder, name))
+        missing = [column for column in ("frequency", "pin_re", "pin_im", "source_re", "source_im")
+                   if column not in wave]
+        if missing:
+            raise MeasureError(f"{name} has no column {', '.join(missing)}")
+        if frequency is None:
+            frequency = wave["frequency"]
+            if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+                raise MeasureError(f"{name}: frequencies must rise")
+        elif not np.array_equal(wave["frequency"], frequency):
+            raise MeasureError(f"{name} is swept on other frequencies than entry 0")
+
+        # the source's branch current flows out of the IP, so the IP draws its negative
+        voltage = wave["pin_re"] + 1j * wave["pin_im"]
+        current = -(wave["source_re"] + 1j * wave["source_im"])
+        impedance.append(measure.port_impedance(voltage, current))
+    impedance = np.array(impedance)
+
+    for offset, direction in ((0, "tx"), (16, "rx")):
+        entry, point, value = measure.least_entry(impedance[offset:offset + 16].real)
+        figure(f"{direction}_re_min_ohm", value)
+        figure(f"{direction}_re_min_state", entry)
+        figure(f"{direction}_re_min_ghz", frequency[point] / 1e9)
+    entry, point, value = measure.least_entry(impedance.real)
+    print(f"least real part in entry {entry} ({'tx' if entry < 16 else 'rx'} state {entry % 16}) "
+          f"at {frequency[point] / 1e9:.4g} GHz")
+    figure("re_min_ohm", value)
+    figure("re_min_entry", entry)
+    figure("re_min_ghz", frequency[point] / 1e9)
+    entry, point, value = measure.least_entry(np.abs(impedance))
+    figure("abs_min_ohm", value)
+    figure("abs_min_entry", entry)
+    figure("abs_min_ghz", frequency[point] / 1e9)
 
 
 BENCHES = {"states": states, "stability": stability, "p1db": p1db,
            "ripple": ripple, "noise": noise, "current": current, "kick": kick,
            "saturation": saturation, "switch": switch,
            "switch_carrier": switch_carrier, "core_stability": core_stability,
-           "stepping": stepping}
+           "stepping": stepping,
+           "supply_impedance": supply_impedance}
 
 
 def main(argv=None):

@@ -197,28 +197,108 @@ def test_noise_figure_garbled():
         measure.noise_figure_db([1e-9], 0.0)
 
 
-def ringing(tau):
-    time = np.arange(0, 8e-9, 1e-12)
-    after = np.clip(time - 1e-9, 0, None)
-    envelope = np.where(time >= 1e-9, np.exp(after / tau), 0.0)
-    return time, 1e-3 * envelope * np.sin(2 * np.pi * 20e9 * after) + 0.5 * (time > 1e-9)
+def damped(tau, frequency=0.5e9, amplitude=1e-3, start=1e-9, stop=19e-9, step=5e-12):
+    time = np.arange(0, stop, step)
+    after = np.clip(time - start, 0, None)
+    return time, np.where(time >= start, amplitude * np.exp(-after / tau) * np.sin(2 * np.pi * frequency * after), 0.0)
 
 
-def test_ringing_ratio_of_known_decay():
-    time, signal = ringing(-1e-9)
-    expected = np.exp(-2.9)
-    assert measure.ringing_ratio(time, signal, 1e-9) == pytest.approx(expected, rel=0.05)
+def test_ringing_windows_of_known_decay():
+    for tau in (4e-9, 8e-9):
+        time, signal = damped(tau)
+        early, late = measure.ringing_windows(time, signal, 2e-9)
+        assert late / early == pytest.approx(np.exp(-10e-9 / tau), rel=0.03)
 
 
-def test_ringing_ratio_of_growth_exceeds_one():
-    time, signal = ringing(2e-9)
-    assert measure.ringing_ratio(time, signal, 1e-9) > 1
+def test_ringing_windows_catch_twice_the_offset_or_decay():
+    time, signal = damped(5e-9)
+    early, late = measure.ringing_windows(time, signal, 2e-9)
+    ratio = late / early
+    assert abs(ratio - np.exp(-5e-9 / 5e-9)) > 0.5 * ratio
+    assert abs(ratio - np.exp(-20e-9 / 5e-9)) > 0.5 * ratio
+    time, slower = damped(10e-9)
+    early, late = measure.ringing_windows(time, slower, 2e-9)
+    assert abs(late / early - ratio) > 0.5 * ratio
+    # a late window 5 ns after the early one reads a ratio of exp(-1)
+    early, late = measure.ringing_windows(time, signal, 2e-9, offset=5e-9)
+    assert late / early == pytest.approx(np.exp(-1), rel=0.03)
 
 
-def test_ringing_window_must_be_covered():
-    time, signal = ringing(-1e-9)
+def test_ringing_windows_remove_each_window_trend():
+    time, ringing = damped(5e-9, amplitude=20e-6)
+    ramp = 1.2 + 2e-3 * time / 1e-9
+    early, late = measure.ringing_windows(time, ramp + ringing, 2e-9)
+    assert late / early == pytest.approx(np.exp(-2), rel=0.03)
+    assert early == pytest.approx(measure.ringing_windows(time, ringing, 2e-9)[0], rel=1e-3)
+
+
+def test_detrended_rms_of_a_sine():
+    time = np.arange(0, 10e-9, 1e-12)
+    signal = 0.3 + 1e-3 * np.sin(2 * np.pi * 1e9 * time)
+    assert measure.detrended_rms(time, signal, 1e-9, 7e-9) == pytest.approx(1e-3 / np.sqrt(2), rel=0.01)
+
+
+def test_ringing_windows_garbled():
+    time, signal = damped(5e-9)
     with pytest.raises(MeasureError):
-        measure.ringing_ratio(time[:3000], signal[:3000], 1e-9)
+        measure.ringing_windows(time[:3000], signal[:3000], 2e-9)
+    with pytest.raises(MeasureError):
+        measure.ringing_windows(time[::-1], signal, 2e-9)
+    coarse = np.arange(0, 19e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        measure.ringing_windows(coarse, np.zeros_like(coarse), 2e-9)
+    broken = signal.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.ringing_windows(time, broken, 2e-9)
+
+
+def test_worst_ringing_in_both_orders():
+    low, high = (20e-6, 1e-6), (20e-6, 4e-6)
+    assert measure.worst_ringing({"a": low, "b": high}, 10e-6) == ("b", pytest.approx(0.2))
+    assert measure.worst_ringing({"a": high, "b": low}, 10e-6) == ("a", pytest.approx(0.2))
+
+
+def test_worst_ringing_skips_the_floor():
+    # a growing residue below the floor is left out, and nothing above it is an error
+    windows = {"quiet": (5e-6, 50e-6), "ringing": (100e-6, 3e-6)}
+    assert measure.worst_ringing(windows, 10e-6) == ("ringing", pytest.approx(0.03))
+    with pytest.raises(MeasureError):
+        measure.worst_ringing({"quiet": (5e-6, 50e-6)}, 10e-6)
+    with pytest.raises(MeasureError):
+        measure.worst_ringing({}, 10e-6)
+
+
+def test_port_impedance_of_known_admittance():
+    frequency = np.array([1e6, 1e9, 1e10])
+    admittance = 1 / 50 + 2j * np.pi * frequency * 2e-12
+    voltage = np.full(3, 0.5 + 0j)
+    impedance = measure.port_impedance(voltage, voltage * admittance)
+    assert np.allclose(impedance, 1 / admittance)
+    assert impedance[0].real == pytest.approx(50, rel=1e-3)
+    # a current taken with the wrong sign turns the resistance negative
+    assert measure.port_impedance(voltage, -voltage * admittance)[0].real == pytest.approx(-50, rel=1e-3)
+
+
+def test_port_impedance_garbled():
+    with pytest.raises(MeasureError):
+        measure.port_impedance([1, 1], [0.1])
+    with pytest.raises(MeasureError):
+        measure.port_impedance([1], [0])
+    with pytest.raises(MeasureError):
+        measure.port_impedance([1], [np.nan])
+    with pytest.raises(MeasureError):
+        measure.port_impedance([], [])
+
+
+def test_least_entry_in_both_orders():
+    table = np.array([[5.0, -2.0, 3.0], [1.0, 4.0, -1.0]])
+    assert measure.least_entry(table) == (0, 1, -2.0)
+    assert measure.least_entry(table[::-1, ::-1]) == (1, 1, -2.0)
+    with pytest.raises(MeasureError):
+        measure.least_entry([1.0, 2.0])
+    with pytest.raises(MeasureError):
+        measure.least_entry([[1.0, np.nan]])
 
 
 def test_saturation_margin_nmos_and_pmos():

@@ -1,5 +1,8 @@
 """Post scripts on data files written here, with known answers."""
 
+import pathlib
+import shutil
+
 import numpy as np
 import pytest
 
@@ -8,6 +11,7 @@ from phasor.dataio import read_table, read_vectors
 from phasor.measure import MeasureError
 
 STEPS = np.arange(16)
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def write_states(folder, tx_gains, rx_gains, residual):
@@ -245,54 +249,157 @@ def test_switch_garbled_and_missing(tmp_path):
         post.switch(str(tmp_path))
 
 
-def write_kick(folder, decays):
-    """Damped 20 GHz ringing after each kick, one decay time per direction and node."""
-    (folder / "kick.dat").write_text("supply_step_s 1e-9\nsign_edge_s 6e-9\n")
-    time = np.arange(0, 11e-9, 1e-12)
-    for direction in ("tx", "rx"):
-        columns = {}
-        for node in ("ant", "com", "vga_in", "vga_out"):
-            tau = decays.get((direction, node), 0.5e-9)
-            signal = np.zeros_like(time)
-            for kick in (1e-9, 6e-9):
-                after = time >= kick
-                signal[after] += np.exp(-(time[after] - kick) / tau) * np.sin(2 * np.pi * 20e9 * (time[after] - kick))
-            columns[node] = signal
-        rows = np.column_stack([time] + list(columns.values()))
-        np.savetxt(folder / f"kick_{direction}.txt", rows, header="time " + " ".join(columns), comments="")
+def copy_case(name, folder):
+    for path in (CASES / name).iterdir():
+        shutil.copy(path, folder / path.name)
 
 
-def test_kick_takes_the_worst_node_in_either_order(tmp_path, capsys):
-    slow = np.exp(-2.9e-9 / 2e-9)
-    write_kick(tmp_path, {("tx", "com"): 2e-9, ("rx", "vga_out"): 2e-9})
-    post.kick(str(tmp_path))
+def test_kick_case_figures(tmp_path, capsys):
+    # the case rings 1 mV at 0.8 GHz with a 2 ns decay on every node, but for
+    # TX supply step pin (a 30 mV step, a 1 mV/ns ramp and 5 mV at 0.5 GHz decaying in 8 ns),
+    # RX sign edge com (2 mV decaying in 5 ns) and RX supply step mirror (2 uV growing in 5 ns)
+    post.kick(str(CASES / "kick"))
     values = figures(capsys)
-    assert values["tx_supply_step_ringing_ratio"] == pytest.approx(slow, rel=0.1)
-    assert values["rx_sign_edge_ringing_ratio"] == pytest.approx(slow, rel=0.1)
-    assert values["tx_supply_step_ant_ringing_ratio"] < 1e-2
-    write_kick(tmp_path, {("tx", "ant"): 2e-9, ("rx", "vga_in"): 2e-9})
+    assert values["ringing_ratio"] == pytest.approx(np.exp(-10 / 8), rel=0.03)
+    assert values["tx_supply_step_pin_ratio"] == pytest.approx(np.exp(-10 / 8), rel=0.03)
+    assert values["rx_sign_edge_com_ratio"] == pytest.approx(np.exp(-2), rel=0.03)
+    assert values["tx_sign_edge_ant_ratio"] == pytest.approx(np.exp(-5), rel=0.1)
+    assert values["rx_supply_step_mirror_early_rms_uv"] < 10
+    assert values["ringing_nodes_counted"] == 47
+
+
+def test_kick_takes_the_worst_in_either_order(tmp_path, capsys):
+    copy_case("kick", tmp_path)
+    tx, rx = tmp_path / "kick_tx_supply_step.txt", tmp_path / "kick_rx_sign_edge.txt"
+    first, second = tx.read_text(), rx.read_text()
+    tx.write_text(second)
+    rx.write_text(first)
     post.kick(str(tmp_path))
-    values = figures(capsys)
-    assert values["tx_sign_edge_ringing_ratio"] == pytest.approx(slow, rel=0.1)
-    assert values["rx_supply_step_ringing_ratio"] == pytest.approx(slow, rel=0.1)
+    output = capsys.readouterr().out
+    assert "rx sign_edge pin" in output
+    assert "ringing_ratio = 0.28" in output
+    assert "rx_sign_edge_pin_ratio = 0.28" in output
+    assert "tx_supply_step_com_ratio = 0.13" in output
 
 
-def test_kick_early_rms_of_an_undamped_sine(tmp_path, capsys):
-    # A 1 V sine of 20 GHz about its own 200 ps average has an RMS of 1/sqrt(2) V
-    write_kick(tmp_path, {("tx", "com"): 1e3, ("rx", "ant"): 1e3})
-    post.kick(str(tmp_path))
-    values = figures(capsys)
-    assert values["tx_supply_step_com_early_rms_uv"] == pytest.approx(1e6 / np.sqrt(2), rel=0.02)
-    # Both kicks' sines go on and add in phase after the second
-    assert values["rx_sign_edge_ant_early_rms_uv"] == pytest.approx(2e6 / np.sqrt(2), rel=0.05)
-    assert values["tx_supply_step_ant_early_rms_uv"] < 0.5e6
+def test_kick_floor_left_alone_is_an_error(tmp_path):
+    copy_case("kick", tmp_path)
+    for path in tmp_path.glob("kick_*.txt"):
+        lines = path.read_text().splitlines()
+        rows = [np.array(line.split(), dtype=float) for line in lines[1:]]
+        quiet = [" ".join([f"{row[0]:g}"] + [f"{value * 1e-3:.7g}" for value in row[1:]]) for row in rows]
+        path.write_text("\n".join([lines[0]] + quiet) + "\n")
+    with pytest.raises(MeasureError, match="floor"):
+        post.kick(str(tmp_path))
 
 
-def test_kick_missing_direction_fails(tmp_path):
-    write_kick(tmp_path, {})
-    (tmp_path / "kick_rx.txt").unlink()
+def test_kick_missing_and_garbled_inputs_fail(tmp_path):
+    copy_case("kick", tmp_path)
+    wave = tmp_path / "kick_rx_supply_step.txt"
+    intact = wave.read_text()
+
+    # a missing node
+    lines = intact.splitlines()
+    wave.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    with pytest.raises(MeasureError, match="cascode_supply"):
+        post.kick(str(tmp_path))
+
+    # time out of order
+    wave.write_text("\n".join([lines[0], lines[20], lines[19]] + lines[1:19] + lines[21:]) + "\n")
+    with pytest.raises(MeasureError, match="time order"):
+        post.kick(str(tmp_path))
+
+    # too short for the late window
+    wave.write_text("\n".join(lines[:60]) + "\n")
+    with pytest.raises(MeasureError, match="cover"):
+        post.kick(str(tmp_path))
+
+    # a garbled number
+    fields = lines[30].split()
+    fields[3] = "1.2.3"
+    wave.write_text("\n".join(lines[:30] + [" ".join(fields)] + lines[31:]) + "\n")
     with pytest.raises(MeasureError):
         post.kick(str(tmp_path))
+
+    wave.unlink()
+    with pytest.raises(MeasureError):
+        post.kick(str(tmp_path))
+
+
+def test_supply_impedance_case_figures(capsys):
+    # every entry is 100 ohm beside 1 pF, but for -3+5j ohm in entry 21 at 5 GHz
+    # and -1-2j ohm in entry 5 at 20 GHz
+    post.supply_impedance(str(CASES / "supply_impedance"))
+    values = figures(capsys)
+    assert values["re_min_ohm"] == pytest.approx(-3.0)
+    assert values["re_min_entry"] == 21
+    assert values["re_min_ghz"] == pytest.approx(5.0)
+    assert values["tx_re_min_ohm"] == pytest.approx(-1.0)
+    assert values["tx_re_min_state"] == 5
+    assert values["tx_re_min_ghz"] == pytest.approx(20.0)
+    assert values["rx_re_min_state"] == 5
+    assert values["abs_min_ohm"] == pytest.approx(np.sqrt(5))
+    assert values["abs_min_entry"] == 5
+
+
+def test_supply_impedance_worst_in_either_order(tmp_path, capsys):
+    copy_case("supply_impedance", tmp_path)
+    first, second = tmp_path / "supply_impedance_5.txt", tmp_path / "supply_impedance_21.txt"
+    text = first.read_text()
+    first.write_text(second.read_text())
+    second.write_text(text)
+    post.supply_impedance(str(tmp_path))
+    values = figures(capsys)
+    assert values["re_min_ohm"] == pytest.approx(-3.0)
+    assert values["re_min_entry"] == 5
+    assert values["rx_re_min_ohm"] == pytest.approx(-1.0)
+
+
+def test_supply_impedance_resistive_entries(tmp_path, capsys):
+    # the source's current flows out of the IP, so a 100 ohm load reads +100 ohm
+    copy_case("supply_impedance", tmp_path)
+    for entry in range(32):
+        path = tmp_path / f"supply_impedance_{entry}.txt"
+        lines = path.read_text().splitlines()
+        rows = [f"{line.split()[0]} 1 0 -0.01 0" for line in lines[1:]]
+        path.write_text("\n".join([lines[0]] + rows) + "\n")
+    post.supply_impedance(str(tmp_path))
+    values = figures(capsys)
+    assert values["re_min_ohm"] == pytest.approx(100.0)
+    assert values["abs_min_ohm"] == pytest.approx(100.0)
+
+
+def test_supply_impedance_missing_and_garbled_inputs_fail(tmp_path):
+    copy_case("supply_impedance", tmp_path)
+    path = tmp_path / "supply_impedance_7.txt"
+    intact = path.read_text()
+    lines = intact.splitlines()
+
+    path.write_text(lines[0].replace("source_im", "source_q") + "\n" + "\n".join(lines[1:]) + "\n")
+    with pytest.raises(MeasureError, match="source_im"):
+        post.supply_impedance(str(tmp_path))
+
+    path.write_text("\n".join(lines[:3]) + "\n")
+    with pytest.raises(MeasureError, match="frequencies"):
+        post.supply_impedance(str(tmp_path))
+
+    path.write_text("\n".join([lines[0], lines[2], lines[1]] + lines[3:]) + "\n")
+    with pytest.raises(MeasureError):
+        post.supply_impedance(str(tmp_path))
+
+    fields = lines[2].split()
+    fields[1] = "one"
+    path.write_text("\n".join(lines[:2] + [" ".join(fields)] + lines[3:]) + "\n")
+    with pytest.raises(MeasureError):
+        post.supply_impedance(str(tmp_path))
+
+    path.unlink()
+    with pytest.raises(MeasureError):
+        post.supply_impedance(str(tmp_path))
+
+    (tmp_path / "supply_impedance.dat").write_text("entries 31\n")
+    with pytest.raises(MeasureError):
+        post.supply_impedance(str(tmp_path))
 
 
 def test_switch_carrier_figures_and_missing(tmp_path, capsys):
