@@ -121,14 +121,31 @@ ripple-all-states: setup netlists $(CORE_VIEWS)
 	    | tr ',' '\n' | awk -F'[ =]+' '/^ripple /{where=$$2" state "$$4} /_sideband_dbc/{if ($$(NF) > -40) print "  " where " " $$(NF-1) " " $$(NF)}'; \
 	  echo "(end of list)"; } > doc/records/ripple_all_states.txt
 
-# Transient kick at ff_cold without RF, recorded in doc/records
+# Supply step and PIVA sign kick behind the stated supply network at every corner, recorded in doc/records
+# The record takes each run's post log whole, so it holds every figure the bench prints.
+KICK_CORNERS := tt ss_cold ss_hot ff_cold
 kick: setup netlists $(CORE_VIEWS)
 	@mkdir -p doc/records build
-	-$(SIGNOFF) sim $(CONFIG) kick --corner ff_cold | tee build/kick_ff_cold.log
-	{ echo "Ringing of the biased channel after a 30 mV supply step and a PIVA sign edge at ff_cold,"; \
-	  echo "from 'make kick' on the channel as configured in signoff/phasor.toml."; \
-	  echo "A ratio is the ringing RMS 3 to 4 ns after the kick over that 0.1 to 1.1 ns after it."; \
-	  grep -h "^kick " build/kick_ff_cold.log | tr "," "\n"; } > doc/records/kick.txt
+	@status=0; \
+	for corner in $(KICK_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) kick --corner $$corner --samples 0 -j 2 --out build/signoff/kick_$$corner \
+	    > build/kick_$$corner.log 2>&1 || status=1; \
+	  cat build/kick_$$corner.log; \
+	done; \
+	{ echo "Ringing of the biased channel behind the stated supply network (1 nH in series with 0.5 ohm),"; \
+	  echo "from 'make kick' on commit $$(git describe --always --dirty) with the extracted vga and dacs."; \
+	  echo "Each direction's max-gain state is kicked from its bias point by a 30 mV step of the supply"; \
+	  echo "source and by the I branch's PIVA sign, 100 ps edges. A ratio is the RMS 11 to 17 ns after"; \
+	  echo "the kick over that 1 to 7 ns after it, each about its own window's least-squares line, and"; \
+	  echo "ringing_ratio is the worst over the nodes whose early RMS is at least 10 uV (limit 0.1)."; \
+	  for corner in $(KICK_CORNERS); do \
+	    echo; echo "== kick at $$corner"; \
+	    cat build/signoff/kick_$$corner/spec/kick/$$corner/post.log || echo "error: no post log at $$corner"; \
+	  done; } > doc/records/kick.txt; \
+	for corner in $(KICK_CORNERS); do \
+	  test -s build/signoff/kick_$$corner/spec/kick/$$corner/post.log || status=1; \
+	done; \
+	exit $$status
 
 # Direction change with the carrier on, at tt and ss_hot, recorded in doc/records
 # Each corner runs its two directions side by side, since one takes about 45 minutes.

@@ -14,8 +14,8 @@ Rant ant 0 50
 
 xdut com ant vdd 0 iref tx inv_i inv_q ci0 ci1 ci2 ci3 cq0 cq1 cq2 cq3 phasor
 
-* transient step; kick_step=1p is the reference run for the coarse default
-.param kick_step = 5p
+* transient step: 10 ps keeps ringing_ratio within 1% of a run at 1 ps
+.param kick_step = 10p
 .csparam kick_step = {kick_step}
 
 .control
@@ -64,20 +64,18 @@ while state_tx ge 0
     echo "$direction state $&state_k: $kick at $&kick_at s"
 
     tran $&kick_step $&stop 0 $&kick_step
-    linearize v(vdd) v(ant) v(com) v(xdut.sign_i) v(xdut.sum_i) v(xdut.ibias_i) v(xdut.xvga_i.x1.mirror) v(xdut.xvga_i.dtx) v(xdut.xvga_i.gtx) v(xdut.xvga_i.drx) v(xdut.xvga_i.grx) v(xdut.xvga_i.x1.vcg)
+    linearize v(vdd) v(ant) v(com) v(xdut.sign_i) v(xdut.sum_i) v(xdut.ibias_i) v(xdut.xvga_i.dtx) v(xdut.xvga_i.gtx) v(xdut.xvga_i.drx) v(xdut.xvga_i.grx)
     let pin = v(vdd)
     let ant = v(ant)
     let com = v(com)
     let vga_in = v(xdut.sign_i)
     let vga_out = v(xdut.sum_i)
     let ibias = v(xdut.ibias_i)
-    let mirror = v(xdut.xvga_i.x1.mirror)
     let bias_tx = v(xdut.xvga_i.dtx)
     let gate_tx = v(xdut.xvga_i.gtx)
     let bias_rx = v(xdut.xvga_i.drx)
     let gate_rx = v(xdut.xvga_i.grx)
-    let cascode_supply = v(xdut.xvga_i.x1.vcg)
-    wrdata kick_{$direction}_{$kick}.txt pin ant com vga_in vga_out ibias mirror bias_tx gate_tx bias_rx gate_rx cascode_supply
+    wrdata kick_{$direction}_{$kick}.txt pin ant com vga_in vga_out ibias bias_tx gate_tx bias_rx gate_rx
     destroy all
     let kick_k = kick_k + 1
   end

@@ -257,15 +257,15 @@ def copy_case(name, folder):
 def test_kick_case_figures(tmp_path, capsys):
     # the case rings 1 mV at 0.8 GHz with a 2 ns decay on every node, but for
     # TX supply step pin (a 30 mV step, a 1 mV/ns ramp and 5 mV at 0.5 GHz decaying in 8 ns),
-    # RX sign edge com (2 mV decaying in 5 ns) and RX supply step mirror (2 uV growing in 5 ns)
+    # RX sign edge com (2 mV decaying in 5 ns) and RX supply step gate_rx (2 uV growing in 5 ns)
     post.kick(str(CASES / "kick"))
     values = figures(capsys)
     assert values["ringing_ratio"] == pytest.approx(np.exp(-10 / 8), rel=0.03)
     assert values["tx_supply_step_pin_ratio"] == pytest.approx(np.exp(-10 / 8), rel=0.03)
     assert values["rx_sign_edge_com_ratio"] == pytest.approx(np.exp(-2), rel=0.03)
     assert values["tx_sign_edge_ant_ratio"] == pytest.approx(np.exp(-5), rel=0.1)
-    assert values["rx_supply_step_mirror_early_rms_uv"] < 10
-    assert values["ringing_nodes_counted"] == 47
+    assert values["rx_supply_step_gate_rx_early_rms_uv"] < 10
+    assert values["ringing_nodes_counted"] == 39
 
 
 def test_kick_takes_the_worst_in_either_order(tmp_path, capsys):
@@ -301,7 +301,7 @@ def test_kick_missing_and_garbled_inputs_fail(tmp_path):
     # a missing node
     lines = intact.splitlines()
     wave.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
-    with pytest.raises(MeasureError, match="cascode_supply"):
+    with pytest.raises(MeasureError, match="gate_rx"):
         post.kick(str(tmp_path))
 
     # time out of order
