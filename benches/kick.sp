@@ -64,7 +64,7 @@ while state_tx ge 0
     echo "$direction state $&state_k: $kick at $&kick_at s"
 
     tran $&kick_step $&stop 0 $&kick_step
-    linearize v(vdd) v(ant) v(com) v(xdut.sign_i) v(xdut.sum_i) v(xdut.ibias_i) v(xdut.xvga_i.dtx) v(xdut.xvga_i.gtx) v(xdut.xvga_i.drx) v(xdut.xvga_i.grx)
+    linearize v(vdd) v(ant) v(com) v(xdut.sign_i) v(xdut.sum_i) v(xdut.ibias_i) v(xdut.xvga_i.dtx) v(xdut.xvga_i.gtx) v(xdut.xvga_i.drx) v(xdut.xvga_i.grx) v(xdut.xvga_i.rail_a) v(xdut.xvga_i.rail_b)
     let pin = v(vdd)
     let ant = v(ant)
     let com = v(com)
@@ -75,7 +75,9 @@ while state_tx ge 0
     let gate_tx = v(xdut.xvga_i.gtx)
     let bias_rx = v(xdut.xvga_i.drx)
     let gate_rx = v(xdut.xvga_i.grx)
-    wrdata kick_{$direction}_{$kick}.txt pin ant com vga_in vga_out ibias bias_tx gate_tx bias_rx gate_rx
+    let rail_a = v(xdut.xvga_i.rail_a)
+    let rail_b = v(xdut.xvga_i.rail_b)
+    wrdata kick_{$direction}_{$kick}.txt pin ant com vga_in vga_out ibias bias_tx gate_tx bias_rx gate_rx rail_a rail_b
     destroy all
     let kick_k = kick_k + 1
   end

@@ -308,7 +308,8 @@ KICKS = ("supply_step", "sign_edge")
 # out. They hold no inductance, so a supply resonance shows larger at the pin,
 # and their own settling tails of 6 to 12 ns read as exp(-10 ns / tau) whatever
 # trend is taken out.
-KICK_NODES = ("pin", "ant", "com", "vga_in", "vga_out", "ibias", "bias_tx", "gate_tx", "bias_rx", "gate_rx")
+KICK_NODES = ("pin", "ant", "com", "vga_in", "vga_out", "ibias", "bias_tx", "gate_tx", "bias_rx", "gate_rx",
+              "rail_a", "rail_b")
 # The early window opens 1 ns after the kick, ten times its edge, when the RF
 # networks' own 28 GHz response (coil Q of 15, 0.17 ns) has died, so that the
 # forced edge does not stand in the early RMS.

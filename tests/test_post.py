@@ -316,7 +316,7 @@ def test_kick_case_figures(tmp_path, capsys):
     assert values["rx_sign_edge_com_ratio"] == pytest.approx(np.exp(-2), rel=0.03)
     assert values["tx_sign_edge_ant_ratio"] == pytest.approx(np.exp(-5), rel=0.1)
     assert values["rx_supply_step_gate_rx_early_rms_uv"] < 10
-    assert values["ringing_nodes_counted"] == 39
+    assert values["ringing_nodes_counted"] == 47
 
 
 def test_kick_takes_the_worst_in_either_order(tmp_path, capsys):
@@ -352,7 +352,7 @@ def test_kick_missing_and_garbled_inputs_fail(tmp_path):
     # a missing node
     lines = intact.splitlines()
     wave.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
-    with pytest.raises(MeasureError, match="gate_rx"):
+    with pytest.raises(MeasureError, match="rail_b"):
         post.kick(str(tmp_path))
 
     # time out of order
