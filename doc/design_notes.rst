@@ -270,7 +270,61 @@ Kick ratio near 1 after the TX sign edge
    after the supply step, and the late window has no spectral peak above
    1 GHz, the lowest bin of a 1 ns window. It is the slow swing of the PIVA
    switch gate that the 200 ps moving average leaves behind, not ringing.
-   The kick bench now prints each node's early ringing beside its ratio.
+   The average and the 1 ns windows would also have removed a supply
+   resonance between 0.3 and 1 GHz, and no probed node was the vdd pin. The
+   record itself was cut off after "and 6 more", because ``make kick`` took
+   it from the console line of ``signoff sim``. The bench was rebuilt as
+   described in the next notes, and ``make kick`` now copies each corner's
+   post log whole.
+
+Kick behind the supply network
+   The kick bench feeds the vdd pin from a source at the corner's supply
+   through the stated network (1 nH in series with 0.5 ohm). From the bias
+   point of each direction's max-gain state it steps the source by 30 mV,
+   and in a second run it flips the I branch's PIVA sign, both with 100 ps
+   edges. Each node's RMS is taken about its own least-squares line in an
+   early window 1 to 7 ns after the kick and a late window 11 to 17 ns after
+   it. The 6 ns windows hold two periods of a 0.3 GHz resonance. The early
+   window opens 1 ns after the edge, when the 28 GHz networks (about 0.17 ns
+   of decay at a coil Q of 15) have settled, so that the kick's own edge does
+   not inflate the early RMS. The figure is the worst late over early RMS
+   over the nodes whose early RMS is at least 10 uV. On commit 9a35241 at tt
+   (extracted core, no decoupling), the worst figure reads 0.0666, 0.0675
+   and 0.0680 at steps of 20, 10 and 1 ps, so the bench takes 10 ps. With
+   the decoupling, commit 3f5126d gives 0.0719, 0.0729 and 0.0736 at ss_hot
+   for the same steps. One run at 10 ps takes 66 to 80 s of one core,
+   against 590 to 740 s at 1 ps.
+
+RC settling tails read as ringing
+   The first node set also held the VGA's shared bias node mirror and the
+   cascode gates' supply vcg, and the kick at tt on commit 9a35241 gave 0.34
+   for both after the supply step (224 uV of early RMS on vcg, 13 uV on
+   mirror in RX, 10 ps step, extracted core). Neither rings. Their windows
+   hold exponential tails of 6 to 12 ns (vcg settles through its 790 ohm
+   feed in 11.6 ns), and the residue of an exponential about any polynomial trend
+   scales with the exponential itself, so the ratio reads exp(-10 ns / tau)
+   whenever the early residue clears the floor. Both nodes reach the supply
+   only through resistance and capacitance, so a supply resonance shows
+   larger at the pin. They were left out, and the bench probes the pin, the
+   RF nodes, ibias, both gate-bias nodes and gates, and the two drain-feed
+   rails.
+
+Kick ratio of 0.103 at ss_hot from the VGA's DC-blocked port (open)
+   Before the drain feeds and vdd were decoupled, the kick at ss_hot on
+   commit 5b8a249 gave 0.103 (extracted core). It came from the I VGA's
+   input node sign_i after the supply step in RX, with 227 uV of early RMS.
+   The node holds no ringing but a 6 mV exponential tail of 4.7 ns, as the
+   105 fF DC block passes the step of the core node to the PIVA's port,
+   which returns to vss only through the reflective loads' bleed resistors
+   while the switches are off (inv_i is 1 in the RX max-gain state 11). The same commit met the limit at the other
+   corners (0.0675, 0.094 and 0.044 at tt, ss_cold and ff_cold). With the
+   decoupling of commit e28f42d merged, commit 3f5126d gives 0.073 at ss_hot
+   from the same node, but the tail is unchanged (5.8 mV, 4.9 ns). The
+   early window now also holds the 0.55 GHz response of the pin, which
+   decays within 4 ns, and that lowers the ratio. The tail alone would read
+   about exp(-10 / 4.9), or 0.13. A shorter tail needs a smaller bleed
+   resistor in refl_load, and the figure would tell a tail from ringing
+   only if each window's trend also held a fitted decaying exponential.
 
 Block budgets missed at the crossings (open)
    ``make crossings`` ran each block bench on the final schematic, before
