@@ -20,22 +20,19 @@ set wr_singlescale
 
 * sweep the 32 entries, TX states first; 200 points a decade resolve a
 * resonance of Q up to 40 with two points inside its half-power band
-let entry = 0
-while entry lt 32
-  let state_tx = 1 - floor(entry / 16)
-  let state_k = entry - 16 * floor(entry / 16)
-  source $project/benches/lib/table_state.ngs
-  source $project/benches/lib/apply_controls.ngs
+let run = 0
+while run lt 32
+  source $project/benches/lib/table_entry.ngs
   ac dec 200 10e6 60e9
 
   let pin_re = real(v(vdd))
   let pin_im = imag(v(vdd))
   let source_re = real(i(vpin))
   let source_im = imag(i(vpin))
-  set entry_name = "$&entry"
+  set entry_name = "$&run"
   wrdata supply_impedance_{$entry_name}.txt pin_re pin_im source_re source_im
   destroy
-  let entry = entry + 1
+  let run = run + 1
 end
 echo entries 32 > supply_impedance.dat
 echo "supply impedance of 32 entries written"
