@@ -126,20 +126,21 @@ ripple-all-states: setup netlists $(CORE_VIEWS)
 KICK_CORNERS := tt ss_cold ss_hot ff_cold
 kick: setup netlists $(CORE_VIEWS)
 	@mkdir -p doc/records build
-	@status=0; \
+	@status=0; commit=$$(git describe --always --dirty); \
 	for corner in $(KICK_CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) kick --corner $$corner --samples 0 -j 2 --out build/signoff/kick_$$corner \
 	    > build/kick_$$corner.log 2>&1 || status=1; \
 	  cat build/kick_$$corner.log; \
 	done; \
 	{ echo "Ringing of the biased channel behind the stated supply network (1 nH in series with 0.5 ohm),"; \
-	  echo "from 'make kick' on commit $$(git describe --always --dirty) with the extracted vga and dacs."; \
+	  echo "from 'make kick' on commit $$commit with the extracted vga and dacs."; \
 	  echo "Each direction's max-gain state is kicked from its bias point by a 30 mV step of the supply"; \
 	  echo "source and by the I branch's PIVA sign, 100 ps edges. A ratio is the RMS 11 to 17 ns after"; \
 	  echo "the kick over that 1 to 7 ns after it, each about its own window's least-squares line, and"; \
 	  echo "ringing_ratio is the worst over the nodes whose early RMS is at least 10 uV (limit 0.1)."; \
 	  for corner in $(KICK_CORNERS); do \
 	    echo; echo "== kick at $$corner"; \
+	    cat build/signoff/kick_$$corner/spec/kick/$$corner/kick.dat || echo "error: no kick.dat at $$corner"; \
 	    cat build/signoff/kick_$$corner/spec/kick/$$corner/post.log || echo "error: no post log at $$corner"; \
 	  done; } > doc/records/kick.txt; \
 	for corner in $(KICK_CORNERS); do \

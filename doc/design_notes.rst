@@ -322,7 +322,9 @@ Kick ratio of 0.103 at ss_hot from the VGA's DC-blocked port (open)
    from the same node, but the tail is unchanged (5.8 mV, 4.9 ns). The
    early window now also holds the 0.55 GHz response of the pin, which
    decays within 4 ns, and that lowers the ratio. The tail alone would read
-   about exp(-10 / 4.9), or 0.13. A shorter tail needs a smaller bleed
+   about exp(-10 / 4.9), or 0.13. With the 2 ohm rails of commit e3f5b28,
+   commit c288957 gives 0.064 at ss_hot, again from sign_i, whose tail is
+   5.8 mV with 5.0 ns (about 0.13 alone). A shorter tail needs a smaller bleed
    resistor in refl_load, and the figure would tell a tail from ringing
    only if each window's trend also held a fitted decaying exponential.
 
