@@ -266,8 +266,10 @@ def detrended_rms(time, signal, start, stop, least=16):
 def ringing_windows(time, signal, start, window=6e-9, offset=10e-9):
     """Detrended RMS of the early window from start and of the late window offset after it.
 
-    Each window has its own linear trend removed, so a slow settling tail adds
-    little to either, while a resonance of a few periods a window stays.
+    Each window has its own linear trend removed, which takes out a slow
+    drift while a resonance of a few periods a window stays. An exponential
+    tail keeps its ratio, exp(-offset / tau), under any such trend, so only
+    the floor leaves it out.
     """
     early = detrended_rms(time, signal, start, start + window)
     late = detrended_rms(time, signal, start + offset, start + offset + window)
