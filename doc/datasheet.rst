@@ -24,12 +24,13 @@ goes as the square root of the metal's resistivity and takes half of its
 temperature coefficient (3800 ppm/K from 27 C for the TopMetal2 sheet
 resistance in the SG13G2 Process Specification, section 2.13, Resistances,
 Line Width Deltas, Temperature Coefficients). Q is then about 17.2 at -40 C and 13.1 at 105 C.
-This law is an estimate, since no coil has been drawn or measured. The
-figures on this page were simulated with a Q of 15 at every temperature, and
-will be rerun on the law. At 27 C the law leaves the resistance as it was,
-and the states bench (``signoff sim signoff/phasor.toml states --corner tt``)
-and the PIVA block bench at tt on commit b15ec8c, which holds the law, repeat
-their tt figures on this page.
+This law is an estimate, since no coil has been drawn or measured. Every
+channel figure on this page was simulated on it. The block tables under
+Blocks predate it, as they say there.
+
+The locked rows hold the vdd pin at the corner's supply from an ideal source.
+The IP is also specified on the supply network described under Supply, where
+the same rows are met with the pin fed through a bond wire.
 
 Ports
 -----
@@ -48,7 +49,8 @@ Ports
      - Antenna port. TX output, RX input.
    * - vdd, vss
      - supply
-     - 1.2 V nominal, 1.08 V to 1.32 V.
+     - 1.2 V nominal, 1.08 V to 1.32 V, through one bond wire of at most
+       1 nH and 0.5 ohm (see Supply).
    * - iref
      - current in
      - 20 uA reference from the system, into an on-chip NMOS diode.
@@ -107,7 +109,7 @@ hold rst_n low until the supply and iref are up. The tables are in
 ``rtl/phase_table.svh``, which ``make tables`` generates from
 ``tables/phase_table.ngs``.
 
-In the ``make test`` run on commit aadf87c, phase_ctrl passed its Icarus
+In the ``make test`` run on commit fae14fc, phase_ctrl passed its Icarus
 bench against the tables read from ``tables/phase_table.ngs`` with no
 failure and no unknown output after reset. The stock OpenROAD flow on
 ihp-sg13g2 routed it with no violation, and the routed design, timed at the
@@ -146,12 +148,12 @@ change at tt and ss_hot (``make switch-carrier``, recorded in
      - 56
      - 36
    * - Reset from TX state 4 (ns)
-     - 24
+     - 23
      - 23
      - 36
-     - 14
+     - 15
    * - tx switched alone, TX / RX (ns)
-     - 44 / 45
+     - 45 / 45
      - 55 / 55
      - 56 / 56
      - 36 / 36
@@ -160,7 +162,7 @@ The stepping bench also checks that every control pin reaches its table
 level and that the supply current after each step matches that of the same
 entry held by sources, and counts no miss at any corner. In reset, with both
 VGAs off, the channel draws 0.69 mA at tt, 0.56 mA at ss_cold, 0.34 mA at
-ss_hot and 1.30 mA at ff_cold. The RX max-gain state draws 12.39 mA at tt.
+ss_hot and 1.30 mA at ff_cold. The RX max-gain state draws 12.38 mA at tt.
 
 The phase tables below map each state to the two signs and the two codes.
 They were searched at tt on the whole channel with the extracted core, and
@@ -287,11 +289,164 @@ seeds at tt and at ss_hot.
      - 1.32
      - -40
 
+Supply
+------
+
+The IP is specified with one bond wire, 1 nH in series with 0.5 ohm, from
+the vdd pin to a source at the corner's supply. The pin then sits 6.2 mV
+below the source in the heaviest state at tt (12.4 mA) and 6.7 mV at
+ff_cold (13.4 mA). vss is the ground of every
+bench, and the inductance of each return inside the IP (40 pH) is part of
+the circuit. The locked rows keep the pin at the corner's supply, and the
+ripple bench keeps its square wave at the pin.
+
+The decoupling below is inside the IP, at the upper levels around the drawn
+core (``spice/vga_stage.spice`` and ``spice/phasor.spice``). Each VGA drain
+feed returns to a rail of its own, because a rail shared by the two feeds
+of a stage couples its ports around the VGA. The bulk capacitor on vdd is
+damped by a series resistor near sqrt(1 nH / 50 pF), so its resonance with
+the bond wire has a Q near 1.
+
+.. list-table:: Decoupling inside the IP
+   :header-rows: 1
+
+   * - Where
+     - Devices
+     - Self-resonance
+     - MIM area (um2)
+   * - vdd, bulk
+     - 50 pF (six cap_cmim plates) in series with 4.5 ohm (rppd) and a
+       40 pH return
+     - 3.6 GHz, damped to a Q of 0.2
+     - 33,300
+   * - vdd, at 28 GHz
+     - three 0.8 pF cap_cmim, each with its own 40 pH return
+     - 28.2 GHz
+     - 1,590
+   * - each of the four drain-feed rails
+     - 2.0 ohm (rppd) from vdd, three 0.8 pF cap_cmim, each with its own
+       40 pH return
+     - 28.2 GHz
+     - 1,590 each
+   * - total
+     -
+     -
+     - 41,200
+
+Each rail drops up to 14 mV from vdd at full code (7.2 mA), which the
+saturation rows include. The bond wire and the IP resonate at 0.67 to
+0.71 GHz with a Q of 0.73 to 0.99 over the corners, from an AC run of the
+network and the IP outside sign-off on commit e3f5b28 (extracted core).
+
+You must provide a source at 1.08 to 1.32 V whose impedance at the far end
+of the bond wire stays small beside the bond wire's own from DC to a few
+GHz, and keep the bond wire at or below 1 nH and 0.5 ohm. Nothing more is
+needed on the die for the channel's RF grounds. Channels that share one
+bond wire draw their currents through the same inductance, which no bench
+has simulated, so give each channel a wire of its own until the
+four-element tile is judged.
+
+The table below comes from the ``supply_states``, ``supply_stability``,
+``kick`` and ``supply_impedance`` benches of the ``make test`` run on
+commit fae14fc, on the channel with the extracted vga and dacs. The first
+three feed the pin through the bond wire. The kick bench steps the source
+by 30 mV and, in a second run, flips the I branch's PIVA sign, from each
+direction's max-gain state, and compares the RMS of each probed node 11 to
+17 ns after the kick with that 1 to 7 ns after it, each about its own
+window's least-squares line, over the nodes whose early RMS is at least
+10 uV. The impedance bench drives the pin from an ideal source without the
+bond wire, whose resistance would hide a negative real part, in every
+table state from 10 MHz to 60 GHz. All are own rows of the project.
+
+.. list-table:: On the stated supply network
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - States steered, TX / RX
+     - 16 / 16
+     - 16 / 16
+     - 16 / 16
+     - 16 / 16
+     - 16
+   * - RMS phase error, TX / RX (deg)
+     - 1.53 / 1.34
+     - 1.45 / 2.09
+     - 0.82 / 2.05
+     - 2.62 / 2.81
+     - at most 6
+   * - RMS gain error, TX / RX (dB)
+     - 0.12 / 0.14
+     - 0.29 / 0.32
+     - 0.27 / 0.28
+     - 0.19 / 0.22
+     - at most 1.0
+   * - Average gain, TX / RX (dB)
+     - -5.8 / -5.7
+     - -5.5 / -5.4
+     - -8.9 / -8.8
+     - -3.8 / -3.8
+     - at least -12
+   * - Common port reflection, every state (dB)
+     - -16.2
+     - -16.1
+     - -17.9
+     - -14.9
+     - at most -10
+   * - Antenna port reflection, every state (dB)
+     - -15.3
+     - -10.5
+     - -13.5
+     - -13.6
+     - at most -8
+   * - Code-0 residual, TX / RX (dB)
+     - -40.2 / -40.2
+     - -39.6 / -39.5
+     - -37.8 / -37.8
+     - -41.4 / -41.5
+     - at most -35
+   * - Least mu, channel, 1 to 60 GHz
+     - 1.0022
+     - 1.0025
+     - 1.0029
+     - 1.0017
+     - above 1
+   * - Kick ringing, late over early RMS
+     - 0.048
+     - 0.061
+     - 0.064
+     - 0.050
+     - at most 0.1
+   * - Least real part into the vdd pin, no network (ohm)
+     - 0.130
+     - 0.120
+     - 0.144
+     - 0.118
+     - at least 0
+
+The least mu above 5 GHz on the network is at least 1.0103 (ss_cold). The
+kick's worst node is the I VGA's input after the RX supply step at tt,
+ss_cold and ss_hot, and the TX gate-bias node dtx at ff_cold. At ss_hot
+that node holds a 5.8 mV exponential tail of 5.0 ns, not ringing, which
+alone would read about 0.13, and the pin's own 0.55 GHz response, which
+dies within about 4 ns, fills the rest of its early window (kick bench at
+ss_hot on commit c288957, the same circuit). The bench does not probe the
+RC-only bias nodes mirror and vcg, whose settling tails of 6 to 12 ns read
+0.34 under a linear trend at tt on commit 9a35241, before the decoupling,
+because a supply resonance shows larger at the pin. The least real part of the impedance into the pin falls
+at the series resonance of the 28 GHz capacitors, where the pin's
+impedance is about 0.12 ohm. ``make kick`` records every figure of the kick
+bench at the four corners in ``doc/records/kick.txt``.
+
 Performance
 -----------
 
 The figures below come from ``make test`` (``signoff run
-signoff/phasor.toml``) on a clean clone of commit aadf87c, at 28 GHz with
+signoff/phasor.toml``) on a clean clone of commit fae14fc, at 28 GHz with
 the typical tables and no trim, on the channel with the extracted vga and
 dacs. signoff labels these rows "on the schematic", because the channel's
 top level and its passive blocks are schematics. The stretch rows gate
@@ -313,85 +468,85 @@ nothing.
      - 16 / 16
      - 16
    * - RMS phase error, TX / RX (deg)
-     - 1.51 / 1.30
-     - 0.97 / 1.98
-     - 1.01 / 2.16
-     - 2.33 / 2.47
+     - 1.54 / 1.33
+     - 1.42 / 2.05
+     - 0.80 / 2.02
+     - 2.59 / 2.86
      - at most 6
    * - RMS gain error, TX / RX (dB)
-     - 0.11 / 0.14
-     - 0.25 / 0.27
-     - 0.29 / 0.29
+     - 0.12 / 0.14
+     - 0.28 / 0.31
+     - 0.26 / 0.27
      - 0.19 / 0.22
      - at most 1.0
    * - Average gain, TX / RX (dB)
+     - -5.7 / -5.6
      - -5.4 / -5.3
-     - -5.8 / -5.7
-     - -7.6 / -7.5
-     - -4.1 / -4.1
+     - -8.8 / -8.7
+     - -3.8 / -3.7
      - at least -12
    * - Common port reflection, every state (dB)
-     - -15.9
-     - -16.3
-     - -17.0
-     - -15.0
+     - -16.2
+     - -16.1
+     - -17.9
+     - -14.9
      - at most -10
    * - Antenna port reflection, every state (dB)
-     - -14.2
-     - -10.8
-     - -12.0
+     - -15.3
+     - -10.6
+     - -13.6
      - -13.6
      - at most -8
    * - TX input P1dB, max-gain state (dBm)
      - above -0.01
      - above -0.01
      - above -0.01
-     - above -0.01
+     - above -0.00
      - at least -6
    * - Ripple sideband, TX / RX max-gain state (dBc)
-     - -46.2 / -43.5
-     - -41.9 / -42.7
-     - -42.5 / -43.4
-     - -45.4 / -44.6
+     - -45.7 / -43.7
+     - -43.0 / -43.0
+     - -43.6 / -43.6
+     - -44.9 / -44.7
      - at most -40
    * - Gain supply sensitivity, TX / RX (dB/V)
      - 2.6 / 2.7
-     - 3.7 / 3.2
-     - 2.9 / 2.6
+     - 3.7 / 3.3
+     - 2.8 / 2.6
      - 3.1 / 3.3
      - at most 5
    * - Phase supply sensitivity, TX / RX (deg/V)
-     - 18.9 / 16.6
-     - 18.0 / 16.2
-     - 15.7 / 16.4
-     - 20.8 / 19.6
+     - 18.2 / 16.4
+     - 18.4 / 16.1
+     - 15.3 / 15.5
+     - 20.9 / 20.0
      - at most 30
    * - Code-0 residual, TX / RX (dB)
      - -40.2 / -40.2
      - -39.8 / -39.7
-     - -38.4 / -38.3
-     - -40.3 / -40.4
+     - -38.0 / -38.0
+     - -40.5 / -40.7
      - at most -35
    * - Least mu, channel, 1 to 60 GHz
-     - 1.0013
+     - 1.0015
      - 1.0016
-     - 1.0016
+     - 1.0020
      - 1.0011
      - above 1
    * - Least mu, VGA stage alone
-     - 1.00006
-     - 1.00008
-     - 1.00008
-     - 1.00005
+     - 1.00015
+     - 1.00018
+     - 1.00020
+     - 1.00011
      - above 1
    * - Full-code VDS less VDSAT, M1 / replica (mV)
-     - 170 / 176
+     - 169 / 176
      - 25 / 43
      - 27 / 46
-     - 303 / 291
+     - 302 / 291
      - at least 0
    * - Direction change settling, TX / RX (ns)
-     - 44 / 45
+     - 45 / 45
      - 55 / 55
      - 56 / 56
      - 36 / 36
@@ -403,10 +558,10 @@ nothing.
      - 36 / 36
      - at most 100
    * - Reset settling (ns)
-     - 24
+     - 23
      - 23
      - 36
-     - 14
+     - 15
      - at most 100
    * - Stepping failures
      - 0
@@ -415,28 +570,32 @@ nothing.
      - 0
      - 0
    * - RX noise figure, stretch, estimate (dB)
-     - 12.3
-     - 11.8
-     - 14.5
-     - 10.8
+     - 12.5
+     - 11.6
+     - 15.2
+     - 10.7
      - at most 12
    * - RMS phase error retrimmed on the model, TX / RX, stretch (deg)
-     - 1.50 / 1.50
-     - 0.90 / 1.33
-     - 0.77 / 1.28
-     - 1.17 / 1.15
+     - 1.57 / 1.36
+     - 1.06 / 1.23
+     - 1.01 / 1.26
+     - 1.10 / 1.13
      - at most 2
    * - Model sideband, TX / RX max-gain state, stretch (dBc)
-     - -46.1 / -44.5
-     - -43.5 / -43.9
-     - -44.3 / -44.5
-     - -45.1 / -44.9
+     - -46.2 / -44.5
+     - -43.7 / -43.9
+     - -44.4 / -44.5
+     - -45.1 / -45.0
      - at most -40
 
-Over the 10 mismatch seeds, the worst RMS phase error is 2.13 deg TX and 1.94 deg RX at tt, and
-1.65 deg TX and 2.62 deg RX at ss_hot (limit 6 deg). The
-worst-state supply current is 12.39 mA at tt (limit 26 mA), from a
-transient of each of the 32 table entries.
+Over the 10 mismatch seeds, the worst RMS phase error is 2.73 deg TX and
+2.28 deg RX at tt, and 1.58 deg TX and 2.30 deg RX at ss_hot (limit 6 deg).
+The worst-state supply current is 12.38 mA at tt (limit 26 mA), from a
+transient of each of the 32 table entries. The least mu of the channel
+falls at 1 GHz, where the DC-blocked channel is nearly lossless. Above
+5 GHz it is at least 1.0104 (ss_cold), and that of the VGA stage alone at
+least 1.0040 (ff_cold), from the stability bench's ``mu_min_above_5ghz``
+figures.
 
 The plot below shows each state's phase error and gain at 28 GHz at the four
 corners, from the same run (``make datasheet-plots``). The phase error of a
@@ -473,7 +632,7 @@ schematics. Each block state is written as a Touchstone file, read back with
 scikit-rf and connected into each table state, so the loading between blocks
 is kept exactly. The same bench runs the 32 table states on the whole channel
 at the corner. Every model figure on this page comes from the model bench of
-the ``make test`` run on commit aadf87c, where one corner took 3.4 to 4.0
+the ``make test`` run on commit fae14fc, where one corner took 2.4 to 2.7
 minutes of one core.
 
 The table below compares the RMS phase error at 28 GHz with the typical
@@ -492,28 +651,28 @@ code pairs.
      - ss_hot
      - ff_cold
    * - TX RMS phase, model / transistors (deg)
-     - 1.504 / 1.505
-     - 0.968 / 0.970
-     - 1.004 / 1.005
-     - 2.332 / 2.332
+     - 1.544 / 1.544
+     - 1.422 / 1.424
+     - 0.803 / 0.804
+     - 2.592 / 2.593
    * - RX RMS phase, model / transistors (deg)
-     - 1.305 / 1.304
-     - 1.981 / 1.982
-     - 2.158 / 2.159
-     - 2.467 / 2.466
+     - 1.333 / 1.333
+     - 2.050 / 2.050
+     - 2.024 / 2.025
+     - 2.858 / 2.858
    * - Agreement (deg)
      - 0.0006
-     - 0.0017
-     - 0.0015
-     - 0.0005
+     - 0.0018
+     - 0.0014
+     - 0.0004
    * - Retrimmed RMS phase, TX / RX (deg)
-     - 1.50 / 1.50
-     - 0.90 / 1.33
-     - 0.77 / 1.28
-     - 1.17 / 1.15
+     - 1.57 / 1.36
+     - 1.06 / 1.23
+     - 1.01 / 1.26
+     - 1.10 / 1.13
 
 The typical tables hold only near 28 GHz. The RMS errors over the band
-at tt, from the model, are listed below. The largest is 14.8 deg (RX at 30 GHz,
+at tt, from the model, are listed below. The largest is 15.7 deg (RX at 30 GHz,
 ss_cold).
 
 .. list-table:: RMS phase and gain error over the band at tt, typical tables, ``model`` bench
@@ -526,29 +685,29 @@ ss_cold).
      - 29
      - 30
    * - TX phase (deg)
-     - 7.08
-     - 3.88
-     - 1.50
-     - 6.06
-     - 12.15
+     - 7.03
+     - 3.80
+     - 1.54
+     - 6.18
+     - 12.32
    * - TX gain (dB)
-     - 0.54
+     - 0.55
      - 0.29
-     - 0.11
+     - 0.12
      - 0.31
-     - 0.63
+     - 0.64
    * - RX phase (deg)
-     - 5.78
-     - 3.45
-     - 1.30
-     - 5.74
-     - 12.95
+     - 5.86
+     - 3.37
+     - 1.33
+     - 5.92
+     - 13.15
    * - RX gain (dB)
-     - 0.53
+     - 0.55
      - 0.29
      - 0.14
-     - 0.31
-     - 0.66
+     - 0.32
+     - 0.67
 
 Error budget by block
 ---------------------
@@ -608,8 +767,9 @@ the supply 15 mV either side of nominal, and an AC run from the supply gives
 the response of the bias nodes at 100, 300 and 500 MHz. The PIVA takes the
 supply only through its switch gates, so its static change is scaled by the
 gate's response. The VGA stage's change is split three ways. The model's vga
-deck runs a copy of vga_stage whose two drain feed coils take the supply from
-their own pin, and a 15 mV step of the feeds alone gives the drain's share,
+deck runs a copy of vga_stage whose two drain-feed rails take the supply
+from their own pin through their resistors, and a 15 mV step of that pin
+alone gives the drain's share,
 which follows the supply at every harmonic. A 2% step of the reference gives
 the change per volt of VGS of the common-source device, which is scaled by the
 gate's response. The cascode gate takes the rest of the static change, since
@@ -621,12 +781,13 @@ ripple bench's in the stretch rows ``model_tx_ripple_sideband`` and
 ``model_rx_ripple_sideband``, and ``make test`` ends by printing the
 difference at each corner (``python3 -m phasor.compare``). The table below
 gives both from the same run. Both benches name the same max-gain states. The
-model lies within 0.4 dB of the ripple bench where the max-gain state is
+model lies 0.24 to 0.47 dB below the ripple bench where the max-gain state is
 state 0, with the I branch alone at full code (TX at tt and ff_cold, RX at
-ff_cold), and 1.0 to 1.9 dB below it where the max-gain state drives both
+ff_cold), and 0.68 to 0.93 dB below it where the max-gain state drives both
 branches with both PIVAs inverting (states 10 and 11, RX at tt and both
-directions at the slow corners). The cause of that gap is not known, so the model ranks the states
-but does not replace the ripple bench.
+directions at the slow corners). The gap was 1.0 to 1.9 dB before the drain
+feeds were decoupled, and its cause is not known, so the model ranks the
+states but does not replace the ripple bench.
 
 .. list-table:: Sideband of the max-gain state (dBc), model / ripple bench
    :header-rows: 1
@@ -637,21 +798,22 @@ but does not replace the ripple bench.
      - ss_hot
      - ff_cold
    * - TX
-     - -46.1 / -46.2 (state 0)
-     - -43.5 / -41.9 (state 10)
-     - -44.3 / -42.5 (state 10)
-     - -45.1 / -45.4 (state 0)
+     - -46.2 / -45.7 (state 0)
+     - -43.7 / -43.0 (state 10)
+     - -44.4 / -43.6 (state 10)
+     - -45.1 / -44.9 (state 0)
    * - RX
-     - -44.5 / -43.5 (state 11)
-     - -43.9 / -42.7 (state 11)
-     - -44.5 / -43.4 (state 11)
-     - -44.9 / -44.6 (state 0)
+     - -44.5 / -43.7 (state 11)
+     - -43.9 / -43.0 (state 11)
+     - -44.5 / -43.6 (state 11)
+     - -45.0 / -44.7 (state 0)
 
-The model's worst table state lies at -43.5 dBc (TX, state 10) and -43.6 dBc
+The model's worst table state lies at -43.6 dBc (TX, state 10) and -43.7 dBc
 (RX, state 14) at tt, and at -43.1 dBc (TX, state 11) and -43.2 dBc (RX,
 state 15) at ss_cold, the worst corner. ``make ripple-all-states`` runs every
-table state on transistors at ss_cold and ff_cold, and its record (on commit
-579b160) puts every state below -41.4 dBc.
+table state on transistors at ss_cold and ff_cold. Its record, on commit
+579b160 before the coil law and the decoupling, puts every state below
+-41.4 dBc, and it has not been run again.
 
 Blocks
 ------
@@ -662,7 +824,10 @@ The block figures come from the block benches, run on commit 362eaef with
 runs on the drawn vga, extracted and with its fingers merged back into the
 schematic's devices (``VIEW=extracted``). The second keep-alive stack that
 vga_stage gained since then is off while en is high, as the VGA stage bench
-holds it, and the block benches were not run again.
+holds it, and the block benches were not run again. They also predate the
+coil temperature law and the drain-feed rails. The passive blocks on the law
+at ss_cold and ss_hot (``make block`` on commit b15ec8c) are listed in the
+design notes and stay within every worst-case budget.
 
 .. list-table:: Passive blocks
    :header-rows: 1
@@ -829,14 +994,14 @@ No row of the specification stands open in ``signoff/pending``. These
 figures and limits of the design are still open, and you should take them
 into account:
 
-- The RX noise figure, a stretch row estimated from .noise, is 12.3 dB at
-  tt and 14.5 dB at ss_hot against an aim of 12 dB. The Wilkinson split
+- The RX noise figure, a stretch row estimated from .noise, is 12.5 dB at
+  tt and 15.2 dB at ss_hot against an aim of 12 dB. The Wilkinson split
   and the PIVA and hybrid losses lie ahead of the only gain stage.
-- The model's ripple sidebands agree with the ripple bench within 0.4 dB
-  where the max-gain state is state 0 (TX at tt and ff_cold, RX at
-  ff_cold), but read 1.0 to 1.9 dB optimistic where it drives both branches
-  with both PIVAs inverting (RX at tt, both directions at the slow corners). Use the model to rank the
-  states, and the ripple bench for the figure.
+- The model's ripple sidebands read 0.24 to 0.47 dB optimistic where the
+  max-gain state is state 0 (TX at tt and ff_cold, RX at ff_cold), and
+  0.68 to 0.93 dB where it drives both branches with both PIVAs inverting
+  (RX at tt, both directions at the slow corners). Use the model to rank
+  the states, and the ripple bench for the figure.
 - The table search now predicts with the model, and on commit bb5ce6c it
   chose another RX table (1.50 deg and -5.47 dB at tt on the whole channel)
   than the committed one (1.30 deg and -5.28 dB). The committed tables, from
@@ -847,8 +1012,15 @@ into account:
   schematic devices beside the drawn core, with estimated wire loads. They
   are not drawn yet, so DRC and LVS of the core do not cover them. The
   model's VGA deck biases its stages from dacs without the charge balance,
-  which carries no DC current.
+  which carries no DC current. The drain-feed rails and the vdd decoupling
+  (0.041 mm2 of MIM) are schematic devices too, outside the drawn core.
 - The routed phase_ctrl has had no DRC or LVS.
+- The kick figure reads an exponential tail as exp(-10 ns / tau), so it
+  cannot tell a tail from ringing (see Supply), and the RC-only bias nodes
+  are not probed.
+- The records in ``doc/records`` other than the kick record (P1dB and
+  ripple of every state, carrier-on switching, crossings) ran before the
+  coil law and the decoupling, on the commits that they name.
 - The block tables above load each block with 50 ohm, not with its
   neighbours. The channel benches and the model load every block as in the
   channel.

@@ -429,7 +429,7 @@ Block budgets missed at the crossings (open)
    channel run was made at the crossings.
 
 Supply decoupling (``benches/supply_states.sp``, ``supply_stability.sp``)
-------------------------------------------------------------------------
+-------------------------------------------------------------------------
 
 These benches feed the vdd pin through the stated supply network, 1 nH and
 0.5 ohm from a source at the corner's supply, with vga and dacs extracted.

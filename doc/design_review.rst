@@ -8,8 +8,13 @@ S4. The first channel was then reviewed as built, by simulation at one corner
 at a time with probes in copies of the project, which added cases V1 to V6,
 and the second cut of the VGA answers them. The work that drew the core and
 built the model and the logic was read against the specification before it
-started, which added cases W1 to W5. A review of the signed-off channel
-added the B and C cases.
+started, which added cases W1 to W5. The drawn and signed-off channel was
+then reviewed as built, with probes in copies at one corner, which added
+cases C1 to C8. The revision for the band, the supply network and a 6-bit
+mode was read before design work, which added cases B1 to B5, and its work
+orders were read against the sign-off's manual, which added W6 to W10. The
+cases of the band, the 6-bit mode and the model's comparisons (C3, C5, C6,
+B1 to B3) belong to work that is not done yet and stand open below.
 Each row names the failing case, its severity, the fix that was made, and the
 test or run that now covers it. Where that test is not built yet, the row says
 so and the item stands in ``signoff/pending``.
@@ -314,11 +319,14 @@ so and the item stands in ``signoff/pending``.
      - low
      - The stability benches print the least mu above 5 GHz as well.
        ``make states`` prints a table of every state of both directions
-       (``phasor/states_table.py``). The kick record is made again.
-     - ``stability`` bench: figure ``stability.mu_min_above_5ghz``.
-       ``tests/test_states_table.py`` checks the table on known states
-       and against the states bench's own figures. The kick bench's own
-       row, and its record made again.
+       (``phasor/states_table.py``). The kick record is made again. The
+       other records (P1dB and ripple of every state, carrier-on switching,
+       crossings) are not, and each names the commit it ran on.
+     - ``stability`` and ``supply_stability`` benches: figure
+       ``mu_min_above_5ghz``. ``tests/test_states_table.py`` checks the
+       table on known states and against the states bench's own figures.
+       The kick bench's own row, and ``make kick``, whose record
+       ``doc/records/kick.txt`` holds every figure at all four corners.
    * - C8
      - A checkout whose path holds a capital letter could not run a bench.
        ngspice lowercases the value that ``set`` gives a variable, so
@@ -334,3 +342,134 @@ so and the item stands in ``signoff/pending``.
        shows that ``set`` fails there. A clone
        in /tmp/CapsDir/Phasor met every row of the states and stepping
        benches at tt.
+   * - C1
+     - The ideal bench source was the IP's only RF ground on vdd. Every
+       drain feed coil and bypass returned to vdd and nothing held vdd to
+       vss, so with vdd fed through 1 nH and 0.5 ohm the RMS phase error
+       was 7.8 deg TX and 15.6 deg RX at tt, the code-0 residual +3.0 dB
+       and only 5 RX states were steered. A decoupling node shared by the
+       a and b feeds of a stage raised the residual from -40 to -26 dB
+       even on the ideal supply.
+     - high
+     - Each drain feed returns to a rail of its own, fed from vdd through
+       2 ohm and held by three 0.8 pF capacitors, each series-resonant near
+       28 GHz with its own 40 pH return. vdd has 50 pF damped by 4.5 ohm
+       and three 0.8 pF capacitors of its own, 0.041 mm2 of MIM in all.
+       The datasheet states the supply network that the IP is specified
+       with and what you must add.
+     - ``supply_states`` bench: 12 own rows at every corner against the
+       limits of the specification's rows. ``supply_stability`` bench:
+       row ``supply_stability``. Both feed the pin through
+       ``benches/lib/supply_network.spice``.
+   * - C4
+     - The kick bench gated nothing and could not tell ringing from a slow
+       tail. Its 0.80 at ff_cold was the PIVA gate's edge still moving on a
+       40 uV early RMS, its 200 ps moving average and 1 ns windows removed
+       a supply resonance, and its record was cut short.
+     - medium
+     - The kick runs behind the supply network. Each node's RMS is taken
+       about its own least-squares line in windows of 6 ns, 1 to 7 ns and
+       11 to 17 ns after the kick, and only nodes above 10 uV of early RMS
+       count. An exponential tail still reads exp(-10 ns / tau), so the
+       RC-only bias nodes mirror and vcg are not probed (listed in
+       ``signoff/pending``), and the sign_i tail at ss_hot is noted in the
+       design notes.
+     - ``kick`` bench: row ``supply_kick_ringing`` at most 0.1 at every
+       corner. ``tests/test_measure.py`` and ``tests/test_post.py`` check
+       the windows on known decays and tails. ``make kick`` records every
+       figure at all four corners.
+   * - B4
+     - With a supply network the stability sweep from 1 GHz cannot see the
+       supply resonance, which falls at or below 1 GHz on vdd, a node that
+       is no port. A 12 mA state step rings about 37 mV peak on 100 pF.
+     - medium
+     - The bulk capacitor's 4.5 ohm, near sqrt(1 nH / 50 pF), gives the
+       network's resonance with the IP (0.67 to 0.71 GHz) a Q of 0.73 to
+       0.99. The ripple bench keeps its source at the pin.
+     - ``kick`` bench with the network at every corner (the vdd pin is a
+       probed node). ``supply_impedance`` bench: row
+       ``supply_impedance_real``, least real part of the impedance into
+       the pin, without the network, from 10 MHz to 60 GHz in every table
+       state, at least 0 ohm.
+   * - W6
+     - The kick row named no figure or limit, and its windows and nodes
+       could not see a 0.3 to 1 GHz resonance or the vdd pin.
+     - medium
+     - One figure, the worst late over early RMS over directions, kicks and
+       nodes above 10 uV, the vdd pin included, after each window's linear
+       trend, windows of 6 ns 10 ns apart, at most 0.1. No node above the
+       floor is an error.
+     - ``kick`` bench, row ``supply_kick_ringing``;
+       ``tests/test_measure.py`` checks that no node above the floor fails.
+   * - W7
+     - A source raised so that the pin sits at the corner's supply holds
+       for one state only, and not while the kick steps the source.
+     - medium
+     - The source sits at the corner's supply, and the pin drops up to
+       6 mV in the heaviest state, the stricter case.
+     - ``supply_states``, ``supply_stability`` and ``kick`` feed the pin
+       from ``{vdd}`` through the network.
+   * - W8
+     - The impedance at vdd judged with the network in place hides a
+       negative real part of the IP behind the network's 0.5 ohm.
+     - medium
+     - The impedance into the IP at its pin, driven by an ideal source
+       without the network.
+     - ``supply_impedance`` bench, row ``supply_impedance_real``.
+   * - W9
+     - One deck for both the locked rows at the pin and the network rows
+       would contradict the locked rows' conditions.
+     - medium
+     - The network rows use decks of their own, which share the states and
+       stability run scripts in ``benches/lib`` with the decks at the pin.
+     - ``benches/supply_states.sp`` and ``benches/supply_stability.sp``.
+   * - W10
+     - The band sweep inside every states run, an RX P1dB sweep, two-branch
+       ripple comparisons at every corner and the 6-bit benches would take
+       CI past 30 minutes.
+     - medium
+     - Each part of the work carries its CPU budget. The supply rows add
+       one states, one stability, one kick and one impedance run at each
+       corner.
+     - ``tools/bench_times.py`` in CI; the README gives each new bench's
+       CPU time. The band and 6-bit parts are not built yet.
+   * - C3
+     - The model-agreement row cannot fail where the model approximates,
+       since it connects S-parameters of the same subcircuits at the same
+       bias as the channel run, and the model's ripple sidebands, its one
+       approximation, read 1.0 to 1.9 dB optimistic with no row.
+     - medium
+     - Open. Not built yet.
+     - Not covered yet.
+   * - C5
+     - The P1dB figure is a lower bound, because the sweep ends at 0 dBm
+       with no state compressed, and its 1.5 ns steps cannot show a slow
+       bias shift.
+     - medium
+     - Open. Not built yet.
+     - Not covered yet.
+   * - C6
+     - The committed tables are not what their generator writes, and
+       ``make tables`` picks another RX table.
+     - medium
+     - Open. Not built yet.
+     - Not covered yet; listed in ``signoff/pending``.
+   * - B1
+     - Amplitude steps for tapering cannot be reached from 4-bit branch
+       codes.
+     - high
+     - Left out of this revision, planned with the four-element tile.
+     - Not covered yet.
+   * - B2
+     - A small PIVA coil flattens the sign step over the band but moves its
+       magnitude out of budget with the switch's on-resistance at the
+       corners.
+     - high
+     - Open, for the band work.
+     - Not covered yet.
+   * - B3
+     - The CI time of the band and 6-bit benches was underestimated.
+     - high
+     - The 6-bit search is a recorded make target, and the 6-bit states
+       bench is split by direction.
+     - Not built yet.
