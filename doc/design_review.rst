@@ -385,7 +385,8 @@ so and the item stands in ``signoff/pending``.
      - medium
      - The bulk capacitor's 4.5 ohm, near sqrt(1 nH / 50 pF), gives the
        network's resonance with the IP (0.67 to 0.71 GHz) a Q of 0.73 to
-       0.99. The ripple bench keeps its source at the pin.
+       0.99, from an AC run outside sign-off on commit e3f5b28 (extracted
+       core). The ripple bench keeps its source at the pin.
      - ``kick`` bench with the network at every corner (the vdd pin is a
        probed node). ``supply_impedance`` bench: row
        ``supply_impedance_real``, least real part of the impedance into
@@ -430,7 +431,9 @@ so and the item stands in ``signoff/pending``.
      - medium
      - Each part of the work carries its CPU budget. The supply rows add
        one states, one stability, one kick and one impedance run at each
-       corner.
+       corner, about 16 CPU minutes in the ``make test`` run on commit
+       fae14fc against a budget of 15, and that run took 21.3 minutes of
+       wall time on 8 cores.
      - ``tools/bench_times.py`` in CI; the README gives each new bench's
        CPU time. The band and 6-bit parts are not built yet.
    * - C3

@@ -86,7 +86,8 @@ the vdd pin to a source at the corner's supply. Each VGA drain feed returns
 to a rail of its own, fed from vdd through 2 ohm and held by three 0.8 pF
 capacitors that resonate near 28 GHz with their own returns, and vdd has
 50 pF damped by 4.5 ohm, so that the bond wire and the IP resonate near
-0.7 GHz with a Q near 1. The decoupling takes 0.041 mm2 of MIM. The
+0.7 GHz with a Q of 0.73 to 0.99 (an AC run of the network and the IP
+outside sign-off on commit e3f5b28, extracted core). The decoupling takes 0.041 mm2 of MIM. The
 project's own rows on that network, from the same run:
 
 | Row | Limit | tt | Worst corner | Status |
@@ -114,9 +115,10 @@ with rfmode=1. The planted faults (swapped PIVA controls, a DAC drain via
 left off, the hybrid's isolated-port load drawn 5 um long, and codes that
 load without the strobe) were each caught. The whole run took 21.3 minutes
 on 8 cores, and 122 minutes of CPU. Of the benches on the supply network,
-one run takes about 40 to 50 s of one core for `supply_states`, 35 to 47 s
-for `supply_stability`, 66 to 80 s for `kick` and 75 to 87 s for
-`supply_impedance`, about 10 CPU minutes at the four corners.
+one run takes 40 to 50 s of one core for `supply_states`, 34 to 47 s for
+`supply_stability`, 66 to 80 s for `kick` and 75 to 87 s for
+`supply_impedance` (`tools/bench_times.py` in that run), about 16 CPU
+minutes at the four corners.
 
 The channel model connects the blocks' S-parameters, simulated at each
 corner with the extracted core, into every table state. In the model bench
