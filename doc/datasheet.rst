@@ -509,13 +509,13 @@ nothing.
      - -43.6 / -43.6
      - -44.9 / -44.7
      - at most -40
-   * - Gain supply sensitivity, TX / RX (dB/V)
+   * - Gain supply sensitivity, 100 MHz ripple half periods, TX / RX (dB/V)
      - 2.6 / 2.7
      - 3.7 / 3.3
      - 2.8 / 2.6
      - 3.1 / 3.3
      - at most 5
-   * - Phase supply sensitivity, TX / RX (deg/V)
+   * - Phase supply sensitivity, 100 MHz ripple half periods, TX / RX (deg/V)
      - 18.2 / 16.4
      - 18.4 / 16.1
      - 15.3 / 15.5
@@ -596,6 +596,13 @@ falls at 1 GHz, where the DC-blocked channel is nearly lossless. Above
 5 GHz it is at least 1.0104 (ss_cold), and that of the VGA stage alone at
 least 1.0040 (ff_cold), from the stability bench's ``mu_min_above_5ghz``
 figures.
+
+Both supply-sensitivity rows are read 2 to 5 ns after each edge of the
+ripple bench's 30 mVpp, 100 MHz square wave, while the bias filters hold,
+and bound only the drain side of the sensitivity. A slower or static supply
+change moves gain and phase by more than 5 dB/V and 30 deg/V at the slow
+corners in RX, and gain by more than 5 dB/V in TX at ss_cold and tt, and
+neither a bench nor a row bounds it.
 
 The plot below shows each state's phase error and gain at 28 GHz at the four
 corners, from the same run (``make datasheet-plots``). The phase error of a

@@ -10,8 +10,9 @@ and the second cut of the VGA answers them. The work that drew the core and
 built the model and the logic was read against the specification before it
 started, which added cases W1 to W5. The drawn and signed-off channel was
 then reviewed as built, with probes in copies at one corner, which added
-cases C1 to C8. The revision for the band, the supply network and a 6-bit
-mode was read before design work, which added cases B1 to B5, and its work
+cases C1 to C8, and a later probe of the supply slopes added C9. The
+revision for the band, the supply network and a 6-bit mode was read before
+design work, which added cases B1 to B5, and its work
 orders were read against the sign-off's manual, which added W6 to W10. The
 cases of the band, the 6-bit mode and the model's comparisons (C3, C5, C6,
 B1 to B3) belong to work that is not done yet and stand open below.
@@ -436,6 +437,13 @@ so and the item stands in ``signoff/pending``.
        wall time on 8 cores.
      - ``tools/bench_times.py`` in CI; the README gives each new bench's
        CPU time. The band and 6-bit parts are not built yet.
+   * - C9
+     - The supply-sensitivity rows, read 2 to 5 ns after ripple edges while
+       the bias filters hold, were documented as static slopes.
+     - medium
+     - The documents name the window and state that a static change
+       exceeds the rows' limits.
+     - No row bounds it.
    * - C3
      - The model-agreement row cannot fail where the model approximates,
        since it connects S-parameters of the same subcircuits at the same

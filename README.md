@@ -62,8 +62,8 @@ an ideal source:
 | TX input P1dB, max-gain state | at least -6 dBm | above -0.01 dBm | above -0.01 dBm | met (no 1 dB compression up to the top step of the sweep) |
 | Ripple sideband, TX max-gain state | at most -40 dBc | -45.7 dBc | -43.0 dBc (ss_cold) | met |
 | Ripple sideband, RX max-gain state | at most -40 dBc | -43.7 dBc | -43.0 dBc (ss_cold) | met |
-| Gain supply sensitivity, TX / RX | at most 5 dB/V | 2.6 / 2.7 dB/V | 3.7 / 3.3 dB/V (ss_cold) | met |
-| Phase supply sensitivity, TX / RX | at most 30 deg/V | 18.2 / 16.4 deg/V | 20.9 / 20.0 deg/V (ff_cold) | met |
+| Gain supply sensitivity, 100 MHz ripple half periods, TX / RX | at most 5 dB/V | 2.6 / 2.7 dB/V | 3.7 / 3.3 dB/V (ss_cold) | met |
+| Phase supply sensitivity, 100 MHz ripple half periods, TX / RX | at most 30 deg/V | 18.2 / 16.4 deg/V | 20.9 / 20.0 deg/V (ff_cold) | met |
 | Code-0 residual, TX / RX | at most -35 dB | -40.2 / -40.2 dB | -38.0 / -38.0 dB (ss_hot) | met |
 | Supply current, worst state | at most 26 mA | 12.4 mA | (typical only) | met |
 | mu, channel, 1 to 60 GHz | above 1 | 1.0015 | 1.0011 (ff_cold) | met |
@@ -80,6 +80,12 @@ an ideal source:
 | phase_ctrl routing violations | 0 | 0 | (no corner) | met |
 | RMS phase error retrimmed on the model, TX / RX (stretch) | at most 2 deg | 1.57 / 1.36 deg | 1.57 / 1.36 deg (tt) | met |
 | RX noise figure (stretch, estimate from .noise) | at most 12 dB | 12.5 dB | 15.2 dB (ss_hot) | not met |
+
+Both supply-sensitivity rows are read 2 to 5 ns after each edge of the
+ripple bench's square wave, while the bias filters hold. A slower or static
+supply change moves gain and phase by more than 5 dB/V and 30 deg/V at the
+slow corners in RX, and gain by more than 5 dB/V in TX at ss_cold and tt,
+and neither a bench nor a row bounds it.
 
 The IP is also specified on one bond wire, 1 nH in series with 0.5 ohm from
 the vdd pin to a source at the corner's supply. Each VGA drain feed returns
