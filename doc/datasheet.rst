@@ -988,7 +988,8 @@ both in DRC and LVS and extracts them. The channel places vga twice.
        about 76 pF of MIM bias decoupling
    * - dacs
      - 103.7 x 42.8
-     - I and Q unit sinks in one common-centroid array with dummies
+     - I and Q unit sinks in one common-centroid array with dummies, and a
+       substrate tie strip between each pair of unit rows
 
 .. image:: layout_vga.png
 

@@ -504,6 +504,16 @@ Generated devices off their origin
    it, and clears the selection before each placement, since Magic refuses a
    second copy placed on a selected one.
 
+Middle unit row beyond the substrate ties' reach
+   With the tie ring as the DAC's only substrate tie, a band 1.5 um high
+   across the middle unit row lay 20.0 to 20.75 um from the ring, beyond the
+   20 um that LU.b allows from any part of N+ diffusion outside the NWell.
+   The kit's deck, which signoff runs, did not flag it, since it tests whole
+   diffusion shapes and each unit's diffusion reaches within 20 um. A
+   substrate tie strip now runs midway between the gate contacts of each pair
+   of unit rows, so every inner unit has a tie centred 0.7 um beyond each end
+   of its diffusion.
+
 Magic without HOME
    Magic 8.3.629 stops at start-up when HOME is unset (an empty HOME works).
    ``make layout`` gives it the build folder as HOME when none is set.

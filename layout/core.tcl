@@ -571,6 +571,27 @@ proc draw_dacs {} {
         }
     }
 
+    # Substrate ties between the unit rows, midway between the gate contacts
+    # Without them the middle row lies up to 20.75 um from the ring (LU.b allows 20 um).
+    # A strip in every gap gives each unit of the inner rows the same ties, centred 0.7 um
+    # beyond each end of its diffusion. The lowest strip stops short of the pull-downs
+    # and meets the logic ground track; the others run to the ring.
+    set inner [expr {$dacs_edge_x - 0.6}]
+    for {set i 0} {$i < 4} {incr i} {
+        set y [expr {($i - 1.5) * $dacs_py}]
+        set end [expr {$i == 0 ? 39.2 : $inner}]
+        rect psd -$end [expr {$y - 0.15}] $end [expr {$y + 0.15}]
+        rect psc [expr {0.2 - $end}] [expr {$y - 0.08}] [expr {$end - 0.2}] [expr {$y + 0.08}]
+        rect m1 -$end [expr {$y - 0.1}] $end [expr {$y + 0.1}]
+        if {$i == 0} {
+            foreach x {-37.0 37.0} {
+                via1 $x $dacs_vss_y
+                via2 $x $dacs_vss_y
+                vwire m1 $x $dacs_vss_y $y
+            }
+        }
+    }
+
     write_cell dacs
 }
 
