@@ -506,7 +506,8 @@ Generated devices off their origin
 
 Middle unit row beyond the substrate ties' reach
    With the tie ring as the DAC's only substrate tie, a band 1.5 um high
-   across the middle unit row lay 20.0 to 20.75 um from the ring, beyond the
+   across the middle unit row lay 20.0 to 20.75 um from the ring (drawn GDS of
+   commit 494a6b8, read by a KLayout script outside the project), beyond the
    20 um that LU.b allows from any part of N+ diffusion outside the NWell.
    The kit's deck, which signoff runs, did not flag it, since it tests whole
    diffusion shapes and each unit's diffusion reaches within 20 um. A

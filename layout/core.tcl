@@ -576,6 +576,8 @@ proc draw_dacs {} {
     # A strip in every gap gives each unit of the inner rows the same ties, centred 0.7 um
     # beyond each end of its diffusion. The lowest strip stops short of the pull-downs
     # and meets the logic ground track; the others run to the ring.
+    # The 0.3 um diffusion keeps 0.18 um from the poly pads (0.07 um needed) and the
+    # 0.2 um Metal1 keeps 0.275 um from the gate pads' Metal1 (0.18 um needed).
     set inner [expr {$dacs_edge_x - 0.6}]
     for {set i 0} {$i < 4} {incr i} {
         set y [expr {($i - 1.5) * $dacs_py}]
